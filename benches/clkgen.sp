@@ -1,0 +1,240 @@
+amux_clkgen edge order, delays, glitches and power
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* Power the bench
+vdd vdd 0 {vdd}
+vss vss 0 0
+* Feed the cell through its own 0 V source, so that its current is read apart from the drivers
+vcell vdd vdd_cell 0
+
+* Request tracking at 10 MS/s
+vreq req_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 39.8n 100n)
+xreq_a req_src vss vss vdd vdd req_mid sky130_fd_sc_hd__inv_1
+xreq_b req_mid vss vss vdd vdd trk_req sky130_fd_sc_hd__inv_1
+
+* Select channel 0 for three periods, then none, then channel 2
+vsel0 sel0_src 0 pulse({vdd} 0 275n 0.2n 0.2n 1u 2u)
+vsel1 sel1_src 0 0
+vsel2 sel2_src 0 pulse(0 {vdd} 285n 0.2n 0.2n 1u 2u)
+vsel3 sel3_src 0 0
+xsel0_a sel0_src vss vss vdd vdd sel0_mid sky130_fd_sc_hd__inv_1
+xsel0_b sel0_mid vss vss vdd vdd sel0 sky130_fd_sc_hd__inv_1
+xsel1_a sel1_src vss vss vdd vdd sel1_mid sky130_fd_sc_hd__inv_1
+xsel1_b sel1_mid vss vss vdd vdd sel1 sky130_fd_sc_hd__inv_1
+xsel2_a sel2_src vss vss vdd vdd sel2_mid sky130_fd_sc_hd__inv_1
+xsel2_b sel2_mid vss vss vdd vdd sel2 sky130_fd_sc_hd__inv_1
+xsel3_a sel3_src vss vss vdd vdd sel3_mid sky130_fd_sc_hd__inv_1
+xsel3_b sel3_mid vss vss vdd vdd sel3 sky130_fd_sc_hd__inv_1
+
+* Place the cell
+xdut trk_req sel0 sel1 sel2 sel3 pre_b rst trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 vdd_cell vss amux_clkgen
+
+* Load pre_b with its two switch gates
+xpre_sw1 vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpre_sw2 vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Add estimated wire capacitance
+cpre pre_b 0 20f
+
+* Load rst with its switch gates
+xrst_sw1 vss rst vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrst_sw2 vss rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Add estimated wire capacitance
+crst rst 0 20f
+
+* Load each trk with a switch gate and an inverter
+xtrk0_sw vss trk0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrk0_n trk0_inv trk0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrk0_p trk0_inv trk0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrk1_sw vss trk1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrk1_n trk1_inv trk1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrk1_p trk1_inv trk1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrk2_sw vss trk2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrk2_n trk2_inv trk2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrk2_p trk2_inv trk2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrk3_sw vss trk3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrk3_n trk3_inv trk3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrk3_p trk3_inv trk3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Add estimated wire capacitance
+ctrk0 trk0 0 15f
+ctrk1 trk1 0 15f
+ctrk2 trk2 0 15f
+ctrk3 trk3 0 15f
+
+* Load each trkb with two switch gates
+xtrkb0_sw1 vss trkb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrkb0_sw2 vss trkb0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrkb1_sw1 vss trkb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrkb1_sw2 vss trkb1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrkb2_sw1 vss trkb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrkb2_sw2 vss trkb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrkb3_sw1 vss trkb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrkb3_sw2 vss trkb3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Add estimated wire capacitance
+ctrkb0 trkb0 0 15f
+ctrkb1 trkb1 0 15f
+ctrkb2 trkb2 0 15f
+ctrkb3 trkb3 0 15f
+
+.control
+set num_threads=1
+tran 10p 620n
+
+* Find the supply and the half-swing threshold
+let vsup = -1e3
+meas tran vsup avg v(vdd) from=1n to=600n
+if vsup < 0.5
+  echo "Error: supply level not measured"
+  quit 1
+end
+let half = vsup/2
+
+* Time each output edge in every period, channel 0 first, then channel 2
+* Preset each measure to -1e3, since a failed meas leaves the name with its old value.
+* An edge more than 30 ns after its window opens belongs to another half-period, so count it as missing.
+let missing = 0
+let first = 1
+let period = 0
+repeat 6
+  if period < 3
+    set ch = 0
+  else
+    set ch = 2
+  end
+  let rise_from = 5e-9 + period*100e-9
+  let fall_from = rise_from + 40e-9
+
+  let t_req_r = -1e3
+  let t_rst_f = -1e3
+  let t_pre_f = -1e3
+  let t_trkb_f = -1e3
+  let t_trk_r = -1e3
+  meas tran t_req_r when v(trk_req)=$&half rise=1 td=$&rise_from
+  meas tran t_rst_f when v(rst)=$&half fall=1 td=$&rise_from
+  meas tran t_pre_f when v(pre_b)=$&half fall=1 td=$&rise_from
+  meas tran t_trkb_f when v(trkb$ch)=$&half fall=1 td=$&rise_from
+  meas tran t_trk_r when v(trk$ch)=$&half rise=1 td=$&rise_from
+  foreach edge t_req_r t_rst_f t_pre_f t_trkb_f t_trk_r
+    if $edge < rise_from | $edge > rise_from + 30e-9
+      echo "Error: $edge not found in period $&period"
+      let missing = missing + 1
+    end
+  end
+
+  let t_req_f = -1e3
+  let t_pre_r = -1e3
+  let t_trk_f = -1e3
+  let t_trkb_r = -1e3
+  let t_rst_r = -1e3
+  meas tran t_req_f when v(trk_req)=$&half fall=1 td=$&fall_from
+  meas tran t_pre_r when v(pre_b)=$&half rise=1 td=$&fall_from
+  meas tran t_trk_f when v(trk$ch)=$&half fall=1 td=$&fall_from
+  meas tran t_trkb_r when v(trkb$ch)=$&half rise=1 td=$&fall_from
+  meas tran t_rst_r when v(rst)=$&half rise=1 td=$&fall_from
+  foreach edge t_req_f t_pre_r t_trk_f t_trkb_r t_rst_r
+    if $edge < fall_from | $edge > fall_from + 30e-9
+      echo "Error: $edge not found in period $&period"
+      let missing = missing + 1
+    end
+  end
+
+  * Collect the gaps in the required order, rising then falling
+  let gaps = vector(6)
+  let gaps[0] = t_pre_f - t_rst_f
+  let gaps[1] = t_trkb_f - t_pre_f
+  let gaps[2] = t_trk_r - t_trkb_f
+  let gaps[3] = t_trk_f - t_pre_r
+  let gaps[4] = t_trkb_r - t_trk_f
+  let gaps[5] = t_rst_r - t_trkb_r
+  let gap_least = vecmin(gaps)
+  let trkb_lag = t_trkb_r - t_trk_f
+  let track_delay = t_trk_r - t_req_r
+  let sample_delay = t_pre_r - t_req_f
+  if first
+    let min_gap = gap_least
+    let trkb_after_trk = trkb_lag
+    let track_delay_max = track_delay
+    let sample_delay_max = sample_delay
+    let first = 0
+  end
+  if gap_least < min_gap
+    let min_gap = gap_least
+  end
+  if trkb_lag < trkb_after_trk
+    let trkb_after_trk = trkb_lag
+  end
+  if track_delay > track_delay_max
+    let track_delay_max = track_delay
+  end
+  if sample_delay > sample_delay_max
+    let sample_delay_max = sample_delay
+  end
+  let period = period + 1
+end
+
+* Measure unselected channels against the rail each rests on
+* Channel 2 is unselected until 300 ns and channel 0 from 260 ns, each window taking in its own sel edge.
+let trk0_room = vsup - v(trk0)
+let trk1_room = vsup - v(trk1)
+let trk2_room = vsup - v(trk2)
+let trk3_room = vsup - v(trk3)
+let low_trk0 = -1e3
+let low_trk1 = -1e3
+let low_trk2 = -1e3
+let low_trk3 = -1e3
+let low_trkb0 = -1e3
+let low_trkb1 = -1e3
+let low_trkb2 = -1e3
+let low_trkb3 = -1e3
+meas tran low_trk0 min trk0_room from=260n to=620n
+meas tran low_trk1 min trk1_room from=1n to=620n
+meas tran low_trk2 min trk2_room from=1n to=300n
+meas tran low_trk3 min trk3_room from=1n to=620n
+meas tran low_trkb0 min v(trkb0) from=260n to=620n
+meas tran low_trkb1 min v(trkb1) from=1n to=620n
+meas tran low_trkb2 min v(trkb2) from=1n to=300n
+meas tran low_trkb3 min v(trkb3) from=1n to=620n
+foreach level low_trk0 low_trk1 low_trk2 low_trk3 low_trkb0 low_trkb1 low_trkb2 low_trkb3
+  if $level < 0
+    echo "Error: $level not measured"
+    let missing = missing + 1
+  end
+end
+let lows = vector(8)
+let lows[0] = low_trk0
+let lows[1] = low_trk1
+let lows[2] = low_trk2
+let lows[3] = low_trk3
+let lows[4] = low_trkb0
+let lows[5] = low_trkb1
+let lows[6] = low_trkb2
+let lows[7] = low_trkb3
+let glitch = vsup - vecmin(lows)
+
+* Average the cell's own supply over six whole periods
+let cell_current = -1e3
+meas tran cell_current avg i(vcell) from=5n to=605n
+if cell_current < -999
+  echo "Error: cell_current not measured"
+  let missing = missing + 1
+end
+
+if missing > 0
+  echo "Error: $&missing measures failed, no figures printed"
+  quit 1
+end
+
+* Print the figures
+let min_gap_ns = min_gap*1e9
+let trkb_after_trk_ns = trkb_after_trk*1e9
+let track_delay_ns = track_delay_max*1e9
+let sample_delay_ns = sample_delay_max*1e9
+let glitch_mv = glitch*1e3
+let power_uw = cell_current*vsup*1e6
+echo "min_gap_ns = $&min_gap_ns"
+echo "trkb_after_trk_ns = $&trkb_after_trk_ns"
+echo "track_delay_ns = $&track_delay_ns"
+echo "sample_delay_ns = $&sample_delay_ns"
+echo "glitch_mv = $&glitch_mv"
+echo "power_uw = $&power_uw"
+.endc
+.end

@@ -1,0 +1,22 @@
+* amux_hold bottom-plate hold stage
+.subckt amux_hold samp hold pre_b rst vdd vss
+
+* hold capacitor, 2 pF as two plates
+xch1 hold samp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, top plate on hold
+xch2 hold samp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, top plate on hold
+
+* precharge T-switch
+xmpa x pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 80 ohm, half the precharge
+xmpb hold pre_b x vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 80 ohm, inner drains on hold halve its junction
+* MPX is gated by pre_b, not rst: pre_b couples about half its swing into the
+* floating x, which would put x near vdd + 0.9 V under the grounded rst gate.
+xmpx x pre_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds x so MPB stays reverse biased
+
+* bottom plate reset
+xmrst samp rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ samp sees Ch only through floating hold
+
+* estimated wire loads and plate parasitic
+cwh hold vss 10f $ estimate
+cws samp vss 20f $ estimate, Ch bottom plate to substrate
+cwx x vss 5f $ estimate
+.ends amux_hold

@@ -1,0 +1,64 @@
+* amux_sw bootstrapped channel switch
+
+* Bootstrap driver
+* In track: B follows in through MBB, T = B + Cb charge, g = T through MT.
+* In hold: g, B and pw grounded, Cb recharged to vdd by MC, P tied to T.
+.subckt amux_boot in g pw trk trkb vdd vss
+
+* boost capacitor
+xcb t b sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6 $ 0.7 pF, boost ratio near 0.9 after the slow boost
+
+* top-plate devices in the n-well on t
+xmc t g vdd t sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills Cb in 60 ns of hold
+xmt g p t t sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transfer PMOS, weak so g ramps near 0.2 V/ns
+xmp3 p g t t sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds MT off, weak so MP1 wins at track start
+
+* transfer path to the bottom plate
+xmp1 p trk b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the transfer with b at ground
+xmp2 p g b pw sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bootstrapped, keeps p on b
+
+* bottom plate
+xmbb in g b pw sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak on purpose, sets the boost ramp
+xmbg b trkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds b at track end
+
+* cascoded gate pull-down
+xmd1 g vdd xd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode keeps g - xd within vdd
+xmd2 xd trkn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharges g with b
+
+* p-well follows b in track, ground in hold
+xmw1 b g pw pw sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the well down with b at track end
+xmw2 pw trkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, holds the well in hold
+
+* local trk inverter
+xin trkn trk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short trk to trkn delay
+xip trkn trk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ b and g fall together
+
+* estimated wire loads and plate parasitic
+cwg g vss 5f $ estimate
+cwt t vss 3f $ estimate
+cwb b vss 8f $ estimate, includes the Cb bottom plate to substrate
+cwp p vss 2f $ estimate
+
+* Well junctions are capacitors here: the kit's parasitic diode models scale their
+* series resistance to picoohms at these areas, and ngspice then solves to a false
+* operating point. Values are the kit's junction capacitance at mid bias.
+cnt t vss 15f $ estimate, n-well on t to substrate, 10 um x 6 um
+.ends amux_boot
+
+* T-switch
+.subckt amux_tsw in samp g pw trkb vss
+xma in g mid pw sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 160 ohm at tt, half the switch
+xmb mid g samp pw sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 160 ohm at tt, half the switch
+xms mid trkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shunt, isolation only
+cwm mid vss 2f $ estimate
+.ends amux_tsw
+
+* One channel
+.subckt amux_sw in samp trk trkb vdd vss
+xboot in g pw trk trkb vdd vss amux_boot
+xtsw in samp g pw trkb vss amux_tsw
+
+* well junctions as capacitors, see amux_boot
+cpw pw vdd 48f $ estimate, p-well to deep n-well, 15 um x 8 um
+cdn vdd vss 60f $ estimate, deep n-well to substrate, 20 um x 12 um
+.ends amux_sw

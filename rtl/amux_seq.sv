@@ -1,0 +1,86 @@
+// Scan sequencer
+
+module amux_seq (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       scan_en,
+  input  logic [3:0] mask,
+  output logic       trk_req,
+  output logic [3:0] sel,
+  output logic [1:0] ch_id,
+  output logic       valid
+);
+
+  // Phases of one 100 ns sample period
+  localparam logic [2:0] PH_IDLE  = 3'd0;
+  localparam logic [2:0] PH_MAKE  = 3'd1;
+  localparam logic [2:0] PH_TRK1  = 3'd2;
+  localparam logic [2:0] PH_TRK2  = 3'd3;
+  localparam logic [2:0] PH_HOLD  = 3'd4;
+  localparam logic [2:0] PH_BREAK = 3'd5;
+
+  logic [2:0] phase, phase_next;
+  logic [1:0] start, channel;
+  logic       run, repeat_channel;
+
+  assign run = scan_en && (mask != 4'b0000);
+
+  // Find next listed channel after the held one
+  // Search from ch_id instead of a separate pointer, which saves two
+  // flip-flops; the idle phase restarts the search at channel 0.
+  assign start = (phase == PH_IDLE) ? 2'd0 : ch_id + 2'd1;
+
+  always_comb begin
+    channel = start;
+    for (int i = 3; i >= 0; i--) begin
+      if (mask[2'(start + 2'(i))]) channel = 2'(start + 2'(i));
+    end
+  end
+
+  assign repeat_channel = (sel == 4'(1 << channel));
+
+  // Step the phase counter
+  // A stop during tracking passes through the hold phase, so sel falls one
+  // cycle after trk_req and never together with it.
+  always_comb begin
+    if (!run)
+      phase_next = trk_req ? PH_HOLD : PH_IDLE;
+    else if (phase == PH_BREAK || phase == PH_IDLE)
+      phase_next = PH_MAKE;
+    else if (phase > PH_BREAK)
+      phase_next = PH_IDLE;
+    else
+      phase_next = phase + 3'd1;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase   <= PH_IDLE;
+      trk_req <= 1'b0;
+      sel     <= 4'b0000;
+      ch_id   <= 2'd0;
+      valid   <= 1'b0;
+    end else begin
+      phase   <= phase_next;
+      trk_req <= run && (phase_next == PH_TRK1 || phase_next == PH_TRK2);
+      valid   <= run && (phase_next == PH_HOLD);
+
+      // Drop and raise the select
+      // A select kept through the break phase is kept again here, so a mask
+      // change between the two phases cannot switch channels without a gap.
+      case (phase_next)
+        PH_IDLE:  sel <= 4'b0000;
+        PH_BREAK: if (!repeat_channel) sel <= 4'b0000;
+        PH_MAKE:  if (sel == 4'b0000) sel <= 4'(1 << channel);
+        default:  ;
+      endcase
+
+      // Record the held channel
+      if (run && phase_next == PH_HOLD) begin
+        ch_id[0] <= sel[1] | sel[3];
+        ch_id[1] <= sel[2] | sel[3];
+      end
+    end
+  end
+
+endmodule
