@@ -77,7 +77,13 @@ ctrkb3 trkb3 0 15f
 
 .control
 set num_threads=1
+save all
 tran 10p 620n
+
+* Dump every node for the gate stress scan
+listing e > listing.txt
+set filetype=binary
+write stress.raw all
 
 * Find the supply and the half-swing threshold
 let vsup = -1e3
@@ -210,6 +216,30 @@ let lows[6] = low_trkb2
 let lows[7] = low_trkb3
 let glitch = vsup - vecmin(lows)
 
+* Find the worst excursion of the internal nodes past either rail
+set nodes = ( req_inv req_buf ramp1 ramp1_tail tap1 ramp2 ramp2_tail tap2 ramp3 ramp3_tail tap3 )
+set nodes = ( $nodes ramp4 ramp4_tail tap4 tap4_inv ramp5 ramp5_tail tap5 pre_stack rst_stack )
+set nodes = ( $nodes sel_inv0 trk_gate0 trk_stack0 trkb_gate0 trkb_stack0 sel_inv1 trk_gate1 trk_stack1 trkb_gate1 trkb_stack1 )
+set nodes = ( $nodes sel_inv2 trk_gate2 trk_stack2 trkb_gate2 trkb_stack2 sel_inv3 trk_gate3 trk_stack3 trkb_gate3 trkb_stack3 )
+let node_high = -1e3
+let node_low = -1e3
+foreach node $nodes
+  let peak = -1e3
+  let dip = 1e3
+  meas tran peak max v(xdut.$node) from=1n to=620n
+  meas tran dip min v(xdut.$node) from=1n to=620n
+  if peak < -999 | dip > 999
+    echo "Error: excursion of $node not measured"
+    let missing = missing + 1
+  end
+  if peak - vsup > node_high
+    let node_high = peak - vsup
+  end
+  if -dip > node_low
+    let node_low = -dip
+  end
+end
+
 * Average the cell's own supply over six whole periods
 let cell_current = -1e3
 meas tran cell_current avg i(vcell) from=5n to=605n
@@ -230,11 +260,15 @@ let track_delay_ns = track_delay_max*1e9
 let sample_delay_ns = sample_delay_max*1e9
 let glitch_mv = glitch*1e3
 let power_uw = cell_current*vsup*1e6
+let node_high_mv = node_high*1e3
+let node_low_mv = node_low*1e3
 echo "min_gap_ns = $&min_gap_ns"
 echo "trkb_after_trk_ns = $&trkb_after_trk_ns"
 echo "track_delay_ns = $&track_delay_ns"
 echo "sample_delay_ns = $&sample_delay_ns"
 echo "glitch_mv = $&glitch_mv"
 echo "power_uw = $&power_uw"
+echo "node_high_mv = $&node_high_mv"
+echo "node_low_mv = $&node_low_mv"
 .endc
 .end

@@ -1,0 +1,48 @@
+# amend-mux build and checks
+
+VENV = $(CURDIR)/build/venv
+PYTHON = $(VENV)/bin/python
+SEQ = build/seq
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PATH := $(VENV)/bin:$(PATH)
+export TMPDIR := /tmp
+
+.PHONY: all seq venv test demo signoff clean
+
+all: venv seq
+
+# Python environment for the benches and tests
+venv: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest
+	touch $@
+
+# Synthesise the sequencer and write its gate netlist
+seq: $(SEQ)/amux_seq.spice
+
+$(SEQ)/amux_seq.spice: rtl/amux_seq.sv synth/amux_seq.ys synth/gate_spice.py | venv
+	mkdir -p $(SEQ)
+	yosys -q -l $(SEQ)/yosys.log synth/amux_seq.ys
+	$(PYTHON) synth/gate_spice.py $(SEQ)/amux_seq.json $@
+
+# Unit tests of the measurements
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+# Whole multiplexer at typical, with its held samples
+demo: all
+	signoff sim signoff/amend_mux.toml scan --corner tt
+	cat build/signoff/amend_mux.sim.scan/spec/scan/tt/post.log
+
+# Every configuration in signoff/, stopping at a failed verdict
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config -j 8 | tee build/signoff.log; \
+	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,94 @@
+# amend-mux
+
+amend-mux is a four-channel input multiplexer and track-and-hold in SKY130. It samples one of four sensor pads at 10 MS/s onto a 2 pF hold capacitor, whose top plate is read by the comparator of a 10-bit SAR converter. Each channel has a secondary ESD stage, a bootstrap driver and a T-switch. The four channels share the hold stage, a non-overlapping clock generator and a round-robin scan sequencer. The supply is 1.62 to 1.98 V and the junction temperature -40 to 85 C.
+
+The bootstrap driver is bootstrapped in its transfer path as well as in its switch. The transfer PMOS has its gate on the input side of the boost capacitor during track and on its top plate during hold, with its body on the top plate, so its gate never swings past the supply. The sampling and bottom-plate NMOS sit in an isolated p-well over a deep n-well at vdd, and the well follows the input in track. Every device then sees a signal-independent gate voltage no greater than the supply, and the switch resistance carries no body effect.
+
+```
+pad_k --[amux_esd]-- in_k --+--[amux_tsw: MA -- mid_k -- MB]--+           (k = 0..3)
+                            |        shunt MS to vss           |
+                            +--[amux_boot]-- g_k, pw_k --------+
+                                                               |
+                                                        samp (MIM bottom plate)
+                                           [amux_hold]  Ch 2 pF
+                                                        hold (MIM top plate) --> comparator
+                          precharge T-switch vdd -> MPA -- x -- MPB -> hold, gates pre_b
+                          MRST: samp -> vss on rst
+
+clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-- pre_b, rst, trk[3:0], trkb[3:0]
+```
+
+## Results
+
+Every figure below comes from the schematic netlists (transistors of the kit, estimated wire loads and well capacitances), simulated by ngspice under `signoff`. None comes from an extracted layout or from the model, neither of which exists yet. RESULTS_RUN
+
+RESULTS_TABLE
+
+Rows marked open are listed with their reason in `signoff/pending`, which CI prints at the end of every run.
+
+## Getting started
+
+You need ngspice, Yosys, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command (installed on the project's machines). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+Run the whole multiplexer at typical and print its held samples (this also sets up the Python environment and synthesises the sequencer):
+
+    make demo
+
+Run the tests:
+
+    make test
+
+`make signoff` runs every configuration in `signoff/` and stops at a failed verdict. It takes about 20 minutes on 8 cores. `.ci/run` does all three in a clean clone.
+
+## Interface
+
+| Port | Direction | Description |
+|---|---|---|
+| pad0..pad3 | analog in | Sensor inputs, 0.4 to 1.4 V, from a 100 ohm source |
+| hold | analog out | Held sample, vdd - g * Vin, with g about 0.978 |
+| clk | in | 50 MHz sequencer clock |
+| rst_n | in | Asynchronous reset, active low |
+| scan_en | in | The scan runs while high |
+| mask[3:0] | in | Channels in the scan list; one bit set holds one channel |
+| ch_id[1:0], valid | out | Channel of the sample now held, and a one-cycle strobe at the start of each hold phase |
+| vdd, vss | supply | 1.62 to 1.98 V; the deep n-wells tie to vdd |
+
+The output is inverted and referred to vdd, so the converter must use the same vdd as its reference. Its comparator input must work over this hold range:
+
+| Supply | Hold range for 0.4 to 1.4 V in |
+|---|---|
+| 1.62 V | 0.24 to 1.23 V |
+| 1.80 V | 0.42 to 1.41 V |
+| 1.98 V | 0.60 to 1.59 V |
+
+A held sample is valid from the end of `rst`'s rise (about 5 ns after `trk_req` falls) until `trk_req` rises again. The benches read it 2 ns before that edge, so every figure includes the droop of the whole hold phase.
+
+## Timing
+
+The sequencer raises `trk_req` for 40 ns of every 100 ns, and the clock generator turns each edge into an ordered set.
+
+| Edge | Order | Purpose |
+|---|---|---|
+| trk_req rises | rst falls | `samp` released |
+| | pre_b falls | `hold` pinned to vdd, `samp` back at the previous sample |
+| | trkb_k falls | shunt and p-well ground of channel k off |
+| | trk_k rises | channel k's driver ramps its boosted gate and the T-switch turns on |
+| trk_req falls | pre_b rises | sampling instant |
+| | trk_k falls | bottom plate and gate of channel k discharged together |
+| | trkb_k rises, 1 ns or more later | shunt on, p-well at ground |
+| | rst rises | `samp` grounded, `hold` shows the sample |
+
+Only the selected channel's `trk` and `trkb` move. The sequencer changes `sel` only while `trk_req` is low, and passes through all-zero between two channels.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | One leaf block a file: amux_esd, amux_sw (amux_boot and amux_tsw), amux_hold, amux_clkgen |
+| netlists/ | The levels above the cells (amux_channel, amux_core, amux_top) and the comparator load, included by the benches |
+| rtl/, synth/ | The scan sequencer, its Yosys script and the converter to a SPICE netlist of kit cells |
+| benches/ | One ngspice deck a bench |
+| amux/ | Measurements on the benches' raw files: held samples, coherent spectrum, line fit, settling tail, gate stress |
+| signoff/ | The configuration, the locked limits and the open items |
+| tests/ | Unit tests of the measurements, their inputs, and the planted faults |
+| doc/ | Design review and design notes |
