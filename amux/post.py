@@ -23,6 +23,7 @@ DROOP_DELAY = 15e-9
 SETTLE_LOW = 0.4
 SETTLE_HIGH = 1.4
 SETTLE_STEPS = 6
+SETTLE_GUARD = 5e-9
 
 
 def figure(name, value):
@@ -95,7 +96,10 @@ def post_sfdr(folder, vdd):
 
     # Droop over each hold phase
     falls = falling_edges(data["time"], data["trk_req"], vdd / 2)
-    starts = np.array([falls[falls < instant][-1] for instant in instants]) + DROOP_DELAY
+    before = np.searchsorted(falls, instants) - 1
+    if np.any(before < 0):
+        raise MeasureError("a held sample has no track phase before it")
+    starts = falls[before] + DROOP_DELAY
     early = sample_at(data["time"], data["hold"], starts)
     figure("droop_mv", float(np.max(np.abs(early - values))) * 1e3)
 
@@ -127,8 +131,9 @@ def post_settle(folder, vdd):
     # Fit the tail of the long up-step track
     rises = rising_edges(data["time"], data["trk_req"], vdd / 2)
     falls = falling_edges(data["time"], data["trk_req"], vdd / 2)
+    # Stop short of the track end, where pre_b kicks samp
     start = rises[SETTLE_STEPS + 1]
-    stop = falls[falls > start][0]
+    stop = falls[falls > start][0] - SETTLE_GUARD
     window = (data["time"] >= start) & (data["time"] <= stop)
     final = float(data["samp"][window][-1])
     tau = tail_time_constant(data["time"][window], data["samp"][window], final, 0.02, 0.002)

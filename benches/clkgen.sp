@@ -217,7 +217,7 @@ let lows[7] = low_trkb3
 let glitch = vsup - vecmin(lows)
 
 * Find the worst excursion of the internal nodes past either rail
-set nodes = ( req_inv req_buf ramp1 ramp1_tail tap1 ramp2 ramp2_tail tap2 ramp3 ramp3_tail tap3 )
+set nodes = ( ramp1 ramp1_tail tap1 ramp2 ramp2_tail tap2 ramp3 ramp3_tail tap3 )
 set nodes = ( $nodes ramp4 ramp4_tail tap4 tap4_inv ramp5 ramp5_tail tap5 pre_stack rst_stack )
 set nodes = ( $nodes sel_inv0 trk_gate0 trk_stack0 trkb_gate0 trkb_stack0 sel_inv1 trk_gate1 trk_stack1 trkb_gate1 trkb_stack1 )
 set nodes = ( $nodes sel_inv2 trk_gate2 trk_stack2 trkb_gate2 trkb_stack2 sel_inv3 trk_gate3 trk_stack3 trkb_gate3 trkb_stack3 )

@@ -1,0 +1,277 @@
+# Bench figure tests
+
+import math
+import re
+from datetime import datetime
+
+import numpy as np
+import pytest
+
+from amux import MeasureError
+from amux.post import post_scan, post_settle, post_sfdr, post_xtalk
+
+VDD = 1.8
+PERIOD = 100e-9
+TRACK = 40e-9
+EDGE = 0.2e-9
+DELAY = 10e-9
+ID_DELAY = 1e-9
+UNIT = 10e-12
+COARSE = 1e-9
+FINE = 0.05e-9
+SCAN_INPUTS = (0.45, 0.75, 1.05, 1.35)
+GAIN = 0.98
+WARMUP = 8
+RECORD = 128
+SIGNAL_BIN = 13
+SETTLE_LOW = 0.4
+SETTLE_HIGH = 1.4
+SETTLE_RISES = (50e-9, 150e-9, 250e-9, 350e-9, 450e-9, 550e-9, 650e-9, 1110e-9, 1570e-9)
+SETTLE_WIDTHS = (40e-9,) * 6 + (400e-9, 400e-9, 40e-9)
+FIGURE = re.compile(r"(\w+) = (\S+)")
+
+
+def snap(seconds):
+    return np.round(np.asarray(seconds, dtype=float) / UNIT) * UNIT
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    lines = [
+        "Title: synthetic bench record",
+        f"Date: {datetime.now():%a %b %d %H:%M:%S  %Y}",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {vectors['time'].size}",
+        "Variables:",
+    ]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    table = np.column_stack([vectors[name] for name in names])
+    for point, row in enumerate(table):
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path.name}: {table.shape[0]} points of {', '.join(names[1:])}")
+    return path
+
+
+def bench(held, rises=None, widths=None, droop=0.0, logic=None, fine=()):
+    held = np.asarray(held, dtype=float)
+    if rises is None:
+        rises = DELAY + PERIOD * np.arange(held.size + 1)
+        widths = np.full(held.size + 1, TRACK)
+    rises, widths = snap(rises), snap(widths)
+    stop = snap(rises[-1] + widths[-1] + 10 * COARSE)
+    levels = np.append(held, held[-1])
+
+    # Build trk_req with finite edges
+    request = [(0.0, 0.0)]
+    for rise, width in zip(rises, widths):
+        request += [(rise, 0.0), (rise + EDGE, VDD), (rise + width, VDD), (rise + width + EDGE, 0.0)]
+
+    # Ramp while tracking, droop while holding
+    hold = [(0.0, levels[0]), (rises[0], levels[0])]
+    following = np.append(rises[1:], stop)
+    for level, rise, width, end in zip(levels, rises, widths, following):
+        settled = rise + width + EDGE
+        hold += [(settled, level), (end, level - droop * (end - settled))]
+
+    shapes = {"v(hold)": hold, "v(trk_req)": request}
+
+    # Update ch_id just after each track ends, as the sequencer does on entering hold
+    for name, bits in (logic or {}).items():
+        shape = [(0.0, bits[0] * VDD)]
+        for rise, width, before, after in zip(rises[1:], widths[1:], bits[:-1], bits[1:]):
+            change = rise + width + EDGE + ID_DELAY
+            shape += [(change, before * VDD), (change + EDGE, after * VDD)]
+        shapes[name] = shape
+
+    # Merge the grid, corners and fine windows
+    ticks = [np.arange(0.0, stop, COARSE), [stop]]
+    ticks += [[instant for instant, _ in shape] for shape in shapes.values()]
+    ticks += [np.arange(start, end, FINE) for start, end in fine]
+    time = np.unique(snap(np.concatenate(ticks)))
+    vectors = {"time": time}
+    for name, shape in shapes.items():
+        corners = np.array(shape)
+        vectors[name] = np.interp(time, snap(corners[:, 0]), corners[:, 1])
+    return vectors
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " not in line:
+            continue
+        match = FIGURE.fullmatch(line.strip())
+        if not match:
+            pytest.fail(f"unparsed figure line {line!r}")
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            pytest.fail(f"unparsed figure value in {line!r}")
+    print(", ".join(f"{name} {value:.6g}" for name, value in found.items()))
+    return found
+
+
+def run(post, folder, capsys, *names):
+    post(folder, VDD)
+    found = figures(capsys)
+    absent = [name for name in names if name not in found]
+    if absent:
+        pytest.fail(f"{post.__name__} printed no {', '.join(absent)}")
+    return found
+
+
+def scan_record(channels, offsets=None, swap=False):
+    inputs = np.array([SCAN_INPUTS[channel] for channel in channels])
+    held = VDD - GAIN * inputs
+    for index, offset in (offsets or {}).items():
+        held[index] += offset
+    channels = list(channels) + [channels[-1]]
+    low = [channel & 1 for channel in channels]
+    high = [channel >> 1 for channel in channels]
+    if swap:
+        low, high = high, low
+    return bench(held, logic={"v(ch_id0)": low, "v(ch_id1)": high}), inputs, held
+
+
+def fitted_residual_mv(inputs, held):
+    slope, intercept = np.polyfit(inputs, held, 1)
+    return float(np.max(np.abs(held - (slope * inputs + intercept)))) * 1e3
+
+
+ROUNDS = [0, 1, 2, 3] * 2
+
+
+def test_scan_offset_matches_line_fit(tmp_path, capsys):
+    data, inputs, held = scan_record(ROUNDS, {5: 0.8e-3})
+    write_raw(tmp_path / "scan.raw", data)
+    found = run(post_scan, tmp_path, capsys, "gain", "samples", "max_residual_mv")
+    expected = fitted_residual_mv(inputs, held)
+    print(f"line fit gives {expected:.5f} mV")
+    assert found["samples"] == len(ROUNDS)
+    assert found["gain"] == pytest.approx(GAIN, abs=1e-3)
+    assert found["max_residual_mv"] == pytest.approx(expected, abs=0.01)
+    assert 0.5 < found["max_residual_mv"] < 0.8
+
+
+def test_scan_swapped_bits_give_large_residual(tmp_path, capsys):
+    data, inputs, held = scan_record(ROUNDS, {5: 0.8e-3}, swap=True)
+    write_raw(tmp_path / "scan.raw", data)
+    found = run(post_scan, tmp_path, capsys, "max_residual_mv")
+    straight = fitted_residual_mv(inputs, held)
+    print(f"swapped bits give {found['max_residual_mv']:.3f} mV against {straight:.3f} mV")
+    assert found["max_residual_mv"] > 10.0
+    assert abs(found["max_residual_mv"] - straight) > 1.0
+
+
+@pytest.mark.parametrize("first, second", [(0.8e-3, -2.0e-3), (-2.0e-3, 0.8e-3)])
+def test_scan_unequal_offsets_pick_larger(tmp_path, capsys, first, second):
+    data, inputs, held = scan_record(ROUNDS, {1: first, 6: second})
+    write_raw(tmp_path / "scan.raw", data)
+    found = run(post_scan, tmp_path, capsys, "max_residual_mv")
+    slope, intercept = np.polyfit(inputs, held, 1)
+    residuals = held - (slope * inputs + intercept)
+    larger = 1 if abs(first) > abs(second) else 6
+    assert int(np.argmax(np.abs(residuals))) == larger
+    assert found["max_residual_mv"] == pytest.approx(abs(residuals[larger]) * 1e3, abs=0.01)
+
+
+def test_scan_missing_channel_raises(tmp_path, capsys):
+    data, _, _ = scan_record([0, 1, 2] * 3)
+    write_raw(tmp_path / "scan.raw", data)
+    with pytest.raises(MeasureError, match="reached channels"):
+        post_scan(tmp_path, VDD)
+
+
+def test_scan_missing_vector_raises(tmp_path):
+    data, _, _ = scan_record(ROUNDS)
+    del data["v(ch_id1)"]
+    write_raw(tmp_path / "scan.raw", data)
+    with pytest.raises(MeasureError, match="lacks ch_id1"):
+        post_scan(tmp_path, VDD)
+
+
+def settle_record(up_error=0.0, down_error=0.0, tau=2e-9, count=8):
+    # Steps 1, 3 and 5 land on channel 1, steps 2 and 4 on channel 0
+    short = [SETTLE_LOW, SETTLE_HIGH, SETTLE_LOW, SETTLE_HIGH + up_error, SETTLE_LOW + down_error, SETTLE_HIGH]
+    held = (short + [SETTLE_LOW, SETTLE_HIGH, SETTLE_LOW])[:count]
+    rises = (SETTLE_RISES + (SETTLE_RISES[-1] + PERIOD,))[: count + 1]
+    widths = (SETTLE_WIDTHS + (TRACK,))[: count + 1]
+    start = snap(SETTLE_RISES[7])
+    data = bench(held, rises, widths, fine=[(start, start + 60e-9)])
+
+    # Settle samp in the long up-step track
+    time = data["time"]
+    elapsed = np.maximum(time - start, 0.0)
+    samp = SETTLE_HIGH - (SETTLE_HIGH - SETTLE_LOW) * np.exp(-elapsed / tau)
+    data["v(samp)"] = np.where(time >= start, samp, SETTLE_LOW)
+    return data
+
+
+@pytest.mark.parametrize("up_error, down_error", [(0.6e-3, -0.25e-3), (0.25e-3, -0.6e-3)])
+def test_settle_error_is_larger_step(tmp_path, capsys, up_error, down_error):
+    write_raw(tmp_path / "settle.raw", settle_record(up_error, down_error))
+    found = run(post_settle, tmp_path, capsys, "error_mv", "tau_ns")
+    expected = max(abs(up_error), abs(down_error)) * 1e3
+    assert found["error_mv"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_settle_time_constant(tmp_path, capsys):
+    taus = {}
+    for tau in (2e-9, 4e-9):
+        folder = tmp_path / f"tau{tau * 1e9:.0f}"
+        folder.mkdir()
+        write_raw(folder / "settle.raw", settle_record(tau=tau))
+        taus[tau] = run(post_settle, folder, capsys, "tau_ns")["tau_ns"]
+    print(f"tau {taus[2e-9]:.4f} ns and {taus[4e-9]:.4f} ns")
+    assert taus[2e-9] == pytest.approx(2.0, rel=0.02)
+    assert taus[4e-9] / taus[2e-9] == pytest.approx(2.0, rel=0.02)
+
+
+@pytest.mark.parametrize("count", [7, 9])
+def test_settle_wrong_sample_count_raises(tmp_path, count):
+    write_raw(tmp_path / "settle.raw", settle_record(count=count))
+    with pytest.raises(MeasureError, match="held samples"):
+        post_settle(tmp_path, VDD)
+
+
+def sine_record(tones, count=WARMUP + RECORD, droop=0.0):
+    index = np.arange(count) - WARMUP
+    held = np.full(count, 0.9)
+    for bin, amplitude, phase in tones:
+        held += amplitude * np.sin(2 * math.pi * bin * index / RECORD + phase)
+
+    # Park the warm-up samples far off, so a record that keeps them fails the spectrum checks
+    held[:WARMUP] = 0.2
+    return bench(held, droop=droop)
+
+
+def test_sfdr_second_harmonic(tmp_path, capsys):
+    fundamental, harmonic = 0.45, 1.5e-3
+    droop = 1e4
+    tones = [(SIGNAL_BIN, fundamental, 0.3), (2 * SIGNAL_BIN, harmonic, 1.1)]
+    write_raw(tmp_path / "sfdr.raw", sine_record(tones, droop=droop))
+    found = run(post_sfdr, tmp_path, capsys, "sfdr_db", "spur_bin", "signal_v", "droop_mv")
+    assert found["sfdr_db"] == pytest.approx(20 * math.log10(fundamental / harmonic), abs=0.05)
+    assert found["spur_bin"] == 2 * SIGNAL_BIN
+    assert found["signal_v"] == pytest.approx(fundamental, rel=1e-4)
+
+    # Check droop between the early and the final read
+    assert found["droop_mv"] == pytest.approx(droop * (PERIOD - TRACK - 15e-9 - 2e-9) * 1e3, rel=1e-3)
+
+
+def test_xtalk_tone(tmp_path, capsys):
+    write_raw(tmp_path / "xtalk.raw", sine_record([(SIGNAL_BIN, 0.5e-3, 0.7)]))
+    found = run(post_xtalk, tmp_path, capsys, "xtalk_db")
+    assert found["xtalk_db"] == pytest.approx(-60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("post, name", [(post_sfdr, "sfdr.raw"), (post_xtalk, "xtalk.raw")])
+def test_short_record_raises(tmp_path, post, name):
+    write_raw(tmp_path / name, sine_record([(SIGNAL_BIN, 0.1, 0.0)], count=WARMUP + RECORD - 6))
+    with pytest.raises(MeasureError, match="need 136"):
+        post(tmp_path, VDD)
