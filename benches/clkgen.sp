@@ -77,13 +77,7 @@ ctrkb3 trkb3 0 15f
 
 .control
 set num_threads=1
-save all
 tran 10p 620n
-
-* Dump every node for the gate stress scan
-listing e > listing.txt
-set filetype=binary
-write stress.raw all
 
 * Find the supply and the half-swing threshold
 let vsup = -1e3

@@ -45,6 +45,13 @@ Long-channel inverters kick their outputs
 A local ``trk`` inverter with a 4 um long NMOS was tried to hold the bottom plate at
 ground a little longer at the start of track. The large gate of the long device
 coupled the fast ``trk`` edge onto ``trkn``, 136 mV above vdd across the gate of MD2,
-even with 22 fF added on the node. The inverter is back to short devices. The clock
-generator's first delay stages used the same kind of long switching devices, and the
-stress bench found their internal nodes 0.5 to 0.8 V above vdd.
+even with 22 fF added on the node. The inverter is back to short devices.
+
+The clock generator's first delay stages used the same kind of long switching
+devices, and the stress bench found their internal nodes 0.5 to 0.8 V above vdd
+(749 to 850 mV of excess over the three corners). Each delay stage is now a
+minimum inverter whose slow side runs through a long tail device with its gate on
+a rail, with a small MIM capacitor on the delay node, and every stack node that was
+kicked has a capacitor to a rail. The ``clkgen`` bench prints ``node_high_mv`` and
+``node_low_mv`` over 39 internal nodes; the cell's own worst gate stress fell to 37
+to 49 mV over the supply.
