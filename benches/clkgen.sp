@@ -29,9 +29,10 @@ xsel3_b sel3_mid vss vss vdd vdd sel3 sky130_fd_sc_hd__inv_1
 * Place the cell
 xdut trk_req sel0 sel1 sel2 sel3 pre_b rst trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 vdd_cell vss amux_clkgen
 
-* Load pre_b with its two switch gates
-xpre_sw1 vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpre_sw2 vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Load pre_b with the precharge pair and MPX
+xpre_sw1 vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=405.8 ps=446.38
+xpre_sw2 vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xpre_mpx vdd pre_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Add estimated wire capacitance
 cpre pre_b 0 20f
 

@@ -6,8 +6,8 @@ xch1 hold samp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, top plate on hol
 xch2 hold samp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, top plate on hold
 
 * precharge T-switch
-xmpa x pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 80 ohm, half the precharge
-xmpb hold pre_b x vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 80 ohm, inner drains on hold halve its junction
+xmpa x pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ 16 ohm, wide so x takes most of the MPB channel charge when pre_b rises
+xmpb hold pre_b x vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 160 ohm, narrow to cut the kick on hold at the sampling instant; inner drain on hold
 * MPX is gated by pre_b, not rst: pre_b couples about half its swing into the
 * floating x, which would put x near vdd + 0.9 V under the grounded rst gate.
 xmpx x pre_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds x so MPB stays reverse biased

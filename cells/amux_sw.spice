@@ -6,32 +6,32 @@
 .subckt amux_boot in g pw trk trkb vdd vss
 
 * boost capacitor
-xcb t b sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6 $ 0.7 pF, boost ratio near 0.9 after the slow boost
+xcb t b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF, boost ratio 0.86 to 0.94 over corners and inputs
 
 * top-plate devices in the n-well on t
-xmc t g vdd t sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills Cb in 60 ns of hold
-xmt g p t t sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transfer PMOS, weak so g ramps near 0.2 V/ns
-xmp3 p g t t sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds MT off, weak so MP1 wins at track start
+xmc t g vdd t sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills Cb during hold
+xmt g p t t sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ transfer PMOS, long so g ramps slowly and the up-step current through the precharge stays low
+xmp3 p g t t sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds MT off, long so little of Cb leaks through MP1 into b at track start
 
 * transfer path to the bottom plate
-xmp1 p trk b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the transfer with b at ground
+xmp1 p trk b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starts the transfer with b at ground, narrow so MBG absorbs the charge of p
 xmp2 p g b pw sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bootstrapped, keeps p on b
 
 * bottom plate
-xmbb in g b pw sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak on purpose, sets the boost ramp
-xmbg b trkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds b at track end
+xmbb in g b pw sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak on purpose, sets the boost ramp; b still reaches in before the track ends at ss
+xmbg b trkn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ grounds b at track end ahead of g, holds b down while MP1 turns on
 
 * cascoded gate pull-down
 xmd1 g vdd xd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode keeps g - xd within vdd
-xmd2 xd trkn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharges g with b
+xmd2 xd trkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges g behind b, so MW1 stays on while the well follows b
 
 * p-well follows b in track, ground in hold
-xmw1 b g pw pw sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the well down with b at track end
-xmw2 pw trkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, holds the well in hold
+xmw1 b g pw pw sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drags the well down with b at track end
+xmw2 pw trkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, pulls the well back up when trkb rises after g has coupled it below ground
 
 * local trk inverter
-xin trkn trk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short trk to trkn delay
-xip trkn trk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ b and g fall together
+xin trkn trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow trkn fall keeps MBG on past the MP1 turn-on; longer kicks trkn above vdd
+xip trkn trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, slows the g and b fall so the well keeps up
 
 * estimated wire loads and plate parasitic
 cwg g vss 5f $ estimate
