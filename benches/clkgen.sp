@@ -190,7 +190,7 @@ meas tran low_trk0 min trk0_room from=260n to=620n
 meas tran low_trk1 min trk1_room from=1n to=620n
 meas tran low_trk2 min trk2_room from=1n to=300n
 meas tran low_trk3 min trk3_room from=1n to=620n
-meas tran low_trkb0 min v(trkb0) from=260n to=620n
+meas tran low_trkb0 min v(trkb0) from=270n to=620n
 meas tran low_trkb1 min v(trkb1) from=1n to=620n
 meas tran low_trkb2 min v(trkb2) from=1n to=300n
 meas tran low_trkb3 min v(trkb3) from=1n to=620n

@@ -31,7 +31,7 @@ xtap3_p tap3 ramp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xramp4_n ramp4 tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the rise passes at once
 xramp4_p ramp4 tap2 ramp4_tail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little charge kicked into the ramp
 xramp4_tail ramp4_tail vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate on ground, keeps trkb low 1 ns past trk at ff
-xramp4_cap ramp4 vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55 $ keeps trkb low 1 ns past trk at ff, swamps the kick
+xramp4_cap ramp4 vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ keeps trkb low 1 ns past trk at ff, swamps the kick
 xtap4_n tap4 ramp4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum against crowbar on the slow ramp
 xtap4_p tap4 ramp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
 xtap4_inv_n tap4_inv tap4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives four trkb_gate inputs
@@ -48,10 +48,10 @@ xtap5_p tap5 ramp5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 
 * Drive pre_b
 * Take the sampling rise straight from trk_req through one wide pfet, so that pre_b leads every other edge.
-xpre_p_req pre_b trk_req vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.14 ns rise into the switch gates at tt
+xpre_p_req pre_b trk_req vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ fast rise into 220 um of precharge gate
 xpre_p_tap pre_b tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds pre_b high until tap1 rises
-xpre_n_req pre_b trk_req pre_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of two, 0.25 ns fall at tt
-xpre_n_tap pre_stack tap1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the stack
+xpre_n_req pre_b trk_req pre_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack of two, fast fall into 220 um of precharge gate
+xpre_n_tap pre_stack tap1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the stack
 xpre_stack_cap vdd pre_stack vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ swamps the kick from tap1 while trk_req is low
 
 * Drive rst
