@@ -23,9 +23,9 @@ cp3 pad3 0 1p
 * every channel in hold
 vreq req_s 0 0
 xireq1 req_s 0 0 vdd vdd req_b sky130_fd_sc_hd__inv_1
-xireq2 req_b 0 0 vdd vdd trk_req sky130_fd_sc_hd__inv_1
+xireq2 req_b 0 0 vdd vdd trk_req sky130_fd_sc_hd__inv_4
 xisel1 req_s 0 0 vdd vdd sel_b sky130_fd_sc_hd__inv_1
-xisel2 sel_b 0 0 vdd vdd deselect sky130_fd_sc_hd__inv_1
+xisel2 sel_b 0 0 vdd vdd deselect sky130_fd_sc_hd__inv_2
 
 * multiplexer and comparator load
 xdut pad0 pad1 pad2 pad3 hold trk_req deselect deselect deselect deselect vdd 0 amux_core

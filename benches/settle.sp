@@ -27,13 +27,13 @@ vsel0 sel0_s 0 pwl(0 {vdd} 115n {vdd} 115.2n 0 225n 0 225.2n {vdd} 315n {vdd} 31
 vsel1 sel1_s 0 pwl(0 0 125n 0 125.2n {vdd} 215n {vdd} 215.2n 0 325n 0 325.2n {vdd} 415n {vdd} 415.2n 0 525n 0 525.2n {vdd} 615n {vdd} 615.2n 0 1085n 0 1085.2n {vdd})
 vdes des_s 0 0
 xireq1 req_s 0 0 vdd vdd req_b sky130_fd_sc_hd__inv_1
-xireq2 req_b 0 0 vdd vdd trk_req sky130_fd_sc_hd__inv_1
+xireq2 req_b 0 0 vdd vdd trk_req sky130_fd_sc_hd__inv_4
 xisel01 sel0_s 0 0 vdd vdd sel0_b sky130_fd_sc_hd__inv_1
-xisel02 sel0_b 0 0 vdd vdd sel0 sky130_fd_sc_hd__inv_1
+xisel02 sel0_b 0 0 vdd vdd sel0 sky130_fd_sc_hd__inv_2
 xisel11 sel1_s 0 0 vdd vdd sel1_b sky130_fd_sc_hd__inv_1
-xisel12 sel1_b 0 0 vdd vdd sel1 sky130_fd_sc_hd__inv_1
+xisel12 sel1_b 0 0 vdd vdd sel1 sky130_fd_sc_hd__inv_2
 xides1 des_s 0 0 vdd vdd des_b sky130_fd_sc_hd__inv_1
-xides2 des_b 0 0 vdd vdd deselect sky130_fd_sc_hd__inv_1
+xides2 des_b 0 0 vdd vdd deselect sky130_fd_sc_hd__inv_2
 
 * multiplexer and comparator load
 xdut pad0 pad1 pad2 pad3 hold trk_req sel0 sel1 deselect deselect vdd 0 amux_core

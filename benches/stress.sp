@@ -26,15 +26,15 @@ vsel1 sel1_s 0 pwl(0 0 275n 0 275.2n {vdd} 365n {vdd} 365.2n 0 675n 0 675.2n {vd
 vsel2 sel2_s 0 pwl(0 0 375n 0 375.2n {vdd} 465n {vdd} 465.2n 0)
 vsel3 sel3_s 0 pwl(0 0 475n 0 475.2n {vdd} 565n {vdd} 565.2n 0)
 xireq1 req_s 0 0 vdd vdd req_b sky130_fd_sc_hd__inv_1
-xireq2 req_b 0 0 vdd vdd trk_req sky130_fd_sc_hd__inv_1
+xireq2 req_b 0 0 vdd vdd trk_req sky130_fd_sc_hd__inv_4
 xisel0a sel0_s 0 0 vdd vdd sel0_b sky130_fd_sc_hd__inv_1
-xisel0b sel0_b 0 0 vdd vdd sel0 sky130_fd_sc_hd__inv_1
+xisel0b sel0_b 0 0 vdd vdd sel0 sky130_fd_sc_hd__inv_2
 xisel1a sel1_s 0 0 vdd vdd sel1_b sky130_fd_sc_hd__inv_1
-xisel1b sel1_b 0 0 vdd vdd sel1 sky130_fd_sc_hd__inv_1
+xisel1b sel1_b 0 0 vdd vdd sel1 sky130_fd_sc_hd__inv_2
 xisel2a sel2_s 0 0 vdd vdd sel2_b sky130_fd_sc_hd__inv_1
-xisel2b sel2_b 0 0 vdd vdd sel2 sky130_fd_sc_hd__inv_1
+xisel2b sel2_b 0 0 vdd vdd sel2 sky130_fd_sc_hd__inv_2
 xisel3a sel3_s 0 0 vdd vdd sel3_b sky130_fd_sc_hd__inv_1
-xisel3b sel3_b 0 0 vdd vdd sel3 sky130_fd_sc_hd__inv_1
+xisel3b sel3_b 0 0 vdd vdd sel3 sky130_fd_sc_hd__inv_2
 
 * multiplexer and comparator load
 xdut pad0 pad1 pad2 pad3 hold trk_req sel0 sel1 sel2 sel3 vdd 0 amux_core

@@ -24,11 +24,11 @@ vreq req_s 0 pulse(0 {vdd} 50n 0.2n 0.2n 39.8n 100n)
 vsel sel_s 0 {vdd}
 vdes des_s 0 0
 xireq1 req_s 0 0 vdd vdd req_b sky130_fd_sc_hd__inv_1
-xireq2 req_b 0 0 vdd vdd trk_req sky130_fd_sc_hd__inv_1
+xireq2 req_b 0 0 vdd vdd trk_req sky130_fd_sc_hd__inv_4
 xisel1 sel_s 0 0 vdd vdd sel_b sky130_fd_sc_hd__inv_1
-xisel2 sel_b 0 0 vdd vdd sel0 sky130_fd_sc_hd__inv_1
+xisel2 sel_b 0 0 vdd vdd sel0 sky130_fd_sc_hd__inv_2
 xides1 des_s 0 0 vdd vdd des_b sky130_fd_sc_hd__inv_1
-xides2 des_b 0 0 vdd vdd deselect sky130_fd_sc_hd__inv_1
+xides2 des_b 0 0 vdd vdd deselect sky130_fd_sc_hd__inv_2
 
 * multiplexer and comparator load
 xdut pad0 pad1 pad2 pad3 hold trk_req sel0 deselect deselect deselect vdd 0 amux_core

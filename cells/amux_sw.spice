@@ -13,6 +13,16 @@ xmc t g vdd t sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt g p t t sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ transfer PMOS, long so g ramps slowly and the up-step current through the precharge stays low
 xmp3 p g t t sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds MT off, long so little of Cb leaks through MP1 into b at track start
 
+* gate preset
+* MK lifts g to about vdd - Vt as track starts, so the slow ramp through MT begins
+* where the T-switch is about to conduct. It cuts off by itself once g passes vdd - Vt.
+* Its gate follows trkb, not trk: trkb rises 1 ns or more after trk falls, when g is
+* already low, so the gate never sits at ground under a boosted g.
+xmk vdd trkbn g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ g to 1.1 V in under 1 ns
+xkn trkbn trkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ local trkb inverter, one small gate load
+xkp trkbn trkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice n for balanced edges
+xckb trkbn vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 14 fF, keeps the trkb edge kick on trkbn small
+
 * transfer path to the bottom plate
 xmp1 p trk b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starts the transfer with b at ground, narrow so MBG absorbs the charge of p
 xmp2 p g b pw sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bootstrapped, keeps p on b
