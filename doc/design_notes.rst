@@ -55,3 +55,65 @@ a rail, with a small MIM capacitor on the delay node, and every stack node that 
 kicked has a capacitor to a rail. The ``clkgen`` bench prints ``node_high_mv`` and
 ``node_low_mv`` over 39 internal nodes; the cell's own worst gate stress fell to 37
 to 49 mV over the supply.
+
+Track-start overstress from the charge of the transfer gate
+-----------------------------------------------------------
+
+When ``trk`` rises, MP1 connects the transfer gate P, still at the top plate's vdd,
+to the bottom plate B. P's charge lifted B by 0.1 V, the top plate followed through
+Cb, and MC and MP3 saw 1.95 V between g (still at 0 V) and the top plate. At the same
+time the fast ``trkn`` fall coupled g below ground through MD2. MP1 is now 0.42 um
+wide, MP3 is 0.5 um long so it no longer drains the top plate while MP1 conducts, MBG
+is 2 um wide and holds B while the local ``trkn`` falls more slowly, and MD2 is 1 um.
+
+Well left high at the end of track
+----------------------------------
+
+With g and B falling within 0.2 ns, MW1 turned off before the p-well had followed B
+down, and the well sat 0.79 V above B. MBG now grounds B ahead of g, the local
+inverter's PMOS is small so g and B fall together, and MW1 is 4 um wide. The fall of
+g then coupled the well 0.11 V below ground through the T-switch gates, and MW2 saw
+1.90 V when ``trkb`` rose, so MW2 is 2 um wide.
+
+Kick on hold at the sampling instant
+------------------------------------
+
+A 40 um MPB put its channel charge and overlap on ``hold`` when ``pre_b`` rose,
+105 mV above vdd at tt. MPB is now 20 um and MPA 200 um, so the middle node takes
+most of that charge. The precharge resistance stays near 176 ohm, the junction on
+``hold`` halves, and the capacitance change on ``hold`` fell from 3.4 to 1.7 fF.
+
+Boost ratio under 0.85 with the slow boost
+------------------------------------------
+
+With a 0.7 pF boost capacitor the ratio was 0.82 to 0.86 at tt and ff_hot. Cb is now
+1 pF, which gives 0.90 to 0.95 over the input range at every corner.
+
+Dead time before the boost at ss_cold
+-------------------------------------
+
+With the slower transfer PMOS (1.5 um long) the boosted gate took 11 ns at ss_cold to
+reach the point where the T-switch conducts, and the up-step settled only to 1.27 mV
+(settle bench, ss_cold). MK, a small NMOS from vdd, now presets g to about vdd - Vt
+as track starts, and the slow ramp begins where the switch turns on. Gated by ``trk``
+it saw 3.1 V at the end of track, where ``trk`` is already low and g still boosted,
+so its gate is the local inverse of ``trkb``, which rises 1 ns or more after ``trk``
+falls. That inverter's output was kicked 170 mV above vdd at ff_hot until it got a
+14 fF capacitor.
+
+A heavier pre_b closes the clock generator's gaps
+-------------------------------------------------
+
+The 200 um MPA made ``pre_b`` slow enough that the gap from ``pre_b`` falling to
+``trkb`` falling was 0.33 ns at ff_hot, and ``trkb`` rose only 0.88 ns after ``trk``
+fell. The ``pre_b`` drivers are three times wider and the fourth delay stage's
+capacitor is larger, which gives 0.60 ns and 1.97 ns.
+
+Power-up leaves a negative sample on Ch
+---------------------------------------
+
+With the pads live at vdd = 0, ``samp`` floats at 0.15 V and ``hold`` at 0 V, so Ch
+starts with -0.15 V across it. When ``rst`` first grounds ``samp``, ``hold`` goes to
+-0.15 V, and the first precharge then lifts ``samp`` to vdd + 0.15 V, across the gates
+of MB, MRST and MPB. This is still open: a power-on state that sets both plates of Ch
+before the first track is needed.
