@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from amux import MeasureError
-from amux.post import post_scan, post_settle, post_sfdr, post_xtalk
+from amux.post import DROOP_DELAY, post_scan, post_settle, post_sfdr, post_xtalk
 
 VDD = 1.8
 PERIOD = 100e-9
@@ -261,7 +261,7 @@ def test_sfdr_second_harmonic(tmp_path, capsys):
     assert found["signal_v"] == pytest.approx(fundamental, rel=1e-4)
 
     # Check droop between the early and the final read
-    assert found["droop_mv"] == pytest.approx(droop * (PERIOD - TRACK - 15e-9 - 2e-9) * 1e3, rel=1e-3)
+    assert found["droop_mv"] == pytest.approx(droop * (PERIOD - TRACK - DROOP_DELAY - 2e-9) * 1e3, rel=1e-3)
 
 
 def test_xtalk_tone(tmp_path, capsys):
