@@ -45,21 +45,41 @@ xramp5_tail ramp5_tail vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 
 xramp5_cap ramp5 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ sets the trkb to rst gap, swamps the kick
 xtap5_n tap5 ramp5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum against crowbar on the slow ramp
 xtap5_p tap5 ramp5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
+xtap5_cap tap5 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41 $ swamps the kick from the fast ramp5 fall
+
+* Detect power-up
+* Hold pre_b low and rst high from the start of the supply ramp until por crosses the pon threshold, 100 to 155 ns later, so that Ch leaves power-up with vdd across it and not with the negative charge the live pads leave on samp.
+* Both forcing paths are off once por is charged, so this state never occurs in operation and draws no static current.
+xpor_p por vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, releases pon 0 to 55 ns after a 100 ns ramp ends
+xpor_cap por vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, sets the power-on time with xpor_p
+xpon_n pon por vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pon at ground against the kick from pre_src
+xpon_cap pon vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ swamps the kick from pre_src
+xpon_p pon por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pon follows vdd while por is low
+xpon_b_n pon_b pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate load
+xpon_b_p pon_b pon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pon_b at vdd against the kick from rst_src
+xpon_b_cap pon_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ swamps the kick from rst_src
 
 * Drive pre_b
 * Take the sampling rise straight from trk_req through one wide pfet, so that pre_b leads every other edge.
-xpre_p_req pre_b trk_req vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ fast rise into 220 um of precharge gate
-xpre_p_tap pre_b tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds pre_b high until tap1 rises
+xpre_p_req pre_b trk_req pre_src vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ fast rise into 220 um of precharge gate
+xpre_p_tap pre_b tap1 pre_src vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds pre_b high until tap1 rises
 xpre_n_req pre_b trk_req pre_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack of two, fast fall into 220 um of precharge gate
 xpre_n_tap pre_stack tap1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the stack
 xpre_stack_cap vdd pre_stack vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ swamps the kick from tap1 while trk_req is low
+xpre_stack_mim pre_stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ swamps the kick from trk_req while tap1 is high
+xpre_p_pon pre_src pon vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32 $ twice xpre_p_req, keeps the sampling rise fast; cuts both pull-ups at power-up
+xpre_n_pon pre_b pon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pre_b low at power-up only, no speed needed
+xpre_cap pre_b vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ swamps the kick from trk_req while pre_b waits for tap1
 
 * Drive rst
-xrst_n_req rst trk_req vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first edge, 0.17 ns fall at tt
-xrst_n_tap rst tap5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds rst low until tap5 falls
+xrst_n_req rst trk_req rst_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first edge, 0.17 ns fall at tt
+xrst_n_tap rst tap5 rst_src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds rst low until tap5 falls
 xrst_p_req rst trk_req rst_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of two, rst rises last
 xrst_p_tap rst_stack tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the stack
 xrst_stack_cap vss rst_stack vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ swamps the kick from tap5 while trk_req is high
+xrst_n_pon rst_src pon_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times xrst_n_req, keeps the first edge fast; cuts both pull-downs at power-up
+xrst_p_pon rst pon_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds rst high at power-up only, no speed needed
+xrst_cap rst vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ swamps the kick from trk_req on the light rst load
 
 * Put sel next to the output in each trk_gate and trkb_gate stack, so that an unselected channel's tap3 and tap4_inv edges move only the inner node.
 * Drive trk and trkb from inverters, so that sel edges in hold couple only into trk_gate and trkb_gate.

@@ -6,7 +6,7 @@
 .subckt amux_boot in g pw trk trkb vdd vss
 
 * boost capacitor
-xcb t b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF, boost ratio 0.86 to 0.94 over corners and inputs
+xcb t b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF, boost ratio 0.93 to 0.97 over corners and inputs
 
 * top-plate devices in the n-well on t
 xmc t g vdd t sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills Cb during hold
@@ -18,7 +18,7 @@ xmp3 p g t t sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps
 * where the T-switch is about to conduct. It cuts off by itself once g passes vdd - Vt.
 * Its gate follows trkb, not trk: trkb rises 1 ns or more after trk falls, when g is
 * already low, so the gate never sits at ground under a boosted g.
-xmk vdd trkbn g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ g to 1.1 V in under 1 ns
+xmk vdd trkbn g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only charges g to its preset
 xkn trkbn trkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ local trkb inverter, one small gate load
 xkp trkbn trkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice n for balanced edges
 xckb trkbn vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 14 fF, keeps the trkb edge kick on trkbn small
@@ -42,6 +42,8 @@ xmw2 pw trkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * local trk inverter
 xin trkn trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow trkn fall keeps MBG on past the MP1 turn-on; longer kicks trkn above vdd
 xip trkn trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, slows the g and b fall so the well keeps up
+xctrk trk vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ slows the trk edges that undershoot the rails
+xctrkn trkn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from trk on trkn
 
 * estimated wire loads and plate parasitic
 cwg g vss 5f $ estimate
