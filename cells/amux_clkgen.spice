@@ -66,7 +66,7 @@ xpre_p_tap pre_b tap1 pre_src vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 xpre_n_req pre_b trk_req pre_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack of two, fast fall into 220 um of precharge gate
 xpre_n_tap pre_stack tap1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the stack
 xpre_stack_cap vdd pre_stack vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ swamps the kick from tap1 while trk_req is low
-xpre_stack_mim pre_stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ swamps the kick from trk_req while tap1 is high
+xpre_stack_mim pre_stack vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ swamps the kick from trk_req while tap1 is high
 xpre_p_pon pre_src pon vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32 $ twice xpre_p_req, keeps the sampling rise fast; cuts both pull-ups at power-up
 xpre_n_pon pre_b pon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pre_b low at power-up only, no speed needed
 xpre_cap pre_b vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ swamps the kick from trk_req while pre_b waits for tap1

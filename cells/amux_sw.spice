@@ -10,7 +10,7 @@ xcb t b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF, boost ratio 0.93 to 0
 
 * top-plate devices in the n-well on t
 xmc t g vdd t sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills Cb during hold
-xmt g p t t sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ transfer PMOS, long so g ramps slowly and the up-step current through the precharge stays low
+xmt g p t t sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ transfer PMOS, long so g ramps slowly and the up-step current through the precharge stays low
 xmp3 p g t t sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds MT off, long so little of Cb leaks through MP1 into b at track start
 
 * gate preset
@@ -21,7 +21,7 @@ xmp3 p g t t sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps
 xmk vdd trkbn g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only charges g to its preset
 xkn trkbn trkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ local trkb inverter, one small gate load
 xkp trkbn trkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice n for balanced edges
-xckb trkbn vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 14 fF, keeps the trkb edge kick on trkbn small
+xckb trkbn vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 27 fF, keeps the trkb edge kick on trkbn small
 
 * transfer path to the bottom plate
 xmp1 p trk b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starts the transfer with b at ground, narrow so MBG absorbs the charge of p
@@ -44,6 +44,7 @@ xin trkn trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd
 xip trkn trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, slows the g and b fall so the well keeps up
 xctrk trk vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ slows the trk edges that undershoot the rails
 xctrkn trkn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from trk on trkn
+xctrkb trkb vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ keeps the trkb fall from undershooting ground
 
 * estimated wire loads and plate parasitic
 cwg g vss 5f $ estimate

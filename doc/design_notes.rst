@@ -113,7 +113,26 @@ Power-up leaves a negative sample on Ch
 ---------------------------------------
 
 With the pads live at vdd = 0, ``samp`` floats at 0.15 V and ``hold`` at 0 V, so Ch
-starts with -0.15 V across it. When ``rst`` first grounds ``samp``, ``hold`` goes to
--0.15 V, and the first precharge then lifts ``samp`` to vdd + 0.15 V, across the gates
-of MB, MRST and MPB. This is still open: a power-on state that sets both plates of Ch
-before the first track is needed.
+starts with -0.15 V across it. When ``rst`` first grounded ``samp``, ``hold`` went to
+-0.15 V, and the first precharge then lifted ``samp`` to vdd + 0.15 V across the gates
+of MB, MRST and MPB (212 mV of excess at tt, 237 mV at ss_cold). The clock generator
+now has a power-on detector, a long PMOS charging 100 fF, that holds ``pre_b`` low and
+``rst`` high until it trips, 100 to 155 ns after the bench's 100 ns ramp, so Ch
+leaves power-up with vdd across it. Forcing ``pre_b`` alone was not enough, because a
+glitch on ``trk_req`` during the ramp let ``rst`` fall and ``samp`` float again. The
+series devices that cut the normal drivers at power-up kicked their own gates (``pon``
+below ground, ``pon_b`` above vdd) until those nodes got capacitors and wider holding
+devices. The detector only acts on a ramp faster than its own time constant; a supply
+that ramps over microseconds leaves it charged and Ch uninitialised, which has not been
+simulated.
+
+Inverter output kicks
+---------------------
+
+After power-up the worst gate voltages were 60 to 91 mV above the supply, all on
+lightly loaded inverter outputs kicked by their own fast input edges: ``trk`` at its
+fall, ``trkn`` at track start, ``rst``, ``pre_b`` (65 mV from the channel charge of the
+18 um pull-up before ``tap1`` turns the pull-down on), ``pre_stack`` below ground and
+``tap5``. Small MIM capacitors on each of these nodes bring them to about 50 mV. The
+bench's own first-stage inverters, driven by ideal 0.2 ns edges, still kick their
+outputs 73 mV above the supply at ss_cold.
