@@ -135,4 +135,11 @@ fall, ``trkn`` at track start, ``rst``, ``pre_b`` (65 mV from the channel charge
 18 um pull-up before ``tap1`` turns the pull-down on), ``pre_stack`` below ground and
 ``tap5``. Small MIM capacitors on each of these nodes bring them to about 50 mV. The
 bench's own first-stage inverters, driven by ideal 0.2 ns edges, still kick their
-outputs 73 mV above the supply at ss_cold.
+outputs 73 mV above the supply at ss_cold, and the bench's ``trk_req`` driver kicks the
+clock generator's input gates 55 mV over. Making the second bench stage stronger only
+moved the kick onto ``sel`` itself.
+
+The local ``trkb`` inverter added for MK pulled ``trkb`` 53 mV below ground at its
+fall, and needed a capacitor on ``trkb`` too. The up-step overshoot of ``hold`` was
+53 mV at tt with a 1.5 um long transfer PMOS; at 2 um it is 49 mV, and the up-step
+settling error at ss_cold rose from 0.15 to 0.30 mV.

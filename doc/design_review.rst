@@ -47,7 +47,7 @@ covers it is named. The last column says where that cover stands today.
      - MW1 connects B to the p-well, so the well follows B in track and falls with it.
        MW2 and the shunt take over on ``trkb`` after the gate is low.
      - ``stress`` bench prints ``well_forward_mv``
-     - Built; the forward bias is still printed near 0.8 V
+     - Built; the bench prints 0.52 to 0.83 V over the three corners
    * - 4
      - A single precharge PMOS of 100 ohm leaks 0.1 to 0.7 uA from ``hold`` at ff_hot,
        a droop of 4 to 20 mV and HD2 of -42 to -55 dB.

@@ -20,32 +20,32 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 
 ## Results
 
-Every figure below comes from the schematic netlists (transistors of the kit, estimated wire loads and well capacitances), simulated by ngspice under `signoff`. None comes from an extracted layout or from the model, neither of which exists yet. They are from `signoff run signoff/amend_mux.toml` on commit 00e116e (2026-12-24), all on the schematic view.
+Every figure below comes from the schematic netlists (transistors of the kit, estimated wire loads and well capacitances), simulated by ngspice under `signoff`. None comes from an extracted layout or from the model, neither of which exists yet. They are from `signoff run signoff/amend_mux.toml` on commit 0f9f198 (2026-12-24), run by `.ci/run` in a clean clone, all on the schematic view.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical: scan residual, tt at 1.62/1.98 V and -40/85 C | at most 5 mV | 0.035 to 0.046 mV | | | met |
-| function: scan residual | at most 5 mV | 0.047 mV | 0.036 mV | 0.084 mV | met |
-| function_mismatch: scan residual, 5 seeds at tt | at most 5 mV | 0.037 to 0.373 mV | | | met |
-| sfdr | at least 66 dB | 79.9 dB | 81.5 dB | 76.5 dB | met |
-| sfdr_typical_stretch | at least 72 dB | 79.9 dB | | | met (stretch) |
-| crosstalk | at most -70 dB | -121 dB | -145 dB | -118 dB | met |
-| settling | at most 0.5 mV | 0.032 mV | 0.147 mV | 0.444 mV | met |
-| rc_time_constant | at most 5 ns | 2.15 ns | 2.46 ns | 1.94 ns | met |
-| gate_stress | at most 50 mV | 212 mV | 237 mV | 91 mV | open |
+| function_typical: scan residual, tt at 1.62/1.98 V and -40/85 C | at most 5 mV | 0.032 to 0.178 mV | | | met |
+| function: scan residual | at most 5 mV | 0.043 mV | 0.036 mV | 0.060 mV | met |
+| function_mismatch: scan residual, 5 seeds at tt | at most 5 mV | 0.046 to 0.163 mV | | | met |
+| sfdr | at least 66 dB | 80.5 dB | 80.2 dB | 76.7 dB | met |
+| sfdr_typical_stretch | at least 72 dB | 80.5 dB | | | met (stretch) |
+| crosstalk | at most -70 dB | -105 dB | -139 dB | -159 dB | met |
+| settling | at most 0.5 mV | 0.027 mV | 0.305 mV | 0.049 mV | met |
+| rc_time_constant | at most 5 ns | 2.15 ns | 2.47 ns | 1.93 ns | met |
+| gate_stress | at most 50 mV | 49.0 mV | 73.0 mV | 48.5 mV | open |
 | pad_leakage, 85 C | at most 30 nA | 0.10 nA | 0.07 nA | 0.15 nA | met |
-| supply_power | at most 90 uW | 57.4 uW | | | met |
+| supply_power | at most 90 uW | 62.1 uW | | | met |
 | model_agreement | at most 3 dB | | | | open, no model yet |
 | sequencer_bench, sequencer_reset, sequencer_routing, four slacks | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | | | open, not built yet |
-| boost_ratio_low (project row) | at least 0.85 | 0.941 | 0.940 | 0.932 | met |
-| boost_ratio_high (project row) | at most 0.99 | 0.964 | 0.967 | 0.960 | met |
-| clock_gap (project row) | at least 0.5 ns | 1.00 ns | 1.60 ns | 0.60 ns | met |
+| boost_ratio_low (project row) | at least 0.85 | 0.936 | 0.922 | 0.928 | met |
+| boost_ratio_high (project row) | at most 0.99 | 0.962 | 0.964 | 0.958 | met |
+| clock_gap (project row) | at least 0.5 ns | 0.96 ns | 1.60 ns | 0.57 ns | met |
 | well_release (project row) | at least 1 ns | 3.64 ns | 8.68 ns | 1.97 ns | met |
 | hold_nonlinear_cap (project row) | at most 2 fF | 1.71 fF | 1.74 fF | 1.87 fF | met |
 
 Rows marked open are listed with their reason in `signoff/pending`, which CI prints at the end of every run. The project rows cover findings of the design review (doc/design_review.rst) and are judged like the specification's.
 
-The same run also measures the plan's tighter budgets. The track time constant is at most 2.46 ns against a 3 ns budget at ss_cold, supply power is 57.4 uW against 67 uW (sequencer 22.6, clock generator 18.4, channels 12.9, hold stage 3.5), and SFDR at tt is 79.9 dB against the 72 dB target. The budget of no gate above the supply at all is not met (see gate_stress). The hold-phase droop printed by the sfdr bench is at most 0.025 mV.
+The same run also measures the plan's tighter budgets. The track time constant is at most 2.47 ns against a 3 ns budget at ss_cold, supply power is 62.1 uW against 67 uW (sequencer 22.6, clock generator 22.4, channels 13.3, hold stage 3.8), and SFDR at tt is 80.5 dB against the 72 dB target. The budget of no gate above the supply at all is not met (see gate_stress). The hold-phase droop printed by the sfdr bench is at most 0.010 mV, and the largest forward bias of a p-well junction printed by the stress bench is 0.52 to 0.83 V.
 
 ## Getting started
 
