@@ -71,7 +71,7 @@ covers it is named. The last column says where that cover stands today.
      - MPB is sized for its share of the track resistance, with its drains inside the
        fingers. ``cmp_load`` is a dynamic comparator's input in reset, with no bias.
      - ``holdcv`` bench (row hold_nonlinear_cap); ``sfdr`` at every corner
-     - Built; 3.4 fF at tt against the 2 fF budget
+     - Built; 1.7 to 1.9 fF over the three corners
    * - 7
      - At ss_cold ``hold`` spans 0.24 to 1.23 V, where a PMOS input pair biased at 20 uA
        works only below 0.38 V.
