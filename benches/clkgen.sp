@@ -55,6 +55,11 @@ xtrk2_p trk2_inv trk2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xtrk3_sw vss trk3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrk3_n trk3_inv trk3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrk3_p trk3_inv trk3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Add the channel's capacitor on trk
+xtrk0_cap trk0 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrk1_cap trk1 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrk2_cap trk2 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrk3_cap trk3 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * Add estimated wire capacitance
 ctrk0 trk0 0 15f
 ctrk1 trk1 0 15f
@@ -70,6 +75,19 @@ xtrkb2_sw1 vss trkb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xtrkb2_sw2 vss trkb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtrkb3_sw1 vss trkb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrkb3_sw2 vss trkb3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Add the channel's capacitor and local inverter on trkb
+xtrkb0_cap trkb0 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xtrkb0_inv_n trkb0_inv trkb0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrkb0_inv_p trkb0_inv trkb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtrkb1_cap trkb1 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xtrkb1_inv_n trkb1_inv trkb1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrkb1_inv_p trkb1_inv trkb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtrkb2_cap trkb2 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xtrkb2_inv_n trkb2_inv trkb2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrkb2_inv_p trkb2_inv trkb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtrkb3_cap trkb3 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xtrkb3_inv_n trkb3_inv trkb3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrkb3_inv_p trkb3_inv trkb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * Add estimated wire capacitance
 ctrkb0 trkb0 0 15f
 ctrkb1 trkb1 0 15f
