@@ -20,7 +20,7 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 
 ## Results
 
-Every figure below comes from the schematic netlists (transistors of the kit, estimated wire loads and well capacitances), simulated by ngspice under `signoff`. None comes from an extracted layout or from the model, neither of which exists yet. They are from `signoff run signoff/amend_mux.toml` on commit 0f9f198 (2026-12-24), run by `.ci/run` in a clean clone, all on the schematic view.
+Every figure below comes from the schematic netlists (transistors of the kit, estimated wire loads and well capacitances), simulated by ngspice under `signoff`. None comes from an extracted layout or from the model, neither of which exists yet. They are from `signoff run signoff/amend_mux.toml` on commit 573c802 (2026-12-25), run by `.ci/run` in a clean clone, all on the schematic view.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -39,8 +39,8 @@ Every figure below comes from the schematic netlists (transistors of the kit, es
 | sequencer_bench, sequencer_reset, sequencer_routing, four slacks | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | | | open, not built yet |
 | boost_ratio_low (project row) | at least 0.85 | 0.936 | 0.922 | 0.928 | met |
 | boost_ratio_high (project row) | at most 0.99 | 0.962 | 0.964 | 0.958 | met |
-| clock_gap (project row) | at least 0.5 ns | 0.96 ns | 1.60 ns | 0.57 ns | met |
-| well_release (project row) | at least 1 ns | 3.64 ns | 8.68 ns | 1.97 ns | met |
+| clock_gap (project row) | at least 0.5 ns | 0.99 ns | 1.57 ns | 0.60 ns | met |
+| well_release (project row) | at least 1 ns | 3.67 ns | 8.74 ns | 1.99 ns | met |
 | hold_nonlinear_cap (project row) | at most 2 fF | 1.71 fF | 1.74 fF | 1.87 fF | met |
 
 Rows marked open are listed with their reason in `signoff/pending`, which CI prints at the end of every run. The project rows cover findings of the design review (doc/design_review.rst) and are judged like the specification's.
