@@ -3,13 +3,16 @@
 VENV = $(CURDIR)/build/venv
 PYTHON = $(VENV)/bin/python
 SEQ = build/seq
+PYTHON_EXE ?= python3
+export PYTHON_EXE
+GDS = build/gds/amux_sw.gds
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all seq venv test demo signoff clean
+.PHONY: all seq venv layout layout-png test demo signoff clean
 
-all: venv seq
+all: venv seq layout
 
 # Python environment for the benches and tests
 venv: $(VENV)/.done
@@ -26,6 +29,21 @@ $(SEQ)/amux_seq.spice: rtl/amux_seq.sv synth/amux_seq.ys synth/gate_spice.py | v
 	mkdir -p $(SEQ)
 	yosys -q -l $(SEQ)/yosys.log synth/amux_seq.ys
 	$(PYTHON) synth/gate_spice.py $(SEQ)/amux_seq.json $@
+
+# Draw amux_sw, extract it and put back the kit's well junctions. A layout that
+# does not match its schematic leaves no extraction; signoff's lvs check reports it.
+layout:
+	$(PYTHON_EXE) layout/amux_sw.py $(GDS)
+	rm -f build/extracted/amux_sw.spice build/extracted/amux_sw_wells.spice
+	if signoff extract signoff/amux_sw.toml amux_sw -D wells=; then \
+	  $(PYTHON_EXE) layout/amux_sw_wells.py build/extracted/amux_sw.spice $(GDS) build/extracted/amux_sw_wells.spice; \
+	else \
+	  echo "layout: amux_sw does not match its schematic, so it has no extraction"; \
+	fi
+
+# Picture of the drawn cell for the docs
+layout-png: layout
+	$(PYTHON_EXE) layout/amux_sw_png.py $(GDS) doc/amux_sw_layout.png
 
 # Unit tests of the measurements
 test: venv

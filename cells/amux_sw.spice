@@ -45,17 +45,6 @@ xip trkn trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xctrk trk vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ slows the trk edges that undershoot the rails
 xctrkn trkn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from trk on trkn
 xctrkb trkb vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ keeps the trkb fall from undershooting ground
-
-* estimated wire loads and plate parasitic
-cwg g vss 5f $ estimate
-cwt t vss 3f $ estimate
-cwb b vss 8f $ estimate, includes the Cb bottom plate to substrate
-cwp p vss 2f $ estimate
-
-* Well junctions are capacitors here: the kit's parasitic diode models scale their
-* series resistance to picoohms at these areas, and ngspice then solves to a false
-* operating point. Values are the kit's junction capacitance at mid bias.
-cnt t vss 15f $ estimate, n-well on t to substrate, 10 um x 6 um
 .ends amux_boot
 
 * T-switch
@@ -63,7 +52,6 @@ cnt t vss 15f $ estimate, n-well on t to substrate, 10 um x 6 um
 xma in g mid pw sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 160 ohm at tt, half the switch
 xmb mid g samp pw sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 160 ohm at tt, half the switch
 xms mid trkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shunt, isolation only
-cwm mid vss 2f $ estimate
 .ends amux_tsw
 
 * One channel
@@ -71,7 +59,6 @@ cwm mid vss 2f $ estimate
 xboot in g pw trk trkb vdd vss amux_boot
 xtsw in samp g pw trkb vss amux_tsw
 
-* well junctions as capacitors, see amux_boot
-cpw pw vdd 48f $ estimate, p-well to deep n-well, 15 um x 8 um
-cdn vdd vss 60f $ estimate, deep n-well to substrate, 20 um x 12 um
+* The layout (layout/amux_sw.py) supplies the wiring and the well junctions. Its
+* extraction, with the wells at the kit's junction capacitance, is what benches simulate.
 .ends amux_sw

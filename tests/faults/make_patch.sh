@@ -1,20 +1,58 @@
 #!/usr/bin/env bash
-# Rewrite the planted-fault patch against the current amux_sw
+# Rewrite the planted-fault patches against the current amux_sw schematic and layout
 set -euo pipefail
 cd "$(dirname "$0")/../.."
-work=$(mktemp -d)
-mkdir -p "$work/a/cells" "$work/b/cells"
-cp cells/amux_sw.spice "$work/a/cells/"
-sed -e 's/^xmt g p t t \(.*\)\$ .*/xmt g vss t t \1$ transfer PMOS gate grounded, the conventional switch/' \
-  cells/amux_sw.spice > "$work/b/cells/amux_sw.spice"
-cmp -s "$work/a/cells/amux_sw.spice" "$work/b/cells/amux_sw.spice" && { echo "make_patch: no xmt line found"; exit 1; }
-{
-  printf 'Deliberate test bug: the transfer PMOS gate of the bootstrap driver is tied to\n'
-  printf 'ground, as in a conventional bootstrapped switch. Its gate then swings with the\n'
-  printf 'boosted node, and the gate-stress row must fail.\n'
-  printf 'Written by tests/faults/make_patch.sh from cells/amux_sw.spice.\n\n'
-  (cd "$work" && diff -u a/cells/amux_sw.spice b/cells/amux_sw.spice || true) \
-    | sed -e 's|^--- a/cells/amux_sw.spice.*|--- a/cells/amux_sw.spice|' -e 's|^+++ b/cells/amux_sw.spice.*|+++ b/cells/amux_sw.spice|'
-} > tests/faults/conventional_transfer_gate.patch
-rm -rf "$work"
-echo "make_patch: wrote tests/faults/conventional_transfer_gate.patch"
+
+# Write a patch from a header and edited copies of some files
+# usage: write_patch NAME HEADER FILE SED_SCRIPT [FILE SED_SCRIPT ...]
+write_patch() {
+  local name=$1 header=$2
+  shift 2
+  local work
+  work=$(mktemp -d)
+  {
+    printf '%s\n' "$header"
+    while [ $# -gt 0 ]; do
+      local file=$1 script=$2
+      shift 2
+      mkdir -p "$work/a/$(dirname "$file")" "$work/b/$(dirname "$file")"
+      cp "$file" "$work/a/$file"
+      sed -e "$script" "$file" > "$work/b/$file"
+      if cmp -s "$work/a/$file" "$work/b/$file"; then
+        echo "make_patch: $name changes nothing in $file" >&2
+        rm -rf "$work"
+        exit 1
+      fi
+      (cd "$work" && diff -u "a/$file" "b/$file" || true) \
+        | sed -e "s|^--- a/$file.*|--- a/$file|" -e "s|^+++ b/$file.*|+++ b/$file|"
+    done
+  } > "tests/faults/$name.patch"
+  rm -rf "$work"
+  echo "make_patch: wrote tests/faults/$name.patch"
+}
+
+# Transfer PMOS gate on ground, in the schematic and in the layout
+write_patch conventional_transfer_gate \
+"Deliberate test bug: the transfer PMOS gate of the bootstrap driver is tied to
+ground, as in a conventional bootstrapped switch, in the schematic and in the
+layout alike. Its gate then swings with the boosted node, and the gate-stress
+row must fail.
+Written by tests/faults/make_patch.sh from cells/amux_sw.spice and layout/amux_sw.py.
+" \
+  cells/amux_sw.spice \
+  's/^xmt g p t t \(.*\)\$ .*/xmt g vss t t \1$ transfer PMOS gate grounded, the conventional switch/' \
+  layout/amux_sw.py \
+  's/^wire("met1", (PX, 13.6), (PX, p_top), (mt.pin(0)\[0\], p_top))$/wire("met1", (PX, 13.6), (PX, p_top))\
+stack(*mt.pin(0), "li", "met2")\
+wire("met2", mt.pin(0), (VSS_X, p_top), (VSS_X, 15.5))\
+contact("via", VSS_X, 15.5)/'
+
+# T-switch p-well tap strapped to vss
+write_patch pwell_tap_vss \
+"Deliberate test bug: the strap of the T-switch p-well tap runs to the vss line
+beside the deep n-well instead of down to MW2, so the isolated p-well sits on vss
+instead of pw. The layout no longer matches its schematic and lvs must fail.
+Written by tests/faults/make_patch.sh from layout/amux_sw.py.
+" \
+  layout/amux_sw.py \
+  's/^wire("met1", (PW_X, YA + 0.8), (PW_X, mw2.y + mw2.w - 0.2))$/wire("met1", (PW_X, YA + 0.8), (VSS_X, YA + 0.8))/'
