@@ -31,9 +31,11 @@ xi7 trk_s 0 0 vdd vdd trk sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(in) v(xdut.g)
+save v(in) v(xdut.g) v(xdut.xboot.b) v(pre_b)
 let ratio_min = 10
 let ratio_max = 0
+let lag_worst = 0
+let floor_worst = 10
 * An input of 0 stands for the supply itself.
 foreach level 0.4 0.9 1.4 0
   if $level = 0
@@ -42,12 +44,27 @@ foreach level 0.4 0.9 1.4 0
     alterparam input = $level
   end
   reset
-  tran 0.1n 300n 0 0.5n
+  tran 0.1n 302n 0 0.1n
   meas tran boost find v(xdut.g) at=299n
   meas tran level find v(in) at=299n
   meas tran top find v(trk) at=299n
   let ratio = (boost - level) / top
-  echo "input $level: boost ratio $&ratio"
+
+  * Bottom plate at the sampling instant, and its lowest value from the first track on
+  * Read just ahead of the pre_b edge, whose kick moves in and b alike
+  meas tran sampled when v(pre_b)=0.1*top rise=3
+  let ahead = sampled - 0.2e-9
+  meas tran plate find v(xdut.xboot.b) at=$&ahead
+  meas tran source find v(in) at=$&ahead
+  meas tran floor min v(xdut.xboot.b) from=55n to=302n
+  let lag = (plate - source) * 1000
+  echo "input $level: boost ratio $&ratio, b - in at sampling $&lag mV, lowest b $&floor V"
+  if abs(lag) > abs(lag_worst)
+    let lag_worst = lag
+  end
+  if floor < floor_worst
+    let floor_worst = floor
+  end
   if ratio < ratio_min
     let ratio_min = ratio
   end
@@ -57,5 +74,7 @@ foreach level 0.4 0.9 1.4 0
 end
 echo "boost_ratio_min = $&ratio_min"
 echo "boost_ratio_max = $&ratio_max"
+echo "plate_lag_mv = $&lag_worst"
+echo "plate_floor_v = $&floor_worst"
 .endc
 .end

@@ -1,8 +1,8 @@
 * amux_sw bootstrapped channel switch
 
 * Bootstrap driver
-* In track: B follows in through MBB, T = B + Cb charge, g = T through MT.
-* In hold: g, B and pw grounded, Cb recharged to vdd by MC, P tied to T.
+* In track: B follows in through MBB, T = B + Cb charge, g = T through MT and MTF.
+* In hold: g, B and pw grounded, Cb recharged to vdd by MC, P and pf tied to T.
 .subckt amux_boot in g pw trk trkb vdd vss
 
 * boost capacitor
@@ -10,15 +10,24 @@ xcb t b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF, boost ratio 0.93 to 0
 
 * top-plate devices in the n-well on t
 xmc t g vdd t sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills Cb during hold
-xmt g p t t sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ transfer PMOS, long so g ramps slowly and the up-step current through the precharge stays low
+xmt g p t t sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow transfer PMOS, sets the g slope while samp moves, about 0.1 V/ns at tt
 xmp3 p g t t sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds MT off, long so little of Cb leaks through MP1 into b at track start
+
+* fast finish of the boost
+* The charging current of Ch leaves through the precharge switch and lifts hold over
+* vdd, so g ramps slowly through MT while samp moves. Once g passes in + Vt, samp is
+* near the input and MDET pulls pf down to in: MTF then finishes the boost in about
+* a nanosecond, so the switch has its full gate drive for the rest of the track.
+xmtf g pf t t sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast transfer PMOS, g reaches T within 2 ns; narrow, so at track end MD pulls g away from T and MPU can turn it off
+xmpu pf g t t sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds pf on t in hold and while T - g is over Vt; turns MTF off as g falls, before MD drains Cb through it
+xmdet pf g in pw sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so it overcomes MPU only once g is well past in + Vt
 
 * gate preset
 * MK lifts g to about vdd - Vt as track starts, so the slow ramp through MT begins
 * where the T-switch is about to conduct. It cuts off by itself once g passes vdd - Vt.
 * Its gate follows trkb, not trk: trkb rises 1 ns or more after trk falls, when g is
 * already low, so the gate never sits at ground under a boosted g.
-xmk vdd trkbn g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only charges g to its preset
+xmk vdd trkbn g vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, so g gets close to vdd - Vt within 1 ns at ss_cold
 xkn trkbn trkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ local trkb inverter, one small gate load
 xkp trkbn trkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice n for balanced edges
 xckb trkbn vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 27 fF, keeps the trkb edge kick on trkbn small
@@ -28,7 +37,7 @@ xmp1 p trk b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xmp2 p g b pw sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bootstrapped, keeps p on b
 
 * bottom plate
-xmbb in g b pw sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak on purpose, sets the boost ramp; b still reaches in before the track ends at ss
+xmbb in g b pw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ b follows g - Vt while g ramps and settles within 0.2 mV of in at ss_cold
 xmbg b trkn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ grounds b at track end ahead of g, holds b down while MP1 turns on
 
 * cascoded gate pull-down
