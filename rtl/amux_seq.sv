@@ -66,6 +66,10 @@ module amux_seq (
       valid   <= run && (phase_next == PH_HOLD);
 
       // Drop and raise the select
+      // sel changes only in mid-hold: at least one clk period after trk_req
+      // falls and at least one before it rises, also when the scan stops. The
+      // clock generator times each channel's trk and trkb edges from trk_req
+      // and expects sel to be steady around both edges.
       // A select kept through the break phase is kept again here, so a mask
       // change between the two phases cannot switch channels without a gap.
       case (phase_next)
