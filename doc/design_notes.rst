@@ -143,3 +143,55 @@ The local ``trkb`` inverter added for MK pulled ``trkb`` 53 mV below ground at i
 fall, and needed a capacitor on ``trkb`` too. The up-step overshoot of ``hold`` was
 53 mV at tt with a 1.5 um long transfer PMOS; at 2 um it is 49 mV, and the up-step
 settling error at ss_cold rose from 0.15 to 0.30 mV.
+
+Track current against settling at ss_cold
+-----------------------------------------
+
+With ``hold`` pinned to vdd during track, the whole charging current of Ch leaves
+through the precharge pair, and ``hold`` rises above vdd by about 2 pF times the slope
+of ``samp`` times the precharge resistance (176 ohm at tt, about 250 ohm at ss_cold).
+The first cut reached 47 to 50 mV over the supply on ``hold`` during a 0.4 to 1.4 V
+channel step, with 0.31 mV of settling error at ss_cold. The attempts below were run
+on a copy of the settle bench that also saves the driver's nodes (schematic, tt,
+ss_cold and ff_hot); "track overshoot" is the highest ``hold`` over vdd while a channel
+tracks an up-step, "settling" the error of the up-step at ss_cold.
+
+1. A fast finish was added: MDET pulls the gate of a wide transfer PMOS MTF down to the
+   input once g passes the input by a threshold, so g reaches the top plate within
+   about a nanosecond. With the first cut's weak MBB (L = 3 um) the bottom plate stayed
+   the slow part, and the track overshoot was unchanged at 47, 49 and 50 mV.
+2. MBB at L = 0.5 um lets B follow g - Vt, so the ramp is set by MT alone. At
+   L = 2.7 um the ramp was faster than before and the track overshoot rose to 76 to
+   86 mV; at L = 5 um it was 51 to 58 mV and settling at ss_cold grew to 1.26 mV.
+   The waveforms show why: at ss_cold the preset leaves g at 0.7 V, the T-switch only
+   conducts above about 1.2 V (the previous sample of 0.4 V plus its threshold), and
+   the slow ramp spends 8 to 11 ns below that point before ``samp`` moves at all. The
+   clock generator adds 5.8 ns from ``trk_req`` to ``trk`` at ss_cold.
+3. A low-threshold preset device (nfet_01v8_lvt) shortens that dead time, and settling
+   at ss_cold fell to 0.17 to 0.32 mV, but the preset then sits 0.5 to 0.8 V above the
+   switch threshold at tt and ff_hot, and the jump of ``samp`` at track start gave 52
+   to 55 mV at ff_hot. Any preset taken from vdd less a threshold moves the wrong way
+   over the corners: it is lowest at ss_cold, where the switch threshold is highest.
+4. A grid over MT's length (4.5 to 5.5 um), MDET's length (1 to 3 um), MBB's length
+   and the preset's width gave a front from 48 mV with 0.2 mV of settling to 40 to
+   44 mV with 0.9 to 1.8 mV. The point kept is MT at 5 um, MDET at 1.5 um and a
+   standard preset device 3 um wide: track overshoot 44.1, 39.4 and 45.8 mV at tt,
+   ss_cold and ff_hot, settling 0.45 mV at ss_cold (settle bench), 0.002 and 0.034 mV
+   at tt and ff_hot.
+
+The plan's two budgets, 40 mV and 0.25 mV, cannot both be met at ss_cold with this
+precharge: 40 mV allows a ``samp`` slope of 0.08 V/ns there, so a 1 V step moves for
+12.5 ns, and 0.25 mV needs about 15 ns of full gate drive after it (7 time constants
+of 2.2 ns), which with the clock generator's 5.8 ns start leaves no time for the
+dead zone within the 34.6 ns that the channel tracks at ss_cold. The remaining lever
+is the clock generator's start sequence, whose delay stages stretch 2.5 times from
+ff_hot to ss_cold.
+
+A wide MTF drains the boost capacitor at track end
+--------------------------------------------------
+
+With MTF 2 um wide, MDET kept its gate at the input while g was discharged, so MD
+pulled the top plate down through MTF and Cb drove B 55 mV below ground under MBG's
+gate (stress bench, tt, 62.8 mV at ff_hot). MTF is now 0.84 um, so the discharge
+current opens a gap between T and g, and MPU, also 0.84 um, turns MTF off before Cb
+loses its charge. amux_sw's own devices then stay 35.8 mV under the supply at tt.
