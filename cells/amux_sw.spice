@@ -10,7 +10,7 @@ xcb t b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF, boost ratio 0.93 to 0
 
 * top-plate devices in the n-well on t
 xmc t g vdd t sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills Cb during hold
-xmt g p t t sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow transfer PMOS, sets the g slope while samp moves, about 0.1 V/ns at tt
+xmt g p t t sky130_fd_pr__pfet_01v8 w=0.42 l=4.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow transfer PMOS, sets the g slope while samp moves, about 0.1 V/ns at tt
 xmp3 p g t t sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds MT off, long so little of Cb leaks through MP1 into b at track start
 
 * fast finish of the boost

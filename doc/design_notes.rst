@@ -174,10 +174,16 @@ tracks an up-step, "settling" the error of the up-step at ss_cold.
    over the corners: it is lowest at ss_cold, where the switch threshold is highest.
 4. A grid over MT's length (4.5 to 5.5 um), MDET's length (1 to 3 um), MBB's length
    and the preset's width gave a front from 48 mV with 0.2 mV of settling to 40 to
-   44 mV with 0.9 to 1.8 mV. The point kept is MT at 5 um, MDET at 1.5 um and a
-   standard preset device 3 um wide: track overshoot 44.1, 39.4 and 45.8 mV at tt,
-   ss_cold and ff_hot, settling 0.45 mV at ss_cold (settle bench), 0.002 and 0.034 mV
-   at tt and ff_hot.
+   44 mV with 0.9 to 1.8 mV. With MT at 5 um, MDET at 1.5 um and a standard preset
+   device 3 um wide the track overshoot was 44.1, 39.4 and 45.8 mV at tt, ss_cold and
+   ff_hot and settling 0.45 mV at ss_cold (settle bench). Extraction adds capacitance
+   on g and B, which slows the ramp and moves both figures towards more settling
+   error, so MT is kept at 4.6 um: track overshoot 46.8, 42.0 and 47.8 mV, settling
+   0.237 mV at ss_cold (settle bench, schematic).
+5. Delay stages of the clock generator with a res_high_po tail in place of the long
+   NMOS were tried to shorten the 5.8 ns start at ss_cold. The gaps at ss_cold moved
+   by less than 0.3 ns, because the minimum switching devices and the heavy ``pre_b``
+   load, not the tail, set most of each delay, so the change was not kept.
 
 The plan's two budgets, 40 mV and 0.25 mV, cannot both be met at ss_cold with this
 precharge: 40 mV allows a ``samp`` slope of 0.08 V/ns there, so a 1 V step moves for
