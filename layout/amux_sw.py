@@ -1,5 +1,4 @@
-#!/usr/bin/env python3
-"""amux_sw layout"""
+# amux_sw layout
 
 import sys
 from pathlib import Path
@@ -56,6 +55,10 @@ def contact(kind, x, y):
         around("via", x, y, 0.075)
         around("met1", x, y, 0.16)
         around("met2", x, y, 0.16)
+    elif kind == "via_narrow":
+        around("via", x, y, 0.075)
+        around("met1", x, y, 0.16, 0.13)
+        around("met2", x, y, 0.16, 0.13)
     elif kind == "via2":
         around("via2", x, y, 0.1)
         around("met2", x, y, 0.185)
@@ -75,8 +78,8 @@ def stack(x, y, low, high):
         contact(kind, x, y)
 
 
-def licon_row(x0, x1, y, layer_pad=True):
-    """Licons along x from x0 to x1 at height y, 0.34 apart."""
+# Rows and columns of cuts, centred in their span
+def licon_row(x0, x1, y):
     count = max(1, int((x1 - x0 + 0.17 + 1e-6) / 0.34))
     start = grid((x0 + x1) / 2 - (count * 0.34 - 0.17) / 2)
     for i in range(count):
@@ -92,19 +95,11 @@ def licon_column(x, y0, y1, pitch=0.34):
     return start, start + (count - 1) * pitch + CUT
 
 
-def licon_column_cuts(x, y0, y1):
+def mcon_on_licons(x, y0, y1):
     count = int((y1 - y0 + 0.36 - CUT + 1e-6) / 0.36)
     for i in range(count):
         around("mcon", x, y0 + i * 0.36 + CUT / 2, CUT / 2)
     return y0, y1
-
-
-def mcon_column(x, y0, y1):
-    count = max(1, int((y1 - y0 + 0.19 + 1e-6) / 0.36))
-    start = grid((y0 + y1) / 2 - (count * 0.36 - 0.19) / 2)
-    for i in range(count):
-        around("mcon", x, start + i * 0.36 + CUT / 2, CUT / 2)
-    return start, start + count * 0.36 - 0.19
 
 
 # MOS with vertical gates
@@ -125,8 +120,8 @@ class Mos:
             li_low, li_high = min(low - 0.08, y + w / 2 - 0.205), max(high + 0.08, y + w / 2 + 0.205)
             box("li", centre - CUT / 2, li_low, centre + CUT / 2, li_high)
             if net not in li_only:
-                # mcons sit exactly on the licons: Magic splits partly overlapping cuts into slivers
-                mlow, mhigh = licon_column_cuts(centre, low, high)
+                # Put mcons exactly on the licons: Magic splits partly overlapping cuts into slivers
+                mlow, mhigh = mcon_on_licons(centre, low, high)
                 met_low, met_high = min(mlow - 0.06, y + w / 2 - 0.185), max(mhigh + 0.06, y + w / 2 + 0.185)
                 box("met1", centre - 0.115, met_low, centre + 0.115, met_high)
             self.cols.setdefault(net, []).append(centre)
@@ -199,66 +194,81 @@ def label(layer, x, y, text):
     top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
 
 
-# Anchors: lower-left corner of the T-switch diffusion
-XA, YA = 8.5, 6.0
-DNW = (XA - 1.37, YA - 1.37, XA + 8.71, YA + 7.37)
+# Anchors: the T-switch's lower-left corner, the deep n-well and the row of the n-well on t
+XA, YA = 11.2, 6.0
 RING_OUT, RING_IN = 0.4, 1.03
+DNW = (XA - 1.37, YA - 1.37, XA + 8.01, YA + 7.37)
 WELL_GAP = 4.5     # n-well to deep n-well (nwell.7)
 YB = DNW[3] + WELL_GAP
-GX, PX = XA + 2.5, XA + 5.58
-ZB = 0.83         # t-well devices above the gap, clear of the gate bar of MK
+YR = YB + 0.83     # diffusion of the t-well row, with its g bus below it
+X0 = XA - 0.5      # start of the t-well row, above MP1 so p runs straight up
+GX = XA + 2.085    # g trunk, between the two g buses
+PF_X = XA + 4.765  # pf riser on met2, right of every clock line
+CB_X, CB_Y = XA + 9.3, 0.64
+VSS_X = CB_X - 0.6
+VSS_Y = 14.0       # vss line under the substrate devices between the wells
 
 T, B = "top", "bottom"
+MT_L = 4.6
+ROW_FAST = X0 + 3 * SD + 0.5 + MT_L + 0.27   # MTF and MPU after MP3 and MT
+ROW_MC = ROW_FAST + 3 * SD + 0.3 + 0.27
 
 
 def gate(length, side=T, offset=0.0, joined=True):
     return (length, side, offset, joined)
 
 
-# Device table: name, type, x, y, w, gates, source/drain nets left to right
+# Device table: name, type, x, y, w, gates (length, contact side, contact offset), nets left to right
 DEVICES = [
-    # T-switch halves share mid, mirrored about it, so their overlap and junctions match
-    ("xma_xmb", "n", XA, YA, 6.0, [gate(0.15), gate(0.15)], ["samp", "mid", "in"]),
-    # MBB and MP2 share the bottom plate node b
-    ("xmbb_xmp2", "n", XA + 1.6, YA + 5.58, 0.42, [gate(3.0), gate(0.15)], ["in", "b", "p"]),
-    ("xmw1", "n", XA + 6.05, YA + 2.0, 4.0, [gate(0.15)], ["b", "pw"]),
-    # shunt on the mirror axis, out of the deep n-well because its body is the substrate
+    # T-switch halves share mid and are mirrored about it, so overlap and junctions match
+    ("xmb_xma", "n", XA, YA, 6.0, [gate(0.15), gate(0.15)], ["samp", "mid", "in"]),
+    # MP2, MBB and MDET in one diffusion on g, sharing b and in
+    ("xmp2_xmbb_xmdet", "n", XA + 1.6, YA + 5.58, 0.42, [gate(0.15), gate(0.5), gate(1.5)], ["p", "b", "in", "pf"]),
+    ("xmw1", "n", XA + 5.35, YA + 2.0, 4.0, [gate(0.15)], ["b", "pw"]),
+    # shunt on the mirror axis, outside the deep n-well because its body is the substrate
     ("xms", "n", XA + 0.44, DNW[1] - RING_OUT - 0.34 - 1.0, 1.0, [gate(0.15)], ["mid", "vss"]),
-    ("xmw2", "n", XA + 7.16, DNW[1] - RING_OUT - 0.34 - 2.0, 2.0, [gate(0.15)], ["pw", "vss"]),
-    # substrate devices between the two n-wells, on the g trunk
-    ("xmd1", "n", GX - 0.145, 14.5, 2.0, [gate(0.15, B)], ["g", "xd"]),
-    ("xmd2", "n", GX + 0.88, 14.5, 1.0, [gate(0.15)], ["xd", "vss"]),
-    ("xmk", "n", GX - 0.585, 16.9, 0.42, [gate(0.15, T, -0.45)], ["vdd", "g"]),
-    ("xmp1", "n", PX - 0.145, 16.0, 0.42, [gate(0.15, T, 0.6)], ["p", "b"]),
-    ("xmbg", "n", PX + 1.32, 14.5, 2.0, [gate(0.15)], ["b", "vss"]),
-    # n-well on t
-    ("xmt_xmp3", "p", GX - 0.145, YB + ZB, 0.42, [gate(2.0, T, 0.75, False), gate(0.5, B, -0.135, False)], ["g", "t", "p"]),
-    ("xmc", "p", GX - 1.145, YB + ZB, 1.0, [gate(0.15, B)], ["vdd", "t"]),
-    # local clock inverters
-    ("xkn", "n", 1.0, 14.7, 0.42, [gate(0.15)], ["vss", "trkbn"]),
-    ("xkp", "p", 1.0, 18.3, 0.84, [gate(0.15, B)], ["vdd", "trkbn"]),
-    ("xin", "n", 2.6, 14.7, 0.42, [gate(0.7, T, 0.275)], ["vss", "trkn"]),
-    ("xip", "p", 3.15, 18.3, 0.42, [gate(0.15, B)], ["vdd", "trkn"]),
+    ("xmw2", "n", XA + 6.46, DNW[1] - RING_OUT - 0.34 - 2.0, 2.0, [gate(0.15)], ["pw", "vss"]),
+    # substrate devices between the wells: MP1 on the p riser, MK and MD1 on the g trunk
+    ("xmp1", "n", X0, 14.4, 0.42, [gate(0.15, T, 0.3)], ["p", "b"]),
+    ("xmbg", "n", XA + 0.5, 14.4, 2.0, [gate(0.15)], ["b", "vss"]),
+    ("xmk", "n", GX - 0.585, 14.4, 3.0, [gate(0.15, T, -0.3)], ["vdd", "g"]),
+    ("xmd1", "n", GX + 0.415, 14.4, 2.0, [gate(0.15, B)], ["g", "xd"]),
+    ("xmd2", "n", GX + 1.415, 14.4, 1.0, [gate(0.15)], ["xd", "vss"]),
+    # n-well on t: the long MT, the fast pair MTF and MPU, and MC
+    ("xmp3_xmt", "p", X0, YR, 0.42, [gate(0.5, B, 0.06, False), gate(MT_L, T, 0.36 - MT_L / 2, False)], ["p", "t", "g"]),
+    ("xmtf_xmpu", "p", ROW_FAST, YR, 0.84, [gate(0.15, T, -0.255, False), gate(0.15, B, 0.2, False)], ["g", "t", "pf"]),
+    ("xmc", "p", ROW_MC, YR, 1.0, [gate(0.15, B)], ["t", "vdd"]),
+    # local clock inverters, each above its own kick capacitor
+    ("xkn", "n", 3.5, 14.7, 0.42, [gate(0.15, T, -0.3)], ["vss", "trkbn"]),
+    ("xkp", "p", 3.5, 18.3, 0.84, [gate(0.15, B, -0.3)], ["vdd", "trkbn"]),
+    ("xin", "n", 7.2, 14.7, 0.42, [gate(0.7, T, -0.24)], ["vss", "trkn"]),
+    ("xip", "p", 7.75, 18.3, 0.42, [gate(0.15, B, -0.515)], ["vdd", "trkn"]),
 ]
 
-LI_ONLY = {"xmt_xmp3": ("t",), "xmc": ("t",)}
+# Source and drain columns wired on li only
+LI_ONLY = {"xmp3_xmt": ("t",), "xmtf_xmpu": ("t",), "xmc": ("t",)}
 
 dev = {}
 for name, kind, x, y, w, gates, nets in DEVICES:
     dev[name] = Mos(name, kind, x, y, w, gates, nets, LI_ONLY.get(name, ()))
+pair, chain, mw1, ms, mw2 = (dev[n] for n in ("xmb_xma", "xmp2_xmbb_xmdet", "xmw1", "xms", "xmw2"))
+mp1, mbg, mk, md1, md2 = (dev[n] for n in ("xmp1", "xmbg", "xmk", "xmd1", "xmd2"))
+mt, mtf, mc = (dev[n] for n in ("xmp3_xmt", "xmtf_xmpu", "xmc"))
+kn, kp, inv_n, inv_p = (dev[n] for n in ("xkn", "xkp", "xin", "xip"))
 
 # Boost capacitor beside the devices: no MIM edge may cross a well, diffusion, poly, li or met1
-CB_X, CB_Y = XA + 10.8, 0.64
 mim(CB_X, CB_Y, 22.2, 1.2)
-VSS_X = CB_X - 1.1  # vss riser between the deep n-well and Cb
 
-# Kick capacitors on one vss plate, left of the devices
-CAPS = [("trkbn", 10.0, 3.5, 6.35), ("trkn", 7.16, 2.0, 7.05), ("trk", 4.32, 2.0, 7.75), ("trkb", 0.98, 2.5, 5.45)]
-for net, y, side, riser in CAPS:
-    mim(0.34, y, side, 0.6)
-    wire("met4", (0.34 + side / 2, y + side / 2), (riser, y + side / 2))
+# Kick capacitors on one vss plate. trkbn and trkn, the weakly driven ones, sit right under
+# their inverters; trk and trkb rise along the left edge, away from them.
+TRKB_X, TRK_X = 0.45, 1.15
+CAPS = [("trkbn", 2.74, 10.0, 3.5), ("trkn", 7.08, 11.5, 2.0), ("trk", 2.74, 7.16, 2.0), ("trkb", 2.74, 3.82, 2.5)]
+for net, x, y, side in CAPS:
+    mim(x, y, side, 0.6)
+box("met3", 2.6, 3.68, 9.22, 13.64)
+for riser, (net, x, y, side) in ((TRK_X, CAPS[2]), (TRKB_X, CAPS[3])):
+    wire("met4", (x + side / 2, y + side / 2), (riser, y + side / 2))
     contact("via3", riser, y + side / 2)
-box("met3", 0.2, 0.84, 3.98, 13.64)
 
 # Deep n-well, its n-well ring and n-tap ring on vdd
 box("dnwell", *DNW)
@@ -270,184 +280,202 @@ tap("n", x0 + 0.11, y0 + 0.11, x0 + 0.52, y1 - 0.11)
 tap("n", x1 - 0.52, y0 + 0.11, x1 - 0.11, y1 - 0.11)
 tap("n", x0 + 0.11, y0 + 0.11, x1 - 0.11, y0 + 0.52, inset=0.6)
 tap("n", x0 + 0.11, y1 - 0.52, x1 - 0.11, y1 - 0.11, inset=0.6)
-RING_TOP = grid(y1 - 0.315)
-RING_LEFT = grid(x0 + 0.315)
+RING_TOP, RING_LEFT = grid(y1 - 0.315), grid(x0 + 0.315)
 ring_right, ring_bottom = grid(x1 - 0.315), grid(y0 + 0.315)
 wire("li", (RING_LEFT, ring_bottom), (ring_right, ring_bottom), (ring_right, RING_TOP), (RING_LEFT, RING_TOP), (RING_LEFT, ring_bottom))
 
 # p-well tap on pw, right of MW1
-PW_TAP = (XA + 7.1, YA + 0.5, XA + 7.51, YA + 6.0)
+PW_TAP = (XA + 6.4, YA + 0.5, XA + 6.81, YA + 6.0)
 tap("p", *PW_TAP)
 PW_X = grid((PW_TAP[0] + PW_TAP[2]) / 2)
 
 # n-well on t with its tap, and the n-well of the local inverters on vdd
-T_TAP = (GX - 1.0, YB + ZB + 1.5, GX + 3.3, YB + ZB + 1.91)
+T_TAP = (X0 + 0.3, YR + 1.9, ROW_MC + 0.5, YR + 2.31)
 tap("n", *T_TAP)
-box("nwell", GX - 1.325, YB, T_TAP[2] + 0.18, T_TAP[3] + 0.18)
-V_TAP = (1.0, 19.5, 3.88, 19.91)
+box("nwell", X0 - 0.18, YB, mc.x + 0.91, T_TAP[3] + 0.18)
+V_TAP = (3.5, 19.5, 8.48, 19.91)
 tap("n", *V_TAP)
-box("nwell", 0.82, YB + 0.03, 4.06, V_TAP[3] + 0.18)
+box("nwell", 3.32, YB + 0.03, 8.66, V_TAP[3] + 0.18)
 
-# Substrate taps on vss
-RAIL = (4.4, 0.8, 18.4, 1.21)
+# Substrate taps on vss: the bottom rail, one beside MD2 and one under the inverters
+RAIL = (2.4, 0.8, VSS_X + 0.2, 1.21)
 tap("p", *RAIL)
 box("met1", *RAIL)
-mcon_row_y = grid((RAIL[1] + RAIL[3]) / 2)
+RAIL_Y = grid((RAIL[1] + RAIL[3]) / 2)
 for i in range(int((RAIL[2] - RAIL[0] - 0.4) / 0.5)):
-    around("mcon", RAIL[0] + 0.3 + i * 0.5, mcon_row_y, CUT / 2)
-LEFT_TAP = (0.9, 13.9, 3.9, 14.31)
+    around("mcon", RAIL[0] + 0.3 + i * 0.5, RAIL_Y, CUT / 2)
+BAND_TAP = (XA + 4.5, 14.4, XA + 4.91, 16.4)
+tap("p", *BAND_TAP)
+LEFT_TAP = (3.4, 13.9, 7.6, 14.31)
 tap("p", *LEFT_TAP)
-RIGHT_TAP = (PX + 2.32, 14.1, PX + 2.73, 16.5)
-tap("p", *RIGHT_TAP)
-RIGHT_X = grid((RIGHT_TAP[0] + RIGHT_TAP[2]) / 2)
 
-# Gate bus of the T-switch and p-well devices, and the trunk to the n-well on t
-ma, bb, w1 = dev["xma_xmb"], dev["xmbb_xmp2"], dev["xmw1"]
-gy = ma.pin()[1]
-for device in (ma, bb, w1):
+# g: bus over the p-well gates, trunk up between the wells, bus under the t-well row
+GY = pair.pin()[1]
+for device in (pair, chain, mw1):
     contact("mcon", *device.pin())
-wire("met1", (ma.pin()[0], gy), (w1.pin()[0], gy))
-mt, mc = dev["xmt_xmp3"], dev["xmc"]
-gy_top = mc.pin()[1]
-wire("met1", (GX, gy), (GX, gy_top))
-contact("mcon", *mc.pin())
+wire("met1", (pair.pin()[0], GY), (mw1.pin()[0], GY))
+GY_TOP = mc.pin()[1]
+for pin in (mt.pin(0), mtf.pin(1), mc.pin()):
+    contact("mcon", *pin)
+wire("met1", (mt.pin(0)[0], GY_TOP), (mc.pin()[0], GY_TOP))
+for x in (mt.col("g"), mtf.col("g")):
+    wire("met1", (x, GY_TOP), (x, YR + 0.2))
+wire("met1", (GX, GY), (GX, GY_TOP))
+wire("met1", (GX, 16.0), (md1.col("g"), 16.0))
+
+# b: a met3 tongue of the boost capacitor over the p-well, another over MP1 and MBG
+B_LOW, B_HIGH = 11.1, 14.6
+wire("met1", (chain.col("b"), YA + 5.7), (chain.col("b"), B_LOW))
+for x, y in ((chain.col("b"), B_LOW), (mw1.col("b"), B_LOW), (mbg.col("b"), B_HIGH)):
+    stack(x, y, "met1", "met3")
+wire("met3", (chain.col("b"), B_LOW), (CB_X, B_LOW), width=0.5)
+wire("met3", (mbg.col("b"), B_HIGH), (CB_X, B_HIGH), width=0.5)
+wire("met1", (mp1.col("b"), B_HIGH), (mbg.col("b"), B_HIGH))
+
+# in: the MBB/MDET column joins the switch input below the p-well devices
+IN_Y = YA - 0.5
+wire("met1", (chain.col("in"), YA + 5.7), (chain.col("in"), IN_Y), (pair.col("in"), IN_Y), (pair.col("in"), YA + 0.2))
+wire("li", (mw1.col("pw"), YA + 4.0), (PW_X, YA + 4.0))
+
+# p and pf cross the g bus on met2; p then rises on met1 through MP1 to the t-well row
+LINK_Y = YA + 5.79
+contact("via", chain.col("p"), LINK_Y)
+P_JOG = 13.45
+wire("met2", (chain.col("p"), LINK_Y), (chain.col("p"), P_JOG), (mp1.col("p"), P_JOG))
+contact("via", mp1.col("p"), P_JOG)
+P_TOP = mt.pin(1)[1]
+wire("met1", (mp1.col("p"), P_JOG), (mp1.col("p"), P_TOP), (mt.pin(1)[0], P_TOP))
 contact("mcon", *mt.pin(1))
-wire("met1", (mc.pin()[0], gy_top), (mt.pin(1)[0], gy_top))
-wire("met1", (mt.col("g"), gy_top), (mt.col("g"), YB + ZB + 0.2))
+contact("via", PF_X, LINK_Y)
+PF_JOG = YB + 0.1
+wire("met2", (PF_X, LINK_Y), (PF_X, PF_JOG), (mtf.col("pf"), PF_JOG), (mtf.col("pf"), YR + 0.42))
+contact("via", mtf.col("pf"), YR + 0.42)
+PF_TOP = mtf.pin(0)[1]
+wire("met1", (mtf.col("pf"), YR + 0.42), (mtf.col("pf"), PF_TOP), (mtf.pin(0)[0], PF_TOP))
+contact("mcon", *mtf.pin(0))
 
-# Input and bottom plate links inside the p-well
-link_y = YA + 5.79
-wire("met1", (ma.col("in"), link_y), (bb.col("in"), link_y))
-b_y = YA + 5.2
-wire("met1", (bb.col("b"), link_y), (bb.col("b"), b_y), (w1.col("b"), b_y))
-wire("li", (w1.col("pw"), YA + 4.0), (PW_X, YA + 4.0))
-
-# p from MP2 over the gate bus to MP1 and the n-well on t
-contact("via", bb.col("p"), link_y)
-wire("met2", (bb.col("p"), link_y), (bb.col("p"), 13.6), (PX, 13.6))
-contact("via", PX, 13.6)
-p_top = mt.pin(0)[1]
-wire("met1", (PX, 13.6), (PX, p_top), (mt.pin(0)[0], p_top))
-contact("mcon", *mt.pin(0))
-
-# b up to the boost capacitor plate on met3
-md1, md2, mk, mp1, mbg = (dev[n] for n in ("xmd1", "xmd2", "xmk", "xmp1", "xmbg"))
-stack(w1.col("b"), YA + 3.5, "met1", "met3")
-wire("met3", (w1.col("b"), YA + 3.5), (CB_X, YA + 3.5), width=0.5)
-wire("met1", (mp1.col("b"), 16.21), (mbg.col("b"), 16.21))
-stack(mbg.col("b"), 15.0, "met1", "met3")
-wire("met3", (mbg.col("b"), 15.0), (CB_X, 15.0), width=0.5)
-
-# Cascoded pull-down and gate preset on the trunk
-md1_pin = md1.pin()
-wire("li", md1_pin, (md1_pin[0], RING_TOP))
+# Cascoded pull-down and preset
+wire("li", md1.pin(), (md1.pin()[0], RING_TOP))
 wire("met1", (md1.col("xd"), 15.0), (md2.col("xd"), 15.0))
-wire("met1", (mk.col("vdd"), 16.9), (mk.col("vdd"), RING_TOP))
+wire("met1", (mk.col("vdd"), 14.6), (mk.col("vdd"), RING_TOP))
 contact("mcon", mk.col("vdd"), RING_TOP)
 
-# vss: substrate taps and sources
-wire("li", (md2.col("vss"), 14.6), (md2.col("vss"), 14.2), (RIGHT_X, 14.2))
-wire("li", (mbg.col("vss"), 15.5), (RIGHT_X, 15.5))
-contact("mcon", RIGHT_X, 15.5)
-wire("met1", (RIGHT_X, 15.5), (VSS_X, 15.5), (VSS_X, mcon_row_y))
-ms, mw2 = dev["xms"], dev["xmw2"]
-wire("met1", (ms.col("vss"), ms.y + 0.3), (ms.col("vss"), mcon_row_y))
-wire("met1", (mw2.col("vss"), mw2.y + 0.3), (mw2.col("vss"), mcon_row_y))
+# vss between the wells on met2, crossing the trunks, then on met1 to the riser by Cb
+for device in (mbg, md2):
+    wire("met1", (device.col("vss"), 14.6), (device.col("vss"), VSS_Y))
+    contact("via", device.col("vss"), VSS_Y)
+wire("met2", (mbg.col("vss"), VSS_Y), (md2.col("vss"), VSS_Y))
+wire("met1", (md2.col("vss"), VSS_Y), (VSS_X, VSS_Y), (VSS_X, RAIL_Y))
+wire("li", (md2.col("vss"), 14.9), (grid((BAND_TAP[0] + BAND_TAP[2]) / 2), 14.9))
+for device in (ms, mw2):
+    wire("met1", (device.col("vss"), device.y + 0.3), (device.col("vss"), RAIL_Y))
 
 # T-switch terminals leave downwards, away from g
-exit_y = YA - 0.1
-wire("met1", (ma.col("in"), YA + 0.2), (ma.col("in"), exit_y))
-wire("met1", (ma.col("samp"), YA + 0.2), (ma.col("samp"), exit_y))
-for net in ("in", "samp"):
-    contact("via", ma.col(net), exit_y)
-    wire("met2", (ma.col(net), exit_y), (ma.col(net), 0.2))
-wire("met1", (ma.col("mid"), YA + 0.2), (ma.col("mid"), ms.y + ms.w - 0.2))
+SAMP_Y = YA - 0.1
+wire("met1", (pair.col("samp"), YA + 0.2), (pair.col("samp"), SAMP_Y))
+contact("via", pair.col("samp"), SAMP_Y)
+wire("met2", (pair.col("samp"), SAMP_Y), (pair.col("samp"), 0.2))
+contact("via", pair.col("in"), IN_Y)
+wire("met2", (pair.col("in"), IN_Y), (pair.col("in"), 0.2))
+wire("met1", (pair.col("mid"), YA + 0.2), (pair.col("mid"), ms.y + ms.w - 0.2))
 
-# pw down to MW2, trkb to the shunt and the well switch
+# pw down to MW2; trkb on li to the shunt and the well switch
 wire("met1", (PW_X, YA + 0.8), (PW_X, mw2.y + mw2.w - 0.2))
 contact("mcon", PW_X, YA + 0.8)
-trkb_y = ms.pin()[1]
-wire("li", (XA - 0.1, trkb_y), (mw2.pin()[0], trkb_y))
-contact("mcon", XA - 0.1, trkb_y)
-stack(5.45, trkb_y, "met1", "met3")
-wire("met1", (5.45, trkb_y), (XA - 0.1, trkb_y))
+TRKB_Y = ms.pin()[1]
+wire("li", (XA - 0.1, TRKB_Y), (mw2.pin()[0], TRKB_Y))
+contact("mcon", XA - 0.1, TRKB_Y)
+contact("via", XA - 0.8, TRKB_Y)
+wire("met1", (XA - 0.8, TRKB_Y), (XA - 0.1, TRKB_Y))
+wire("met2", (TRKB_X, TRKB_Y), (XA - 0.8, TRKB_Y))
 
-# n-well on t: t on li, its tap, and the stack up to the top plate
-t_link = YB + ZB + 1.185
-wire("li", (mc.col("t"), YB + ZB + 0.9), (mc.col("t"), t_link), (mt.col("t"), t_link), (mt.col("t"), YB + ZB + 0.3))
-t_tap_y = grid((T_TAP[1] + T_TAP[3]) / 2)
-wire("li", (GX + 1.0, t_link), (GX + 1.0, t_tap_y))
-t_x = T_TAP[2] - 0.3
-stack(t_x, t_tap_y, "li", "met4")
-wire("met4", (t_x, t_tap_y), (CB_X + 0.5, t_tap_y))
+# t-well row: t joined on li above the heads, p and pf links on met1 across their t columns
+T_LINK = YR + 1.6
+for device in (mt, mtf, mc):
+    wire("li", (device.col("t"), YR + 0.3), (device.col("t"), T_LINK))
+wire("li", (mt.col("t"), T_LINK), (mc.col("t"), T_LINK))
+T_TAP_Y = grid((T_TAP[1] + T_TAP[3]) / 2)
+wire("li", (X0 + 4.3, T_LINK), (X0 + 4.3, T_TAP_Y))
+T_STACK = mc.col("t") - 0.4
+stack(T_STACK, T_TAP_Y, "li", "met4")
+wire("met4", (T_STACK, T_TAP_Y), (CB_X + 0.5, T_TAP_Y))
 
 # Supply rail and vdd taps
 VDD_Y = 22.1
-box("met1", 0.2, VDD_Y - 0.2, CB_X - 0.6, VDD_Y + 0.2)
-wire("met1", (mc.col("vdd"), YB + ZB + 0.9), (mc.col("vdd"), VDD_Y))
-v_tap_y = grid((V_TAP[1] + V_TAP[3]) / 2)
-contact("mcon", 2.2, v_tap_y)
-wire("met1", (2.2, v_tap_y), (2.2, VDD_Y))
-kn, kp, inn, ip = dev["xkn"], dev["xkp"], dev["xin"], dev["xip"]
-wire("li", (kp.col("vdd"), 19.0), (kp.col("vdd"), v_tap_y))
-wire("li", (ip.col("vdd"), 18.6), (ip.col("vdd"), v_tap_y))
+box("met1", 0.2, VDD_Y - 0.2, VSS_X, VDD_Y + 0.2)
+wire("met1", (mc.col("vdd"), YR + 0.9), (mc.col("vdd"), VDD_Y))
+V_TAP_Y = grid((V_TAP[1] + V_TAP[3]) / 2)
+contact("mcon", 6.0, V_TAP_Y)
+wire("met1", (6.0, V_TAP_Y), (6.0, VDD_Y))
+wire("li", (kp.col("vdd"), 19.0), (kp.col("vdd"), V_TAP_Y))
+wire("li", (inv_p.col("vdd"), 18.6), (inv_p.col("vdd"), V_TAP_Y))
 wire("met1", (RING_LEFT, VDD_Y), (RING_LEFT, RING_TOP))
 contact("mcon", RING_LEFT, RING_TOP)
 
-# Local inverters: inputs on li between the gate bars, outputs on met1
+# Local inverters: inputs on li between the gate bars, kept 0.3 um clear of the output columns
 wire("li", kn.pin(), kp.pin())
-wire("li", inn.pin(), ip.pin())
-wire("li", (kn.col("vss"), 14.8), (kn.col("vss"), 14.1))
-wire("li", (inn.col("vss"), 14.8), (inn.col("vss"), 14.1))
+wire("li", inv_n.pin(), inv_p.pin())
+for device in (kn, inv_n):
+    wire("li", (device.col("vss"), 14.8), (device.col("vss"), 14.1))
 wire("met1", (kn.col("trkbn"), 14.9), (kn.col("trkbn"), 19.0))
-wire("met1", (inn.col("trkn"), 14.9), (inn.col("trkn"), 18.5))
-stack(2.0, 14.105, "li", "met3")
-box("met3", 1.75, 13.5, 2.25, 14.4)
-stack(4.6, mcon_row_y, "met1", "met3")
-wire("met3", (3.9, mcon_row_y), (4.6, mcon_row_y), width=0.5)
+wire("met1", (inv_n.col("trkn"), 14.9), (inv_n.col("trkn"), 18.5))
+stack(6.6, 14.105, "li", "met3")
+box("met3", 6.35, 13.5, 6.85, 14.4)
+stack(6.6, RAIL_Y, "met1", "met3")
+box("met3", 6.35, 0.755, 6.85, 3.8)
 
-# Clock lines on met2 across the band between the wells
-trkb_port = 17.2
-wire("li", (kn.pin()[0], trkb_port), (0.6, trkb_port))
-stack(0.6, trkb_port, "li", "met2")
-wire("met2", (0.6, trkb_port), (5.45, trkb_port))
-contact("via2", 5.45, trkb_port)
-wire("met3", (5.45, trkb_port), (5.45, 0.98 + 1.25))
+# trkbn and trkn drop straight onto their kick capacitors
+KICK_Y = 15.35
+for x, cap_top in ((kn.col("trkbn"), 13.5), (inv_n.col("trkn"), 13.5)):
+    stack(x, KICK_Y, "met1", "met4")
+    wire("met4", (x, KICK_Y), (x, cap_top - 0.5))
 
-trk_y = mp1.pin()[1]
-wire("li", (inn.pin()[0], trk_y), (2.9, trk_y))
-stack(2.9, trk_y, "li", "met2")
-stack(*mp1.pin(), "li", "met2")
-wire("met2", (0.2, trk_y), (mp1.pin()[0], trk_y))
-contact("via2", 7.75, trk_y)
-wire("met3", (7.75, trk_y), (7.75, 4.32 + 1.0))
+# Clock lines on met2 between the wells, with vdd shields between trk, trkn and trkbn
+TRK_Y, SHIELD_A, TRKN_Y, SHIELD_B, TRKBN_Y = 15.9, 16.425, 16.95, 17.34, mk.pin()[1]
+TRKB_PORT = 17.2
+stack(kn.pin()[0], TRKB_PORT, "li", "met2")
+wire("met2", (TRKB_X, TRKB_PORT), (kn.pin()[0], TRKB_PORT))
+contact("via2", TRKB_X, TRKB_PORT)
+wire("met3", (TRKB_X, TRKB_PORT), (TRKB_X, TRKB_Y))
+contact("via2", TRKB_X, TRKB_Y)
 
-trkn_y = md2.pin()[1]
-stack(inn.col("trkn"), trkn_y, "met1", "met2")
-stack(*md2.pin(), "li", "met2")
-stack(*mbg.pin(), "li", "met2")
-wire("met2", (inn.col("trkn"), trkn_y), (mbg.pin()[0], trkn_y), mbg.pin())
-contact("via2", 7.05, trkn_y)
-wire("met3", (7.05, trkn_y), (7.05, 7.16 + 1.0))
+stack(inv_n.pin()[0], TRK_Y, "li", "met2")
+wire("li", inv_n.pin(), (inv_n.pin()[0], TRK_Y), width=0.25)
+wire("met1", mp1.pin(), (mp1.pin()[0], TRK_Y))
+contact("mcon", *mp1.pin())
+contact("via", mp1.pin()[0], TRK_Y)
+wire("met2", (TRK_X, TRK_Y), (mp1.pin()[0], TRK_Y))
+contact("via2", TRK_X, TRK_Y)
+wire("met3", (TRK_X, TRK_Y), (TRK_X, CAPS[2][2] + 1.0))
 
-trkbn_y = mk.pin()[1]
-stack(kn.col("trkbn"), trkbn_y, "met1", "met2")
-stack(*mk.pin(), "li", "met2")
-wire("met2", (kn.col("trkbn"), trkbn_y), (mk.pin()[0], trkbn_y))
-contact("via2", 6.35, trkbn_y)
-wire("met3", (6.35, trkbn_y), (6.35, 10.0 + 1.75))
+for device in (mbg, md2):
+    contact("mcon", *device.pin())
+    wire("met1", device.pin(), (device.pin()[0], TRKN_Y))
+for x in (inv_n.col("trkn"), mbg.pin()[0], md2.pin()[0]):
+    contact("via_narrow", x, TRKN_Y)
+wire("met2", (inv_n.col("trkn"), TRKN_Y), (md2.pin()[0], TRKN_Y))
+
+contact("mcon", *mk.pin())
+contact("via_narrow", *mk.pin())
+contact("via_narrow", kn.col("trkbn"), TRKBN_Y)
+wire("met2", (kn.col("trkbn"), TRKBN_Y), (mk.pin()[0], TRKBN_Y))
+
+wire("met2", (4.4, SHIELD_A), (XA + 4.3, SHIELD_A), width=0.2)
+wire("met2", (4.4, SHIELD_B), (XA + 1.2, SHIELD_B), width=0.2)
+for y in (SHIELD_A, SHIELD_B):
+    contact("via_narrow", RING_LEFT, y)
 
 # Ports
-label("met2", ma.col("in"), 0.35, "in")
-label("met2", ma.col("samp"), 0.35, "samp")
-label("met2", 0.35, trk_y, "trk")
-label("met2", 0.6, trkb_port, "trkb")
+label("met2", pair.col("in"), 0.35, "in")
+label("met2", pair.col("samp"), 0.35, "samp")
+label("met2", TRK_X + 0.5, TRK_Y, "trk")
+label("met2", TRKB_X + 0.5, TRKB_PORT, "trkb")
 label("met1", 1.0, VDD_Y, "vdd")
-label("met1", RAIL[0] + 0.2, mcon_row_y, "vss")
+label("met1", RAIL[0] + 0.2, RAIL_Y, "vss")
 
 # Well names, by their flattened net names, for the junction capacitance script
 label("nwell", RING_LEFT, YA, "vdd")
-label("nwell", 2.0, V_TAP[1], "vdd")
+label("nwell", 4.0, V_TAP[1], "vdd")
 label("nwell", T_TAP[0] + 0.2, T_TAP[1], "xboot_t")
 label("pwell", PW_X, YA, "pw")
 

@@ -42,10 +42,11 @@ Written by tests/faults/make_patch.sh from cells/amux_sw.spice and layout/amux_s
   cells/amux_sw.spice \
   's/^xmt g p t t \(.*\)\$ .*/xmt g vss t t \1$ transfer PMOS gate grounded, the conventional switch/' \
   layout/amux_sw.py \
-  's/^wire("met1", (PX, 13.6), (PX, p_top), (mt.pin(0)\[0\], p_top))$/wire("met1", (PX, 13.6), (PX, p_top))\
-stack(*mt.pin(0), "li", "met2")\
-wire("met2", mt.pin(0), (VSS_X, p_top), (VSS_X, 15.5))\
-contact("via", VSS_X, 15.5)/'
+  's/^wire("met1", (mp1.col("p"), P_JOG), (mp1.col("p"), P_TOP), (mt.pin(1)\[0\], P_TOP))$/wire("met1", (mp1.col("p"), P_JOG), (mp1.col("p"), P_TOP))\
+wire("met1", mt.pin(1), (mt.pin(1)[0], 21.5))\
+contact("via", mt.pin(1)[0], 21.5)\
+wire("met2", (mt.pin(1)[0], 21.5), (VSS_X, 21.5), (VSS_X, VSS_Y))\
+contact("via", VSS_X, VSS_Y)/'
 
 # T-switch p-well tap strapped to vss
 write_patch pwell_tap_vss \
