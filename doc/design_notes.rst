@@ -201,3 +201,39 @@ pulled the top plate down through MTF and Cb drove B 55 mV below ground under MB
 gate (stress bench, tt, 62.8 mV at ff_hot). MTF is now 0.84 um, so the discharge
 current opens a gap between T and g, and MPU, also 0.84 um, turns MTF off before Cb
 loses its charge. amux_sw's own devices then stay 35.8 mV under the supply at tt.
+
+Partly overlapping licon and mcon split local interconnect in Magic
+-------------------------------------------------------------------
+
+The first draw of amux_sw put licons at a 0.34 um pitch and mcons at 0.36 um in the
+same source and drain columns. KLayout's deck passed it, but Magic's full rules
+reported 30 li.3 spacing errors, 5 nm slivers where a licon and an mcon overlapped
+in part. Magic holds both cuts as contact types on the li plane and cuts the column
+into pieces where they differ. The columns now use a 0.36 um pitch for both, with
+every mcon exactly on a licon, and both decks are clean.
+
+Clock coupling onto trkn in the first floorplan of amux_sw
+----------------------------------------------------------
+
+The first floorplan stacked the four kick capacitors in one column and brought their
+top plates up on four met3 risers 0.4 um apart, next to met2 clock lines across the
+band between the wells. Magic found 1.95 fF between ``trk`` and ``trkn``, 1.12 fF
+between ``trkb`` and ``trkbn`` and 0.87 fF between ``trkn`` and ``trkbn``. The rising
+``trk`` then kicked ``trkn``, the weakly driven gate of MD2 and MBG, to 1.905 V, and
+the stress bench on the extraction gave 104.9 mV over the supply at tt (MD2
+gate-drain, first-cut driver). The redraw puts ``ckb`` and ``ctrkn`` directly under
+their inverters, brings only ``trk`` and ``trkb`` up the left edge and runs vdd
+shields between the met2 clock lines. The couplings fell to 0.20, 0.13 and 0.30 fF,
+and the stress bench gave 51.4 mV at tt (driver with the fast finish, MT at 4.6 um,
+extracted), where the worst of amux_sw's own devices is MP1 at 51.2 mV.
+
+The estimated loads held the schematic's stress margin
+------------------------------------------------------
+
+With the estimated wire loads and well capacitors taken out of amux_sw, the
+schematic of the first-cut driver reached 157.5 mV over the supply at tt (stress
+bench, MP2 gate-source), against 49.0 mV with them. The extraction now supplies
+these loads, and the kit's junction values put back about 14 fF on ``pw`` and 7 fF on
+``t`` that Magic's well capacitance leaves out. A schematic edited after the layout
+is drawn must therefore be judged on its extraction, since the schematic alone no
+longer carries any load on these nodes.

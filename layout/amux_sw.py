@@ -102,7 +102,7 @@ def mcon_on_licons(x, y0, y1):
     return y0, y1
 
 
-# MOS with vertical gates
+# MOS with vertical gates, a contact column beside each and a poly bar per group of gates
 class Mos:
     def __init__(self, name, kind, x, y, w, gates, nets, li_only=()):
         self.name, self.x, self.y, self.w = name, x, y, w
@@ -256,11 +256,11 @@ mp1, mbg, mk, md1, md2 = (dev[n] for n in ("xmp1", "xmbg", "xmk", "xmd1", "xmd2"
 mt, mtf, mc = (dev[n] for n in ("xmp3_xmt", "xmtf_xmpu", "xmc"))
 kn, kp, inv_n, inv_p = (dev[n] for n in ("xkn", "xkp", "xin", "xip"))
 
-# Boost capacitor beside the devices: no MIM edge may cross a well, diffusion, poly, li or met1
+# Place Cb beside the devices, since no MIM edge may cross a well, diffusion, tap, poly, li or met1
 mim(CB_X, CB_Y, 22.2, 1.2)
 
-# Kick capacitors on one vss plate. trkbn and trkn, the weakly driven ones, sit right under
-# their inverters; trk and trkb rise along the left edge, away from them.
+# Put the kick capacitors on one vss plate. ckb and ctrkn sit right under their inverters, so
+# the weakly driven trkbn and trkn stay short. trk and trkb rise along the left edge.
 TRKB_X, TRK_X = 0.45, 1.15
 CAPS = [("trkbn", 2.74, 10.0, 3.5), ("trkn", 7.08, 11.5, 2.0), ("trk", 2.74, 7.16, 2.0), ("trkb", 2.74, 3.82, 2.5)]
 for net, x, y, side in CAPS:
@@ -270,7 +270,7 @@ for riser, (net, x, y, side) in ((TRK_X, CAPS[2]), (TRKB_X, CAPS[3])):
     wire("met4", (x + side / 2, y + side / 2), (riser, y + side / 2))
     contact("via3", riser, y + side / 2)
 
-# Deep n-well, its n-well ring and n-tap ring on vdd
+# Draw the deep n-well with its n-well ring and n-tap ring on vdd
 box("dnwell", *DNW)
 x0, y0, x1, y1 = DNW
 ring = db.Region(db.Box(*(round(v * 1000) for v in (x0 - RING_OUT, y0 - RING_OUT, x1 + RING_OUT, y1 + RING_OUT))))
@@ -284,12 +284,12 @@ RING_TOP, RING_LEFT = grid(y1 - 0.315), grid(x0 + 0.315)
 ring_right, ring_bottom = grid(x1 - 0.315), grid(y0 + 0.315)
 wire("li", (RING_LEFT, ring_bottom), (ring_right, ring_bottom), (ring_right, RING_TOP), (RING_LEFT, RING_TOP), (RING_LEFT, ring_bottom))
 
-# p-well tap on pw, right of MW1
+# Tap the p-well on pw beside MW1, within 8 um of every n-diffusion in it (LU.2.1)
 PW_TAP = (XA + 6.4, YA + 0.5, XA + 6.81, YA + 6.0)
 tap("p", *PW_TAP)
 PW_X = grid((PW_TAP[0] + PW_TAP[2]) / 2)
 
-# n-well on t with its tap, and the n-well of the local inverters on vdd
+# Draw the n-well on t and the inverters' n-well on vdd, both 4.5 um clear of the deep n-well
 T_TAP = (X0 + 0.3, YR + 1.9, ROW_MC + 0.5, YR + 2.31)
 tap("n", *T_TAP)
 box("nwell", X0 - 0.18, YB, mc.x + 0.91, T_TAP[3] + 0.18)
@@ -297,7 +297,7 @@ V_TAP = (3.5, 19.5, 8.48, 19.91)
 tap("n", *V_TAP)
 box("nwell", 3.32, YB + 0.03, 8.66, V_TAP[3] + 0.18)
 
-# Substrate taps on vss: the bottom rail, one beside MD2 and one under the inverters
+# Tap the substrate to vss along the bottom rail, beside MD2 and under the inverters
 RAIL = (2.4, 0.8, VSS_X + 0.2, 1.21)
 tap("p", *RAIL)
 box("met1", *RAIL)
@@ -309,7 +309,7 @@ tap("p", *BAND_TAP)
 LEFT_TAP = (3.4, 13.9, 7.6, 14.31)
 tap("p", *LEFT_TAP)
 
-# g: bus over the p-well gates, trunk up between the wells, bus under the t-well row
+# Wire g on met1 only: a bus over the p-well gates, a trunk between the wells, a bus under the t-well row
 GY = pair.pin()[1]
 for device in (pair, chain, mw1):
     contact("mcon", *device.pin())
@@ -323,7 +323,7 @@ for x in (mt.col("g"), mtf.col("g")):
 wire("met1", (GX, GY), (GX, GY_TOP))
 wire("met1", (GX, 16.0), (md1.col("g"), 16.0))
 
-# b: a met3 tongue of the boost capacitor over the p-well, another over MP1 and MBG
+# Reach b with met3 tongues of Cb's bottom plate, one over the p-well and one over MP1 and MBG
 B_LOW, B_HIGH = 11.1, 14.6
 wire("met1", (chain.col("b"), YA + 5.7), (chain.col("b"), B_LOW))
 for x, y in ((chain.col("b"), B_LOW), (mw1.col("b"), B_LOW), (mbg.col("b"), B_HIGH)):
@@ -332,12 +332,14 @@ wire("met3", (chain.col("b"), B_LOW), (CB_X, B_LOW), width=0.5)
 wire("met3", (mbg.col("b"), B_HIGH), (CB_X, B_HIGH), width=0.5)
 wire("met1", (mp1.col("b"), B_HIGH), (mbg.col("b"), B_HIGH))
 
-# in: the MBB/MDET column joins the switch input below the p-well devices
+# Join the MBB and MDET column to the switch input below the p-well, away from g
 IN_Y = YA - 0.5
 wire("met1", (chain.col("in"), YA + 5.7), (chain.col("in"), IN_Y), (pair.col("in"), IN_Y), (pair.col("in"), YA + 0.2))
+
+# Tie MW1's source to the p-well tap
 wire("li", (mw1.col("pw"), YA + 4.0), (PW_X, YA + 4.0))
 
-# p and pf cross the g bus on met2; p then rises on met1 through MP1 to the t-well row
+# Cross the g bus with p and pf on met2. p rises on met1 through MP1, pf stays on met2 right of the clocks
 LINK_Y = YA + 5.79
 contact("via", chain.col("p"), LINK_Y)
 P_JOG = 13.45
@@ -354,13 +356,13 @@ PF_TOP = mtf.pin(0)[1]
 wire("met1", (mtf.col("pf"), YR + 0.42), (mtf.col("pf"), PF_TOP), (mtf.pin(0)[0], PF_TOP))
 contact("mcon", *mtf.pin(0))
 
-# Cascoded pull-down and preset
+# Tie the cascode gate and the preset drain to the ring on vdd
 wire("li", md1.pin(), (md1.pin()[0], RING_TOP))
 wire("met1", (md1.col("xd"), 15.0), (md2.col("xd"), 15.0))
 wire("met1", (mk.col("vdd"), 14.6), (mk.col("vdd"), RING_TOP))
 contact("mcon", mk.col("vdd"), RING_TOP)
 
-# vss between the wells on met2, crossing the trunks, then on met1 to the riser by Cb
+# Collect vss between the wells on met2 under the trunks, then on met1 to the riser by Cb
 for device in (mbg, md2):
     wire("met1", (device.col("vss"), 14.6), (device.col("vss"), VSS_Y))
     contact("via", device.col("vss"), VSS_Y)
@@ -370,7 +372,7 @@ wire("li", (md2.col("vss"), 14.9), (grid((BAND_TAP[0] + BAND_TAP[2]) / 2), 14.9)
 for device in (ms, mw2):
     wire("met1", (device.col("vss"), device.y + 0.3), (device.col("vss"), RAIL_Y))
 
-# T-switch terminals leave downwards, away from g
+# Take the T-switch terminals out downwards, away from g
 SAMP_Y = YA - 0.1
 wire("met1", (pair.col("samp"), YA + 0.2), (pair.col("samp"), SAMP_Y))
 contact("via", pair.col("samp"), SAMP_Y)
@@ -379,7 +381,7 @@ contact("via", pair.col("in"), IN_Y)
 wire("met2", (pair.col("in"), IN_Y), (pair.col("in"), 0.2))
 wire("met1", (pair.col("mid"), YA + 0.2), (pair.col("mid"), ms.y + ms.w - 0.2))
 
-# pw down to MW2; trkb on li to the shunt and the well switch
+# Run pw down to MW2, and trkb on li to the shunt and the well switch
 wire("met1", (PW_X, YA + 0.8), (PW_X, mw2.y + mw2.w - 0.2))
 contact("mcon", PW_X, YA + 0.8)
 TRKB_Y = ms.pin()[1]
@@ -389,7 +391,7 @@ contact("via", XA - 0.8, TRKB_Y)
 wire("met1", (XA - 0.8, TRKB_Y), (XA - 0.1, TRKB_Y))
 wire("met2", (TRKB_X, TRKB_Y), (XA - 0.8, TRKB_Y))
 
-# t-well row: t joined on li above the heads, p and pf links on met1 across their t columns
+# Join t on li above the t-well row and lift it to Cb's top plate on met4
 T_LINK = YR + 1.6
 for device in (mt, mtf, mc):
     wire("li", (device.col("t"), YR + 0.3), (device.col("t"), T_LINK))
@@ -400,7 +402,7 @@ T_STACK = mc.col("t") - 0.4
 stack(T_STACK, T_TAP_Y, "li", "met4")
 wire("met4", (T_STACK, T_TAP_Y), (CB_X + 0.5, T_TAP_Y))
 
-# Supply rail and vdd taps
+# Draw the vdd rail and tie the n-taps to it
 VDD_Y = 22.1
 box("met1", 0.2, VDD_Y - 0.2, VSS_X, VDD_Y + 0.2)
 wire("met1", (mc.col("vdd"), YR + 0.9), (mc.col("vdd"), VDD_Y))
@@ -412,25 +414,27 @@ wire("li", (inv_p.col("vdd"), 18.6), (inv_p.col("vdd"), V_TAP_Y))
 wire("met1", (RING_LEFT, VDD_Y), (RING_LEFT, RING_TOP))
 contact("mcon", RING_LEFT, RING_TOP)
 
-# Local inverters: inputs on li between the gate bars, kept 0.3 um clear of the output columns
+# Wire the inverter inputs on li between the gate bars, 0.3 um clear of the outputs
 wire("li", kn.pin(), kp.pin())
 wire("li", inv_n.pin(), inv_p.pin())
 for device in (kn, inv_n):
     wire("li", (device.col("vss"), 14.8), (device.col("vss"), 14.1))
 wire("met1", (kn.col("trkbn"), 14.9), (kn.col("trkbn"), 19.0))
 wire("met1", (inv_n.col("trkn"), 14.9), (inv_n.col("trkn"), 18.5))
+
+# Tie the kick capacitors' vss plate to the tap under the inverters and to the rail
 stack(6.6, 14.105, "li", "met3")
 box("met3", 6.35, 13.5, 6.85, 14.4)
 stack(6.6, RAIL_Y, "met1", "met3")
 box("met3", 6.35, 0.755, 6.85, 3.8)
 
-# trkbn and trkn drop straight onto their kick capacitors
+# Drop trkbn and trkn straight onto their kick capacitors
 KICK_Y = 15.35
 for x, cap_top in ((kn.col("trkbn"), 13.5), (inv_n.col("trkn"), 13.5)):
     stack(x, KICK_Y, "met1", "met4")
     wire("met4", (x, KICK_Y), (x, cap_top - 0.5))
 
-# Clock lines on met2 between the wells, with vdd shields between trk, trkn and trkbn
+# Run the clock lines on met2 between the wells, with vdd shields between trk, trkn and trkbn
 TRK_Y, SHIELD_A, TRKN_Y, SHIELD_B, TRKBN_Y = 15.9, 16.425, 16.95, 17.34, mk.pin()[1]
 TRKB_PORT = 17.2
 stack(kn.pin()[0], TRKB_PORT, "li", "met2")
@@ -465,7 +469,7 @@ wire("met2", (4.4, SHIELD_B), (XA + 1.2, SHIELD_B), width=0.2)
 for y in (SHIELD_A, SHIELD_B):
     contact("via_narrow", RING_LEFT, y)
 
-# Ports
+# Label the ports
 label("met2", pair.col("in"), 0.35, "in")
 label("met2", pair.col("samp"), 0.35, "samp")
 label("met2", TRK_X + 0.5, TRK_Y, "trk")
@@ -473,7 +477,7 @@ label("met2", TRKB_X + 0.5, TRKB_PORT, "trkb")
 label("met1", 1.0, VDD_Y, "vdd")
 label("met1", RAIL[0] + 0.2, RAIL_Y, "vss")
 
-# Well names, by their flattened net names, for the junction capacitance script
+# Name the wells by their flattened nets for layout/amux_sw_wells.py
 label("nwell", RING_LEFT, YA, "vdd")
 label("nwell", 4.0, V_TAP[1], "vdd")
 label("nwell", T_TAP[0] + 0.2, T_TAP[1], "xboot_t")

@@ -1,5 +1,4 @@
-#!/usr/bin/env python3
-"""amux_sw layout picture"""
+# amux_sw layout picture
 
 import os
 import sys

@@ -1,5 +1,4 @@
-#!/usr/bin/env python3
-"""amux_sw well junctions"""
+# amux_sw well junctions
 
 import argparse
 import re
@@ -45,6 +44,7 @@ class Junction:
     nwell_perimeter: float = 0.0  # um of its outer edge
 
     def kit(self):
+        # Grade area and sidewall apart, C0 / (1 + V / pb)^m
         cj, mj, pb, cjsw, mjsw, php = KIT[self.kind]
         value = self.area * cj / (1 + self.bias / pb) ** mj + self.perimeter * cjsw / (1 + self.bias / php) ** mjsw
         if self.nwell_area or self.nwell_perimeter:

@@ -1,5 +1,4 @@
-#!/usr/bin/env python3
-"""Well geometry with known areas for the junction test"""
+# Well geometry with known areas for the junction test
 
 import sys
 

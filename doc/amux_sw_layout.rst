@@ -1,0 +1,73 @@
+amux_sw layout
+==============
+
+.. image:: amux_sw_layout.png
+
+amux_sw, one channel's bootstrap driver and T-switch, is drawn by the klayout.db
+script ``layout/amux_sw.py``. The cell is 42.64 um by 22.89 um (976 um2). Cb, the
+boost capacitor, is one 22.2 um cap_mim_m3_1 on the right. It sits beside the devices
+because no MIM edge may cross a well, diffusion, tap, poly, li or met1.
+
+Floorplan
+---------
+
+The T-switch halves MA and MB share ``mid`` and are mirrored about it, so their
+overlap and junctions match. MA, MB, MBB, MP2, MDET and MW1 sit in one isolated
+p-well, tapped to ``pw`` beside MW1, inside a deep n-well whose n-well ring carries an
+n-tap ring on vdd. The shunt MS lies on the mirror axis below the deep n-well, because
+its body is the substrate. ``in`` and ``samp`` leave the T-switch downwards on met2,
+and ``g`` runs on met1 along the top of the p-well and straight up between the wells,
+so the boosted gate stays away from both.
+
+The n-well on ``t`` (MT, MP3, MTF, MPU and MC) is a row 4.5 um above the deep n-well.
+The substrate devices on ``g``, ``b`` and the clocks (MK, MD1, MD2, MP1, MBG) fill the
+band between the two wells. The local inverters sit at the left, each above its own
+kick capacitor, so the weakly driven ``trkn`` and ``trkbn`` stay short. ``trk`` and
+``trkb`` rise along the left edge to their capacitors, and vdd shields on met2 run
+between the clock lines.
+
+The table of devices at the top of the script gives each device's place, gates and
+nets. A device is added with one row there and its wires below.
+
+Building
+--------
+
+``make layout`` writes ``build/gds/amux_sw.gds``, extracts it with
+``signoff extract`` and writes ``build/extracted/amux_sw_wells.spice``, the netlist
+that every bench simulates. A layout that does not match its schematic leaves no
+extraction, and signoff's lvs check names the difference. ``make layout-png``
+redraws the picture above.
+
+Well junctions
+--------------
+
+Magic's kit rules charge each well 120 aF/um2 of area and no perimeter.
+``layout/amux_sw_wells.py`` takes that capacitance out of Magic's netlist and puts
+in the kit's junction diodes at tt, from the wells drawn in the GDS. Each value is
+the zero-bias junction graded as C0 / (1 + V / pb)^m, for the area and the sidewall
+apart, at the bias below. The wells are named by text on the n-well and p-well label
+layers.
+
+============================  =============  ============  ========================
+Junction                      Area aF/um2    Sidewall      Reverse bias
+                                             aF/um
+============================  =============  ============  ========================
+p-well to deep n-well         382.4          374.3         1.35 V, between 1.8 V in
+                                                           hold and 0.9 V in track
+n-well on t to substrate      90.0           582.2         2.2 V, between 1.8 V in
+                                                           hold and 2.6 V in track
+deep n-well to substrate      77.43          816.64        1.8 V
+n-well on vdd to substrate    90.0           582.2         1.8 V
+============================  =============  ============  ========================
+
+The grading exponents are those of the kit's models (mj 0.340, 0.451 and 0.49 for the
+areas, mjsw 0.234, 0.243 and 0.200 for the sidewalls). Temperature and the process
+corners do not change these values.
+
+Checks
+------
+
+``signoff run signoff/amux_sw.toml`` runs the kit's KLayout deck and Magic's rules,
+netgen's match, the extraction and the sw_track bench, whose track time constant
+must stay within 5 ns. The planted fault ``tests/faults/pwell_tap_vss.patch``
+straps the p-well tap to vss and must fail lvs.
