@@ -10,7 +10,7 @@ xcb t b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF, boost ratio 0.93 to 0
 
 * top-plate devices in the n-well on t
 xmc t g vdd t sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills Cb during hold
-xmt g p t t sky130_fd_pr__pfet_01v8 w=0.42 l=4.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow transfer PMOS, sets the g slope while samp moves, about 0.1 V/ns at tt
+xmt g p t t sky130_fd_pr__pfet_01v8 w=0.42 l=4.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow transfer PMOS, sets the g slope while samp moves, about 0.15 V/ns at tt on the extraction
 xmp3 p g t t sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds MT off, long so little of Cb leaks through MP1 into b at track start
 
 * fast finish of the boost
@@ -29,7 +29,7 @@ xmdet pf g in pw sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.4
 * already low, so the gate never sits at ground under a boosted g.
 xmk vdd trkbn g vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, so g gets close to vdd - Vt within 1 ns at ss_cold
 xkn trkbn trkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ local trkb inverter, one small gate load
-xkp trkbn trkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice n for balanced edges
+xkp trkbn trkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, so the preset of g rises more slowly and kicks p less over vdd
 xckb trkbn vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 27 fF, keeps the trkb edge kick on trkbn small
 
 * transfer path to the bottom plate

@@ -237,3 +237,19 @@ these loads, and the kit's junction values put back about 14 fF on ``pw`` and 7 
 ``t`` that Magic's well capacitance leaves out. A schematic edited after the layout
 is drawn must therefore be judged on its extraction, since the schematic alone no
 longer carries any load on these nodes.
+
+Extraction moves the ramp and the kick on p
+-------------------------------------------
+
+On the first extracted amux_sw (stress bench, tt) the transfer gate p was kicked
+51 mV over vdd under MP1's grounded gate while MK presets g, because the drawn p has
+less capacitance to ground than the 2 fF estimate and 0.45 fF of wiring to g, and
+the track overshoot on ``hold`` was 51.4 mV, against 46.8 mV on the schematic. MT at
+4.8 um and a 0.3 um long pull-up in the local ``trkb`` inverter, which slows the
+preset of g, bring both under the limit: ``hold`` 49.4, 45.4 and 49.5 mV, amux_sw's
+own devices at most 47.7 mV (MP1 at ff_hot), settling 0.35 mV at ss_cold, all on the
+extraction. A shorter MP3 (0.25 um) removed the kick on p at tt but its gate contact
+does not fit beside MT's in the drawn row, and a longer or narrower MK does not fit
+beside MD1 and the clock lines, so neither was kept. At ff_hot the preset of g lies
+0.5 V above the switch threshold, and the jump of ``samp`` it causes sets the 49.5 mV
+there; the track overshoot and settling trade as described above.

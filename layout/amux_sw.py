@@ -209,7 +209,7 @@ VSS_X = CB_X - 0.6
 VSS_Y = 14.0       # vss line under the substrate devices between the wells
 
 T, B = "top", "bottom"
-MT_L = 4.6
+MT_L = 4.8
 ROW_FAST = X0 + 3 * SD + 0.5 + MT_L + 0.27   # MTF and MPU after MP3 and MT
 ROW_MC = ROW_FAST + 3 * SD + 0.3 + 0.27
 
@@ -240,7 +240,7 @@ DEVICES = [
     ("xmc", "p", ROW_MC, YR, 1.0, [gate(0.15, B)], ["t", "vdd"]),
     # local clock inverters, each above its own kick capacitor
     ("xkn", "n", 3.5, 14.7, 0.42, [gate(0.15, T, -0.3)], ["vss", "trkbn"]),
-    ("xkp", "p", 3.5, 18.3, 0.84, [gate(0.15, B, -0.3)], ["vdd", "trkbn"]),
+    ("xkp", "p", 3.5, 18.3, 0.84, [gate(0.3, B, -0.3)], ["vdd", "trkbn"]),
     ("xin", "n", 7.2, 14.7, 0.42, [gate(0.7, T, -0.24)], ["vss", "trkn"]),
     ("xip", "p", 7.75, 18.3, 0.42, [gate(0.15, B, -0.515)], ["vdd", "trkn"]),
 ]
