@@ -32,9 +32,10 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Whole multiplexer at typical, with its held samples
+# One scan at 1.8 V and 27 C, without the rows' other supplies, temperatures and seeds
 demo: all
-	signoff sim signoff/amend_mux.toml scan --corner tt
-	cat build/signoff/amend_mux.sim.scan/spec/scan/tt/post.log
+	signoff sim signoff/amend_mux.toml scan --corner tt --samples 0 --at vdd=1.8 --at temp=27 -j 1
+	cat build/signoff/amend_mux.sim.scan/spec/scan/*/post.log
 
 # Every configuration in signoff/, stopping at a failed verdict
 signoff: all

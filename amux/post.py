@@ -12,9 +12,27 @@ from amux.rawfile import read_raw
 from amux.record import MeasureError
 from amux.settling import tail_time_constant
 from amux.spectrum import sfdr_db, tone_db
-from amux.stress import parse_listing, scan, well_forward_bias
+from amux.stress import (
+    COMPARATOR,
+    HAND_MADE,
+    KIT_LOGIC,
+    STIMULUS,
+    block_of,
+    group_of,
+    in_switch,
+    operation_start,
+    parse_listing,
+    scan,
+    scan_groups,
+    well_forward_bias,
+    worst_of,
+)
 
-SCAN_INPUTS = (0.45, 0.75, 1.05, 1.35)
+# Uneven steps, so a reordered scan cannot fit a straight line
+SCAN_INPUTS = (0.42, 0.61, 1.07, 1.38)
+NOMINAL_GAIN = 0.985
+GAIN_TOLERANCE = 0.03
+INTERCEPT_LIMIT = 0.05
 RECORD = 128
 WARMUP = 8
 SIGNAL_BIN = 13
@@ -80,9 +98,30 @@ def post_scan(folder, vdd):
         raise MeasureError(f"the scan reached channels {sorted(set(channels.tolist()))} only")
 
     fit = line_residual(inputs, samples.values)
-    figure("gain", -fit.slope)
+    gain = -fit.slope
+    pedestal = fit.intercept - vdd
+
+    # Channel offset: spread of the channels' mean residuals from the common line
+    means = [float(np.mean(fit.residuals[channels == channel])) for channel in range(len(SCAN_INPUTS))]
+    for channel, mean in enumerate(means):
+        print(f"channel {channel}: mean residual {mean * 1e3:+.4f} mV")
+
+    figure("gain", gain)
+    figure("pedestal_mv", pedestal * 1e3)
+    figure("intercept_error_mv", abs(pedestal) * 1e3)
+    figure("channel_offset_mv", (max(means) - min(means)) * 1e3)
     figure("samples", samples.values.size)
     figure("max_residual_mv", fit.max_abs_residual * 1e3)
+
+    # Void the run when the line is not the multiplexer's
+    # A stuck or reordered output can still lie on a straight line.
+    if abs(gain / NOMINAL_GAIN - 1) > GAIN_TOLERANCE:
+        raise MeasureError(f"gain {gain:.4f} is not within {GAIN_TOLERANCE:.0%} of {NOMINAL_GAIN}")
+    if abs(pedestal) > INTERCEPT_LIMIT:
+        raise MeasureError(
+            f"intercept {fit.intercept:.4f} V is {pedestal * 1e3:+.1f} mV from vdd {vdd:.3f} V, "
+            f"more than {INTERCEPT_LIMIT * 1e3:.0f} mV"
+        )
 
 
 # SFDR of the held sine
@@ -144,15 +183,47 @@ def post_settle(folder, vdd):
 def post_stress(folder, vdd):
     devices = parse_listing((folder / "listing.txt").read_text())
     data = read_raw(folder / "stress.raw")
-    result = scan(devices, data, vdd)
-    print(f"worst device {result.device}, {result.pair}, {result.worst_v:.4f} V at {result.time * 1e9:.3f} ns")
     figure("devices", len(devices))
-    figure("excess_mv", result.excess_mv)
-    well = well_forward_bias(devices, data)
-    if well.none:
-        raise MeasureError("no device sits in an isolated p-well")
-    print(f"p-well forward bias {well.worst_v:.4f} V on {well.device} {well.terminal} at {well.time * 1e9:.3f} ns")
-    figure("well_forward_mv", well.worst_v * 1e3)
+
+    # Report the worst device of each group and block
+    groups = scan_groups(devices, data, vdd)
+    for name in (HAND_MADE, KIT_LOGIC, COMPARATOR):
+        if name not in groups:
+            raise MeasureError(f"the listing holds no {name} devices")
+    hand_made = [device for device in devices if group_of(device) == HAND_MADE]
+    blocks = scan_groups(hand_made, data, vdd, block_of)
+    for name, result in sorted(groups.items()) + sorted(blocks.items()):
+        print(
+            f"{name}: {result.excess_mv:+.1f} mV on {result.device}, {result.pair}, "
+            f"{result.worst_v:.4f} V at {result.time * 1e9:.3f} ns"
+        )
+
+    # Count the IP and its load; the bench's own stimulus cells are information
+    counted = worst_of(groups, (HAND_MADE, KIT_LOGIC, COMPARATOR))
+    print(f"worst device {counted.device}, {counted.pair}, {counted.worst_v:.4f} V at {counted.time * 1e9:.3f} ns")
+    figure("excess_mv", counted.excess_mv)
+    figure("hand_made_excess_mv", groups[HAND_MADE].excess_mv)
+    figure("sequencer_excess_mv", groups[KIT_LOGIC].excess_mv)
+    if STIMULUS in groups:
+        figure("stimulus_excess_mv", groups[STIMULUS].excess_mv)
+
+    # Every channel's switch on its own
+    switches = [device for device in devices if in_switch(device)]
+    if not switches:
+        raise MeasureError("the listing holds no amux_sw devices")
+    switch = scan(switches, data, vdd)
+    print(f"worst switch device {switch.device}, {switch.pair}, {switch.worst_v:.4f} V at {switch.time * 1e9:.3f} ns")
+    figure("switch_excess_mv", switch.excess_mv)
+
+    # Split the p-well bias at the first track request
+    start = operation_start(data, vdd)
+    print(f"operation starts at the first trk_req rise, {start * 1e9:.3f} ns")
+    for label, window in (("powerup", (None, start)), ("operating", (start, None))):
+        well = well_forward_bias(devices, data, *window)
+        if well.none:
+            raise MeasureError("no device sits in an isolated p-well")
+        print(f"p-well forward bias, {label}: {well.worst_v:.4f} V on {well.device} {well.terminal} at {well.time * 1e9:.3f} ns")
+        figure(f"well_forward_{label}_mv", well.worst_v * 1e3)
 
 
 POSTS = {

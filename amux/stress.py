@@ -13,6 +13,17 @@ N_PREFIXES = ("nshort", "nfet", "nlowvt", "nhv", "ntvnative", "nvhv", "nmos")
 P_PREFIXES = ("pshort", "pfet", "plowvt", "phv", "phighvt", "pvhv", "pmos")
 GROUND = "0"
 GATE_PAIRS = ("source", "drain", "bulk")
+DUT = "xdut"
+LOAD = "xload"
+SEQUENCER = "xseq"
+SWITCH = "xsw"
+CHANNEL = re.compile(r"^xch\d+$")
+BLOCKS = {"xclkgen": "clock generator", "xhold": "hold"}
+HAND_MADE = "hand-made"
+KIT_LOGIC = "sequencer"
+COMPARATOR = "comparator load"
+STIMULUS = "stimulus"
+REQUEST = ("trk_req", f"{DUT}.trk_req")
 
 
 class ListingError(MeasureError):
@@ -52,6 +63,42 @@ class WellResult(NamedTuple):
     @property
     def none(self):
         return self.checked == 0
+
+
+def instance_path(device):
+    # Drop the leading "m" and the kit's own device at the end
+    return device.name.split(".")[1:-1]
+
+
+def group_of(device):
+    path = instance_path(device)
+    if not path:
+        return STIMULUS
+    if path[0] == LOAD:
+        return COMPARATOR
+    if path[0] != DUT:
+        return STIMULUS
+    return KIT_LOGIC if SEQUENCER in path[1:] else HAND_MADE
+
+
+def block_of(device):
+    group = group_of(device)
+    if group != HAND_MADE:
+        return group
+    for segment in instance_path(device)[1:]:
+        if segment in BLOCKS:
+            return BLOCKS[segment]
+        if CHANNEL.match(segment):
+            return "channels"
+    return "other"
+
+
+def in_switch(device):
+    # Every device of amux_sw, in any channel
+    path = instance_path(device)
+    if group_of(device) != HAND_MADE:
+        return False
+    return any(CHANNEL.match(segment) and path[index + 1 : index + 2] == [SWITCH] for index, segment in enumerate(path))
 
 
 def polarity_of(model):
@@ -165,6 +212,31 @@ def device_list(devices):
     return devices
 
 
+def request_vector(vectors):
+    for node in REQUEST:
+        for key in (f"v({node})", node):
+            if key in vectors:
+                return as_vector(vectors[key], key)
+    raise MeasureError(f"no vector for the track request ({' or '.join(REQUEST)})")
+
+
+def operation_start(vectors, supply):
+    # Operation begins at the first track request; before it the IP is powering up
+    time = as_time(vectors["time"])
+    request = request_vector(vectors)
+    if request.size != time.size:
+        raise MeasureError(f"trk_req: {request.size} points against {time.size} time points")
+    threshold = as_number(supply, "supply") / 2
+    above = np.flatnonzero(request > threshold)
+    rising = above[above > 0]
+    rising = rising[request[rising - 1] <= threshold]
+    if rising.size == 0:
+        raise MeasureError("trk_req never rises through half the supply")
+    index = int(rising[0])
+    fraction = (threshold - request[index - 1]) / (request[index] - request[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
 def scan(devices, vectors, supply):
     supply = as_number(supply, "supply")
     if supply <= 0:
@@ -185,21 +257,47 @@ def scan(devices, vectors, supply):
     return StressResult(value, name, pair, float(voltages.time[index]), (value - supply) * 1000.0, supply)
 
 
-def well_forward_bias(devices, vectors):
+def well_forward_bias(devices, vectors, start=None, stop=None):
     devices = device_list(devices)
     wells = [device for device in devices if device.polarity == "n" and device.bulk != GROUND]
     voltages = node_voltages(wells, vectors)
     if not wells:
         return WellResult(None, None, None, None, 0)
 
+    # Keep the time points inside the window
+    time = voltages.time
+    inside = np.ones(time.size, dtype=bool)
+    if start is not None:
+        inside &= time >= as_number(start, "start")
+    if stop is not None:
+        inside &= time < as_number(stop, "stop")
+    points = np.flatnonzero(inside)
+    if points.size == 0:
+        raise MeasureError("the window holds no time point")
+
     worst = (-np.inf, None, None, 0)
     for device in wells:
         bulk = voltages[device.bulk]
         for terminal, node in (("source", device.source), ("drain", device.drain)):
-            bias = bulk - voltages[node]
+            bias = (bulk - voltages[node])[points]
             index = int(np.argmax(bias))
             if bias[index] > worst[0]:
-                worst = (float(bias[index]), device.name, terminal, index)
+                worst = (float(bias[index]), device.name, terminal, int(points[index]))
 
     value, name, terminal, index = worst
-    return WellResult(value, name, terminal, float(voltages.time[index]), len(wells))
+    return WellResult(value, name, terminal, float(time[index]), len(wells))
+
+
+def scan_groups(devices, vectors, supply, pick=group_of):
+    devices = device_list(devices)
+    members = {}
+    for device in devices:
+        members.setdefault(pick(device), []).append(device)
+    return {name: scan(group, vectors, supply) for name, group in members.items()}
+
+
+def worst_of(results, names):
+    present = [results[name] for name in names if name in results]
+    if not present:
+        raise MeasureError(f"no devices in {', '.join(names)}")
+    return max(present, key=lambda result: result.worst_v)

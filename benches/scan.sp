@@ -8,10 +8,11 @@ amux_top round-robin scan
 vdd vdd 0 {vdd}
 
 * pads through 100 ohm sources
-vs0 s0 0 0.45
-vs1 s1 0 0.75
-vs2 s2 0 1.05
-vs3 s3 0 1.35
+* Uneven steps leave a large residual if the channel order is wrong.
+vs0 s0 0 0.42
+vs1 s1 0 0.61
+vs2 s2 0 1.07
+vs3 s3 0 1.38
 rs0 s0 pad0 100
 rs1 s1 pad1 100
 rs2 s2 pad2 100
@@ -39,7 +40,7 @@ xload hold vdd 0 cmp_load
 .control
 set num_threads=1
 save v(hold) v(xdut.trk_req) v(ch_id0) v(ch_id1) v(valid)
-tran 0.1n 1150n 0 0.2n
+tran 0.1n 870n 0 0.2n
 let trk_req = v(xdut.trk_req)
 let hold = v(hold)
 let ch_id0 = v(ch_id0)

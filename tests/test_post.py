@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from amux import MeasureError
-from amux.post import DROOP_DELAY, post_scan, post_settle, post_sfdr, post_xtalk
+from amux.post import DROOP_DELAY, SCAN_INPUTS, post_scan, post_settle, post_sfdr, post_stress, post_xtalk
 
 VDD = 1.8
 PERIOD = 100e-9
@@ -19,8 +19,8 @@ ID_DELAY = 1e-9
 UNIT = 10e-12
 COARSE = 1e-9
 FINE = 0.05e-9
-SCAN_INPUTS = (0.45, 0.75, 1.05, 1.35)
 GAIN = 0.98
+PEDESTAL = 8e-3
 WARMUP = 8
 RECORD = 128
 SIGNAL_BIN = 13
@@ -125,47 +125,150 @@ def run(post, folder, capsys, *names):
     return found
 
 
-def scan_record(channels, offsets=None, swap=False):
+def scan_record(channels, offsets=None, swap=False, gain=GAIN, pedestal=PEDESTAL, vdd=VDD, reported=None):
     inputs = np.array([SCAN_INPUTS[channel] for channel in channels])
-    held = VDD - GAIN * inputs
+    held = vdd + pedestal - gain * inputs
     for index, offset in (offsets or {}).items():
         held[index] += offset
-    channels = list(channels) + [channels[-1]]
-    low = [channel & 1 for channel in channels]
-    high = [channel >> 1 for channel in channels]
+
+    # Channel numbers as ch_id reports them, which a wiring fault can differ from
+    reported = list(reported or channels) + [(reported or channels)[-1]]
+    low = [channel & 1 for channel in reported]
+    high = [channel >> 1 for channel in reported]
     if swap:
         low, high = high, low
     return bench(held, logic={"v(ch_id0)": low, "v(ch_id1)": high}), inputs, held
 
 
-def fitted_residual_mv(inputs, held):
+def fitted_line(inputs, held):
     slope, intercept = np.polyfit(inputs, held, 1)
-    return float(np.max(np.abs(held - (slope * inputs + intercept)))) * 1e3
+    return slope, intercept, held - (slope * inputs + intercept)
+
+
+def fitted_residual_mv(inputs, held):
+    return float(np.max(np.abs(fitted_line(inputs, held)[2]))) * 1e3
 
 
 ROUNDS = [0, 1, 2, 3] * 2
+SCAN_FIGURES = ("gain", "pedestal_mv", "intercept_error_mv", "channel_offset_mv", "samples", "max_residual_mv")
 
 
-def test_scan_offset_matches_line_fit(tmp_path, capsys):
+def test_scan_inputs_are_uneven():
+    steps = np.diff(SCAN_INPUTS)
+    print(f"scan inputs {SCAN_INPUTS}, steps {np.round(steps, 3)}")
+    assert min(SCAN_INPUTS) >= 0.4 and max(SCAN_INPUTS) <= 1.4
+    assert np.all(steps > 0)
+    assert np.ptp(steps) > 0.1
+    assert abs(steps[0] - steps[-1]) > 0.1
+
+
+def test_scan_known_answer(tmp_path, capsys):
     data, inputs, held = scan_record(ROUNDS, {5: 0.8e-3})
     write_raw(tmp_path / "scan.raw", data)
-    found = run(post_scan, tmp_path, capsys, "gain", "samples", "max_residual_mv")
-    expected = fitted_residual_mv(inputs, held)
-    print(f"line fit gives {expected:.5f} mV")
+    found = run(post_scan, tmp_path, capsys, *SCAN_FIGURES)
+    slope, intercept, residuals = fitted_line(inputs, held)
+    expected = float(np.max(np.abs(residuals))) * 1e3
+    print(f"line fit gives {expected:.5f} mV, slope {slope:.5f}, intercept {intercept:.5f} V")
     assert found["samples"] == len(ROUNDS)
-    assert found["gain"] == pytest.approx(GAIN, abs=1e-3)
+    assert found["gain"] == pytest.approx(-slope, abs=1e-6)
+    assert found["gain"] == pytest.approx(GAIN, abs=2e-3)
+    assert found["pedestal_mv"] == pytest.approx((intercept - VDD) * 1e3, abs=1e-3)
+    assert found["pedestal_mv"] == pytest.approx(PEDESTAL * 1e3, abs=0.5)
+    assert found["intercept_error_mv"] == pytest.approx(found["pedestal_mv"], abs=1e-9)
     assert found["max_residual_mv"] == pytest.approx(expected, abs=0.01)
     assert 0.5 < found["max_residual_mv"] < 0.8
 
 
-def test_scan_swapped_bits_give_large_residual(tmp_path, capsys):
-    data, inputs, held = scan_record(ROUNDS, {5: 0.8e-3}, swap=True)
+def test_scan_negative_pedestal(tmp_path, capsys):
+    data, inputs, held = scan_record(ROUNDS, pedestal=-21e-3)
     write_raw(tmp_path / "scan.raw", data)
-    found = run(post_scan, tmp_path, capsys, "max_residual_mv")
-    straight = fitted_residual_mv(inputs, held)
-    print(f"swapped bits give {found['max_residual_mv']:.3f} mV against {straight:.3f} mV")
+    found = run(post_scan, tmp_path, capsys, "pedestal_mv", "intercept_error_mv")
+    assert found["pedestal_mv"] == pytest.approx(-21.0, abs=1e-3)
+    assert found["intercept_error_mv"] == pytest.approx(21.0, abs=1e-3)
+
+
+def test_scan_uses_the_supply(tmp_path, capsys):
+    data, _, _ = scan_record(ROUNDS, vdd=1.62)
+    write_raw(tmp_path / "scan.raw", data)
+    post_scan(tmp_path, 1.62)
+    found = figures(capsys)
+    assert found["pedestal_mv"] == pytest.approx(PEDESTAL * 1e3, abs=1e-3)
+
+    # The same record judged against 1.98 V lies 352 mV off
+    with pytest.raises(MeasureError, match="intercept"):
+        post_scan(tmp_path, 1.98)
+
+
+def test_scan_stuck_output_fails(tmp_path, capsys):
+    data, _, _ = scan_record(ROUNDS, gain=0.0)
+    write_raw(tmp_path / "scan.raw", data)
+    with pytest.raises(MeasureError, match="gain"):
+        post_scan(tmp_path, VDD)
+    found = figures(capsys)
+    assert found["gain"] == pytest.approx(0.0, abs=1e-9)
+    assert found["max_residual_mv"] < 1e-6
+
+
+@pytest.mark.parametrize("reported", [[3, 2, 1, 0] * 2, [1, 0, 3, 2] * 2])
+def test_scan_reordered_channels_fail(tmp_path, capsys, reported):
+    data, _, _ = scan_record(ROUNDS, reported=reported)
+    write_raw(tmp_path / "scan.raw", data)
+    with pytest.raises(MeasureError):
+        post_scan(tmp_path, VDD)
+    found = figures(capsys)
+    print(f"order {reported[:4]}: gain {found['gain']:.4f}, residual {found['max_residual_mv']:.2f} mV")
     assert found["max_residual_mv"] > 10.0
-    assert abs(found["max_residual_mv"] - straight) > 1.0
+
+
+def test_scan_swapped_bits_fail(tmp_path, capsys):
+    data, inputs, held = scan_record(ROUNDS, swap=True)
+    write_raw(tmp_path / "scan.raw", data)
+    with pytest.raises(MeasureError):
+        post_scan(tmp_path, VDD)
+    found = figures(capsys)
+    print(f"swapped bits give {found['max_residual_mv']:.3f} mV")
+    assert found["max_residual_mv"] > 10.0
+
+
+@pytest.mark.parametrize("gain, passes", [(0.95, False), (0.96, True), (1.01, True), (1.02, False)])
+def test_scan_gain_window(tmp_path, capsys, gain, passes):
+    data, _, _ = scan_record(ROUNDS, gain=gain)
+    write_raw(tmp_path / "scan.raw", data)
+    if passes:
+        found = run(post_scan, tmp_path, capsys, "gain")
+        assert found["gain"] == pytest.approx(gain, abs=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="gain"):
+            post_scan(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("pedestal, passes", [(45e-3, True), (-45e-3, True), (55e-3, False), (-55e-3, False)])
+def test_scan_intercept_window(tmp_path, capsys, pedestal, passes):
+    data, _, _ = scan_record(ROUNDS, pedestal=pedestal)
+    write_raw(tmp_path / "scan.raw", data)
+    if passes:
+        found = run(post_scan, tmp_path, capsys, "intercept_error_mv")
+        assert found["intercept_error_mv"] == pytest.approx(45.0, abs=1e-3)
+    else:
+        with pytest.raises(MeasureError, match="intercept"):
+            post_scan(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_scan_channel_offset_known_answer(tmp_path, capsys, sign):
+    # Offsets orthogonal to the line, so the fit leaves them whole
+    raw = sign * np.array([1.2e-3, 0.0, -0.4e-3, 0.0])
+    design = np.column_stack([np.ones(4), SCAN_INPUTS])
+    pattern = raw - design @ np.linalg.lstsq(design, raw, rcond=None)[0]
+    offsets = {index: pattern[channel] for index, channel in enumerate(ROUNDS)}
+    data, inputs, held = scan_record(ROUNDS, offsets)
+    write_raw(tmp_path / "scan.raw", data)
+    found = run(post_scan, tmp_path, capsys, "channel_offset_mv", "gain", "pedestal_mv")
+    print(f"channel offsets {np.round(pattern * 1e3, 4)} mV")
+    assert found["channel_offset_mv"] == pytest.approx(np.ptp(pattern) * 1e3, abs=1e-6)
+    assert found["channel_offset_mv"] == pytest.approx(0.9934, abs=1e-3)
+    assert found["gain"] == pytest.approx(GAIN, abs=1e-9)
+    assert found["pedestal_mv"] == pytest.approx(PEDESTAL * 1e3, abs=1e-6)
 
 
 @pytest.mark.parametrize("first, second", [(0.8e-3, -2.0e-3), (-2.0e-3, 0.8e-3)])
@@ -173,8 +276,7 @@ def test_scan_unequal_offsets_pick_larger(tmp_path, capsys, first, second):
     data, inputs, held = scan_record(ROUNDS, {1: first, 6: second})
     write_raw(tmp_path / "scan.raw", data)
     found = run(post_scan, tmp_path, capsys, "max_residual_mv")
-    slope, intercept = np.polyfit(inputs, held, 1)
-    residuals = held - (slope * inputs + intercept)
+    _, _, residuals = fitted_line(inputs, held)
     larger = 1 if abs(first) > abs(second) else 6
     assert int(np.argmax(np.abs(residuals))) == larger
     assert found["max_residual_mv"] == pytest.approx(abs(residuals[larger]) * 1e3, abs=0.01)
@@ -275,3 +377,90 @@ def test_short_record_raises(tmp_path, post, name):
     write_raw(tmp_path / name, sine_record([(SIGNAL_BIN, 0.1, 0.0)], count=WARMUP + RECORD - 6))
     with pytest.raises(MeasureError, match="need 136"):
         post(tmp_path, VDD)
+
+
+STRESS_TIME = np.linspace(0, 100e-9, 1001)
+STRESS_DEVICES = {
+    "switch": ("xdut.xcore.xch0.xsw.xtsw.xma", "xdut.xcore.xch0.pw"),
+    "clkgen": ("xdut.xcore.xclkgen.xtrk0_n", "0"),
+    "sequencer": ("xdut.xseq.x80.x1", "0"),
+    "load": ("xload.xn", "0"),
+    "stimulus": ("xiclk1.x0", "0"),
+}
+NSHORT = "nshort_model l=    1.500000000000000e-01     w=    1.000000000000000e+00"
+
+
+def stress_listing(names):
+    lines = ["\tstress post check", "", "     1 : stress post check"]
+    for index, name in enumerate(names):
+        path, bulk = STRESS_DEVICES[name]
+        lines.append(f"  {100 + index} : m.{path}.msky130_fd_pr__nfet_01v8 a {path}.g b {bulk} {path}:{NSHORT}")
+    return "\n".join(lines) + "\n"
+
+
+def stress_pulse(peak, at, base=0.9):
+    return np.interp(STRESS_TIME, [0, at - 2e-9, at, at + 2e-9, 100e-9], [base, base, peak, base, base])
+
+
+def stress_record(folder, gates, wells=(0.6, 0.1), names=tuple(STRESS_DEVICES), request=True):
+    data = {"time": STRESS_TIME.copy(), "v(a)": np.zeros_like(STRESS_TIME), "v(b)": np.zeros_like(STRESS_TIME)}
+    for index, name in enumerate(STRESS_DEVICES):
+        data[f"v({STRESS_DEVICES[name][0]}.g)"] = stress_pulse(gates.get(name, 0.9), 10e-9 + 5e-9 * index)
+
+    # Forward bias the p-well before and after the first track request at 50 ns
+    early, late = wells
+    data["v(xdut.xcore.xch0.pw)"] = np.maximum(stress_pulse(early, 20e-9, 0.0), stress_pulse(late, 70e-9, 0.0))
+    if request:
+        data["v(xdut.trk_req)"] = np.interp(STRESS_TIME, [0, 49.9e-9, 50.1e-9, 100e-9], [0, 0, VDD, VDD])
+    write_raw(folder / "stress.raw", data)
+    (folder / "listing.txt").write_text(stress_listing(names))
+
+
+STRESS_FIGURES = (
+    "excess_mv",
+    "hand_made_excess_mv",
+    "sequencer_excess_mv",
+    "stimulus_excess_mv",
+    "switch_excess_mv",
+    "well_forward_powerup_mv",
+    "well_forward_operating_mv",
+)
+
+
+@pytest.mark.parametrize("switch, clkgen", [(1.83, 1.86), (1.86, 1.83)])
+def test_stress_groups_known_answer(tmp_path, capsys, switch, clkgen):
+    gates = {"switch": switch, "clkgen": clkgen, "sequencer": 1.82, "load": 1.81, "stimulus": 1.95}
+    stress_record(tmp_path, gates)
+    found = run(post_stress, tmp_path, capsys, *STRESS_FIGURES)
+    assert found["excess_mv"] == pytest.approx(60.0, abs=0.1)
+    assert found["hand_made_excess_mv"] == pytest.approx(60.0, abs=0.1)
+    assert found["switch_excess_mv"] == pytest.approx((switch - VDD) * 1e3, abs=0.1)
+    assert found["sequencer_excess_mv"] == pytest.approx(20.0, abs=0.1)
+    assert found["stimulus_excess_mv"] == pytest.approx(150.0, abs=0.1)
+    assert found["well_forward_powerup_mv"] == pytest.approx(600.0, abs=0.1)
+    assert found["well_forward_operating_mv"] == pytest.approx(100.0, abs=0.1)
+
+
+@pytest.mark.parametrize("sequencer, load", [(1.87, 1.84), (1.84, 1.87)])
+def test_stress_counts_sequencer_and_load(tmp_path, capsys, sequencer, load):
+    stress_record(tmp_path, {"sequencer": sequencer, "load": load, "stimulus": 1.99}, wells=(0.1, 0.6))
+    found = run(post_stress, tmp_path, capsys, *STRESS_FIGURES)
+    assert found["excess_mv"] == pytest.approx(70.0, abs=0.1)
+    assert found["hand_made_excess_mv"] == pytest.approx(-900.0, abs=0.1)
+    assert found["well_forward_powerup_mv"] == pytest.approx(100.0, abs=0.1)
+    assert found["well_forward_operating_mv"] == pytest.approx(600.0, abs=0.1)
+
+
+def test_stress_needs_sequencer_switch_and_request(tmp_path):
+    stress_record(tmp_path, {}, names=("switch", "clkgen", "load"))
+    with pytest.raises(MeasureError, match="no sequencer"):
+        post_stress(tmp_path, VDD)
+    stress_record(tmp_path, {}, names=("clkgen", "sequencer", "load"))
+    with pytest.raises(MeasureError, match="amux_sw"):
+        post_stress(tmp_path, VDD)
+    stress_record(tmp_path, {}, request=False)
+    with pytest.raises(MeasureError, match="track request"):
+        post_stress(tmp_path, VDD)
+    (tmp_path / "listing.txt").unlink()
+    with pytest.raises(OSError):
+        post_stress(tmp_path, VDD)

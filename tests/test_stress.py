@@ -6,6 +6,18 @@ import numpy as np
 import pytest
 
 from amux import ListingError, MeasureError, parse_listing, read_raw, scan, well_forward_bias
+from amux.stress import (
+    COMPARATOR,
+    HAND_MADE,
+    KIT_LOGIC,
+    STIMULUS,
+    block_of,
+    group_of,
+    in_switch,
+    operation_start,
+    scan_groups,
+    worst_of,
+)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -236,3 +248,115 @@ def test_kit_run_scan(stress_run):
     assert well.device == "m.xlow.xn.msky130_fd_pr__nfet_01v8"
     assert well.worst_v == pytest.approx(0.3, abs=1e-6)
     assert well.time == pytest.approx(8e-9, abs=1e-12)
+
+
+PATHS = {
+    "xdut.xcore.xch0.xsw.xboot.xmt": (HAND_MADE, "channels", True),
+    "xdut.xcore.xch3.xsw.xtsw.xma": (HAND_MADE, "channels", True),
+    "xdut.xcore.xch1.xesd.xn": (HAND_MADE, "channels", False),
+    "xdut.xcore.xclkgen.xtrk0_n": (HAND_MADE, "clock generator", False),
+    "xdut.xcore.xhold.xmpa": (HAND_MADE, "hold", False),
+    "xdut.xch2.xsw.xtsw.xmb": (HAND_MADE, "channels", True),
+    "xdut.xseq.x76.x0": (KIT_LOGIC, KIT_LOGIC, False),
+    "xload.xn": (COMPARATOR, COMPARATOR, False),
+    "xiclk1.x0": (STIMULUS, STIMULUS, False),
+    "xisw.x0": (STIMULUS, STIMULUS, False),
+}
+
+
+def path_card(path, gate="g", drain="a", source="b", bulk="0"):
+    return f"m.{path}.msky130_fd_pr__nfet_01v8 {drain} {gate} {source} {bulk} {path}:{NFET}"
+
+
+def test_groups_by_instance_path():
+    devices = parse_listing(listing_text([path_card(path) for path in PATHS]))
+    for device, (group, block, switch) in zip(devices, PATHS.values()):
+        print(f"{device.name}: {group_of(device)}, {block_of(device)}, switch {in_switch(device)}")
+        assert group_of(device) == group
+        assert block_of(device) == block
+        assert in_switch(device) == switch
+
+
+GROUP_PATHS = {
+    HAND_MADE: "xdut.xcore.xch0.xsw.xtsw.xma",
+    KIT_LOGIC: "xdut.xseq.x80.x1",
+    COMPARATOR: "xload.xp",
+    STIMULUS: "xirst1.x0",
+}
+
+
+def group_run(peaks):
+    cards = [path_card(path, gate=f"{path}.g") for path in GROUP_PATHS.values()]
+    devices = parse_listing(listing_text(cards))
+    vectors = quiet_vectors(["a", "b"] + [f"{path}.g" for path in GROUP_PATHS.values()])
+    vectors["v(a)"] = np.zeros_like(TIME)
+    vectors["v(b)"] = np.zeros_like(TIME)
+    for index, (group, peak) in enumerate(peaks.items()):
+        vectors[f"v({GROUP_PATHS[group]}.g)"] = pulse(peak, 10e-9 * (index + 2))
+    return devices, vectors
+
+
+@pytest.mark.parametrize("hand_made, sequencer", [(1.83, 1.86), (1.86, 1.83)])
+def test_group_worst_in_both_orders(hand_made, sequencer):
+    peaks = {HAND_MADE: hand_made, KIT_LOGIC: sequencer, COMPARATOR: 1.81, STIMULUS: 1.95}
+    devices, vectors = group_run(peaks)
+    results = scan_groups(devices, vectors, 1.8)
+    for group, result in results.items():
+        print(f"{group}: {result.excess_mv:+.1f} mV on {result.device}")
+    for group, peak in peaks.items():
+        assert results[group].excess_mv == pytest.approx((peak - 1.8) * 1e3, abs=0.5)
+        assert results[group].device.startswith(f"m.{GROUP_PATHS[group]}.")
+
+    # The stimulus cells, though worst, are not counted
+    counted = worst_of(results, (HAND_MADE, KIT_LOGIC, COMPARATOR))
+    assert counted.excess_mv == pytest.approx((max(hand_made, sequencer) - 1.8) * 1e3, abs=0.5)
+    larger = HAND_MADE if hand_made > sequencer else KIT_LOGIC
+    assert counted.device == results[larger].device
+    with pytest.raises(MeasureError, match="no devices"):
+        worst_of(results, ("nothing",))
+
+
+def request_vectors(rises):
+    vectors = {"time": TIME.copy()}
+    request = np.zeros_like(TIME)
+    for rise in rises:
+        request = np.maximum(request, np.interp(TIME, [rise - 0.1e-9, rise + 0.1e-9], [0.0, 1.8]))
+    vectors["v(xdut.trk_req)"] = request
+    return vectors
+
+
+def test_operation_starts_at_first_request():
+    vectors = request_vectors([42e-9, 62e-9])
+    assert operation_start(vectors, 1.8) == pytest.approx(42e-9, abs=1e-12)
+
+    # A glitch below half the supply is no request
+    vectors["v(xdut.trk_req)"] += np.interp(TIME, [9e-9, 10e-9, 11e-9], [0.0, 0.8, 0.0])
+    assert operation_start(vectors, 1.8) == pytest.approx(42e-9, abs=1e-12)
+
+    vectors["trk_req"] = vectors.pop("v(xdut.trk_req)")
+    assert operation_start(vectors, 1.8) == pytest.approx(42e-9, abs=1e-12)
+
+
+def test_operation_start_needs_a_request():
+    with pytest.raises(MeasureError, match="never rises"):
+        operation_start(request_vectors([]), 1.8)
+    with pytest.raises(MeasureError, match="track request"):
+        operation_start({"time": TIME.copy(), "v(xdut.sel0)": TIME.copy()}, 1.8)
+
+
+@pytest.mark.parametrize("early, late", [(0.6, 0.1), (0.1, 0.6)])
+def test_well_bias_windows(early, late):
+    devices = sample_listing()
+    vectors = quiet_vectors(SAMPLE_NODES)
+    vectors["v(xdut.xch1.pw)"] = np.maximum(pulse(0.9 + early, 20e-9), pulse(0.9 + late, 70e-9))
+    before = well_forward_bias(devices, vectors, None, 50e-9)
+    after = well_forward_bias(devices, vectors, 50e-9, None)
+    whole = well_forward_bias(devices, vectors)
+    print(f"before {before.worst_v:.3f} V, after {after.worst_v:.3f} V, whole {whole.worst_v:.3f} V")
+    assert before.worst_v == pytest.approx(early, abs=1e-9)
+    assert before.time == pytest.approx(20e-9, abs=1e-12)
+    assert after.worst_v == pytest.approx(late, abs=1e-9)
+    assert after.time == pytest.approx(70e-9, abs=1e-12)
+    assert whole.worst_v == pytest.approx(max(early, late), abs=1e-9)
+    with pytest.raises(MeasureError, match="no time point"):
+        well_forward_bias(devices, vectors, 200e-9, None)
