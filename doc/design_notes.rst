@@ -143,3 +143,25 @@ The local ``trkb`` inverter added for MK pulled ``trkb`` 53 mV below ground at i
 fall, and needed a capacitor on ``trkb`` too. The up-step overshoot of ``hold`` was
 53 mV at tt with a 1.5 um long transfer PMOS; at 2 um it is 49 mV, and the up-step
 settling error at ss_cold rose from 0.15 to 0.30 mV.
+
+Sequencer cells over the supply at ss_cold
+------------------------------------------
+
+The synthesised sequencer was simulated alone at ss_cold (1.62 V, -40 C) from the
+kit's cell netlists: clk and rst_n each through two kit inverters from 0.2 ns
+sources, every mask bit set, the outputs loaded by amux_clkgen, 500 ns. Of its 805
+transistors, the worst gate-to-terminal voltage is 293 mV above the supply (a
+dfrtp_1, gate to drain at 471 ns, in steady operation), and ten devices are more than
+190 mV over. The nodes involved are internal nodes of series stacks and latches
+(a311oi_1, a31o_1, o32ai_1, nor2_1, mux2_1, dfrtp_1), which swing up to 442 mV above
+the supply and 474 mV below ground while a neighbouring gate switches.
+
+The kit's cell netlists carry no diffusion areas, perimeters or wiring capacitance,
+so such a node, isolated between two devices that are off or nearly off, holds only
+overlap capacitance and follows the gate edges around it. This is only part of the
+cause. A nor2_1 alone at ss_cold, driven through kit inverters, lifts its stack node
+124 mV above the supply with the kit's netlist and still 97 mV with diffusion areas of
+0.29 um per side added. The sequencer's kit cells therefore cannot meet the 50 mV
+limit as simulated, whatever the analog blocks do. The stress bench reports them as a
+group of their own, and its counted figure includes them. The kit's extracted cell
+views, or a parasitic estimate per cell, would settle how much of the excess is real.
