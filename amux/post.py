@@ -8,6 +8,7 @@ import numpy as np
 
 from amux.held import falling_edges, held_samples, rising_edges, sample_at
 from amux.linefit import line_residual
+from amux.power import parse_elements, supply_shares
 from amux.rawfile import read_raw
 from amux.record import MeasureError
 from amux.settling import tail_time_constant
@@ -22,6 +23,7 @@ from amux.stress import (
     in_switch,
     operation_start,
     parse_listing,
+    request_vector,
     scan,
     scan_groups,
     well_forward_bias,
@@ -42,6 +44,15 @@ SETTLE_LOW = 0.4
 SETTLE_HIGH = 1.4
 SETTLE_STEPS = 6
 SETTLE_GUARD = 5e-9
+POWER_FIRST = 1
+POWER_PERIODS = 8
+SHARE_TOLERANCE = 0.02
+POWER_BLOCKS = (
+    ("sequencer", "sequencer_uw"),
+    ("clock generator", "clock_uw"),
+    ("channels", "channels_uw"),
+    ("hold", "hold_uw"),
+)
 
 
 def figure(name, value):
@@ -226,12 +237,42 @@ def post_stress(folder, vdd):
         figure(f"well_forward_{label}_mv", well.worst_v * 1e3)
 
 
+# Supply power of amux_top and its blocks' shares
+def post_power(folder, vdd):
+    elements = parse_elements((folder / "listing.txt").read_text())
+    data = read_raw(folder / "power.raw")
+
+    # Average over whole sample periods, two rounds of the scan
+    rises = rising_edges(data["time"], request_vector(data), vdd / 2)
+    last = POWER_FIRST + POWER_PERIODS
+    if rises.size <= last:
+        raise MeasureError(f"{rises.size} track requests, need {last + 1}")
+    result = supply_shares(elements, data, rises[POWER_FIRST], rises[last])
+    print(f"averaged from {result.start * 1e9:.3f} to {result.stop * 1e9:.3f} ns")
+
+    unknown = set(result.shares) - {block for block, _ in POWER_BLOCKS}
+    if unknown:
+        raise MeasureError(f"unexpected blocks on the supply: {', '.join(sorted(unknown))}")
+    for block, name in POWER_BLOCKS:
+        figure(name, result.shares.get(block, 0.0) * vdd * 1e6)
+    shares = sum(result.shares.values())
+    figure("shares_uw", shares * vdd * 1e6)
+    figure("supply_uw", result.total * vdd * 1e6)
+
+    # The shares leave out gate, body and charge currents, so they only come close
+    error = shares / result.total - 1
+    figure("share_error_pct", error * 100)
+    if abs(error) > SHARE_TOLERANCE:
+        raise MeasureError(f"the blocks' shares add up to {error:+.2%} of the supply current, more than {SHARE_TOLERANCE:.0%}")
+
+
 POSTS = {
     "scan": post_scan,
     "sfdr": post_sfdr,
     "xtalk": post_xtalk,
     "settle": post_settle,
     "stress": post_stress,
+    "power": post_power,
 }
 
 
