@@ -165,3 +165,26 @@ cause. A nor2_1 alone at ss_cold, driven through kit inverters, lifts its stack 
 limit as simulated, whatever the analog blocks do. The stress bench reports them as a
 group of their own, and its counted figure includes them. The kit's extracted cell
 views, or a parasitic estimate per cell, would settle how much of the excess is real.
+
+Hold above the supply on amux_top
+---------------------------------
+
+With the stress bench driving amux_top, so that the IP's own sequencer makes trk_req
+and sel, the worst hand-made device is MPB, gate to drain, while ``hold`` rises above
+the supply during a full-scale up-step: 48.9 mV at tt and 50.8 mV at ss_cold
+(schematic). The cause is the track current of Ch through the precharge pair, as in
+the first cut. The two-speed boost of the plan is the fix, and the switch devices
+themselves stay at 30.2 mV (tt) and 29.4 mV (ss_cold).
+
+Supply split by block
+---------------------
+
+The power bench runs amux_top on its single supply with ``.option savecurrents``.
+ngspice 45 saves only ``id`` for the kit's BSIM4 devices, and that vector is the
+magnitude of the channel current: ``is``, ``ig`` and ``ib`` stay empty. Summed as it
+is, it gave 76.7 uA against 35.0 uA from the supply source at tt, because the
+precharge pair and the kit cells carry current both ways. The post therefore gives
+each channel current the direction of the voltage across the channel and adds the
+exact currents of capacitors and resistors on vdd. The gate, body and charge
+currents are left out, which over eight whole sample periods leaves the shares
+0.18% above the source's current at tt.
