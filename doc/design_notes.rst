@@ -253,3 +253,47 @@ does not fit beside MT's in the drawn row, and a longer or narrower MK does not 
 beside MD1 and the clock lines, so neither was kept. At ff_hot the preset of g lies
 0.5 V above the switch threshold, and the jump of ``samp`` it causes sets the 49.5 mV
 there; the track overshoot and settling trade as described above.
+Sequencer cells over the supply at ss_cold
+------------------------------------------
+
+The synthesised sequencer was simulated alone at ss_cold (1.62 V, -40 C) from the
+kit's cell netlists: clk and rst_n each through two kit inverters from 0.2 ns
+sources, every mask bit set, the outputs loaded by amux_clkgen, 500 ns. Of its 805
+transistors, the worst gate-to-terminal voltage is 293 mV above the supply (a
+dfrtp_1, gate to drain at 471 ns, in steady operation), and ten devices are more than
+190 mV over. The nodes involved are internal nodes of series stacks and latches
+(a311oi_1, a31o_1, o32ai_1, nor2_1, mux2_1, dfrtp_1), which swing up to 442 mV above
+the supply and 474 mV below ground while a neighbouring gate switches.
+
+The kit's cell netlists carry no diffusion areas, perimeters or wiring capacitance,
+so such a node, isolated between two devices that are off or nearly off, holds only
+overlap capacitance and follows the gate edges around it. This is only part of the
+cause. A nor2_1 alone at ss_cold, driven through kit inverters, lifts its stack node
+124 mV above the supply with the kit's netlist and still 97 mV with diffusion areas of
+0.29 um per side added. The sequencer's kit cells therefore cannot meet the 50 mV
+limit as simulated, whatever the analog blocks do. The stress bench reports them as a
+group of their own, and its counted figure includes them. The kit's extracted cell
+views, or a parasitic estimate per cell, would settle how much of the excess is real.
+
+Hold above the supply on amux_top
+---------------------------------
+
+With the stress bench driving amux_top, so that the IP's own sequencer makes trk_req
+and sel, the worst hand-made device is MPB, gate to drain, while ``hold`` rises above
+the supply during a full-scale up-step: 48.9 mV at tt and 50.8 mV at ss_cold
+(schematic). The cause is the track current of Ch through the precharge pair, as in
+the first cut. The two-speed boost of the plan is the fix, and the switch devices
+themselves stay at 30.2 mV (tt) and 29.4 mV (ss_cold).
+
+Supply split by block
+---------------------
+
+The power bench runs amux_top on its single supply with ``.option savecurrents``.
+ngspice 45 saves only ``id`` for the kit's BSIM4 devices, and that vector is the
+magnitude of the channel current: ``is``, ``ig`` and ``ib`` stay empty. Summed as it
+is, it gave 76.7 uA against 35.0 uA from the supply source at tt, because the
+precharge pair and the kit cells carry current both ways. The post therefore gives
+each channel current the direction of the voltage across the channel and adds the
+exact currents of capacitors and resistors on vdd. The gate, body and charge
+currents are left out, which over eight whole sample periods leaves the shares
+0.18% above the source's current at tt.

@@ -36,7 +36,7 @@ write_patch conventional_transfer_gate \
 "Deliberate test bug: the transfer PMOS gate of the bootstrap driver is tied to
 ground, as in a conventional bootstrapped switch, in the schematic and in the
 layout alike. Its gate then swings with the boosted node, and the gate-stress
-row must fail.
+row of amux_sw's own devices (switch_stress) must fail.
 Written by tests/faults/make_patch.sh from cells/amux_sw.spice and layout/amux_sw.py.
 " \
   cells/amux_sw.spice \
