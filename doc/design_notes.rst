@@ -297,3 +297,27 @@ each channel current the direction of the voltage across the channel and adds th
 exact currents of capacitors and resistors on vdd. The gate, body and charge
 currents are left out, which over eight whole sample periods leaves the shares
 0.18% above the source's current at tt.
+
+Sequencer cells against the gate-stress limit
+---------------------------------------------
+
+Three attempts were made to bring the sequencer's kit cells within 50 mV of the
+supply in the stress bench at ss_cold, with amux_sw extracted:
+
+1. The kit's cell netlists, as synthesised: 293 mV over the supply (dfrtp_1).
+2. The kit's cells extracted from the kit's own layout by Magic (``parasitics = "c"``
+   on each kit cell), which adds their junction areas and internal wiring: 175.4 mV,
+   on an hvt PMOS of an a311oi_1 whose source is an internal stack node.
+3. The same with an estimated wire load of 3 fF on every net between the cells:
+   173.5 mV.
+
+Every cell type the sequencer uses exceeds the limit on its own (nand2_1 and nor2_1
+at 135 mV, dfrtp_1 at 166 mV, xnor2_1, clkinv_1 and o41a_1 below 40 mV). The nodes
+involved are the nodes between series transistors inside the cells, which swing 0.3
+to 0.42 V above vdd and below ground when a neighbouring input switches, and the
+wiring between cells does not reach them. This is how the kit's standard cells behave
+with the kit's models, so no choice of synthesis or wiring within sky130_fd_sc_hd
+meets the limit for them, and the figure that counts them stays unmet. The hand-made
+devices and the comparator load stay within it (45.4 mV at ss_cold in the same run).
+The benches now simulate the extracted kit cells, which cost about 40% more
+simulation time, and the sequencer netlist carries an estimated 2 fF on every net.
