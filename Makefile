@@ -7,7 +7,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all seq venv test demo signoff clean
+.PHONY: all seq venv test demo signoff crossings clean
 
 all: venv seq
 
@@ -43,6 +43,22 @@ signoff: all
 	  signoff run $$config -j 8 | tee build/signoff.log; \
 	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# Shortest benches at the crossings of the specification's ranges, outside CI
+CROSS_CORNERS = ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high ss_cold_1v98
+CROSS_BENCHES = driver clkgen holdcv leak settle stress
+CROSS_LOGS = $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),build/crossings/$(bench).$(corner).log))
+
+crossings: all
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	$(MAKE) --no-print-directory $(CROSS_LOGS)
+	$(PYTHON) crossings/collect.py build/crossings doc/crossings.rst
+
+# A missed row still writes its log, so the collector can record it
+build/crossings/%.log:
+	@echo "crossings: $(word 1,$(subst ., ,$*)) at $(word 2,$(subst ., ,$*))"
+	-signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --out build/crossings/$* > $@ 2>&1
 
 clean:
 	rm -rf build

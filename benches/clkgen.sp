@@ -13,9 +13,11 @@ xreq_a req_src vss vss vdd vdd req_mid sky130_fd_sc_hd__inv_1
 xreq_b req_mid vss vss vdd vdd trk_req sky130_fd_sc_hd__inv_1
 
 * Select channel 0 for three periods, then none, then channel 2
-vsel0 sel0_src 0 pulse({vdd} 0 275n 0.2n 0.2n 1u 2u)
+* sel changes only in mid-hold, one 20 ns clk period after trk_req falls and one before it
+* rises, which are the sequencer's own edges and the closest the timing rule allows.
+vsel0 sel0_src 0 pulse({vdd} 0 270n 0.2n 0.2n 1u 2u)
 vsel1 sel1_src 0 0
-vsel2 sel2_src 0 pulse(0 {vdd} 285n 0.2n 0.2n 1u 2u)
+vsel2 sel2_src 0 pulse(0 {vdd} 290n 0.2n 0.2n 1u 2u)
 vsel3 sel3_src 0 0
 xsel0_a sel0_src vss vss vdd vdd sel0_mid sky130_fd_sc_hd__inv_1
 xsel0_b sel0_mid vss vss vdd vdd sel0 sky130_fd_sc_hd__inv_1
@@ -96,7 +98,8 @@ ctrkb3 trkb3 0 15f
 
 .control
 set num_threads=1
-tran 10p 620n
+* Cap the time step as the stress bench does, so the kicks on internal nodes are resolved
+tran 10p 620n 0 50p
 
 * Find the supply and the half-swing threshold
 let vsup = -1e3
@@ -232,8 +235,11 @@ let glitch = vsup - vecmin(lows)
 * Find the worst excursion of the internal nodes past either rail
 set nodes = ( ramp1 ramp1_tail tap1 ramp2 ramp2_tail tap2 ramp3 ramp3_tail tap3 )
 set nodes = ( $nodes ramp4 ramp4_tail tap4 tap4_inv ramp5 ramp5_tail tap5 pre_stack rst_stack )
-set nodes = ( $nodes sel_inv0 trk_gate0 trk_stack0 trkb_gate0 trkb_stack0 sel_inv1 trk_gate1 trk_stack1 trkb_gate1 trkb_stack1 )
-set nodes = ( $nodes sel_inv2 trk_gate2 trk_stack2 trkb_gate2 trkb_stack2 sel_inv3 trk_gate3 trk_stack3 trkb_gate3 trkb_stack3 )
+set nodes = ( $nodes latch_open latch_open_stack latch_shut )
+set nodes = ( $nodes latch_in_p0 latch_in_n0 held_inv0 held0 latch_back0 latch_in_p1 latch_in_n1 held_inv1 held1 latch_back1 )
+set nodes = ( $nodes latch_in_p2 latch_in_n2 held_inv2 held2 latch_back2 latch_in_p3 latch_in_n3 held_inv3 held3 latch_back3 )
+set nodes = ( $nodes trk_gate0 trk_stack0 trkb_gate0 trkb_stack0 trk_gate1 trk_stack1 trkb_gate1 trkb_stack1 )
+set nodes = ( $nodes trk_gate2 trk_stack2 trkb_gate2 trkb_stack2 trk_gate3 trk_stack3 trkb_gate3 trkb_stack3 )
 let node_high = -1e3
 let node_low = -1e3
 foreach node $nodes

@@ -1,6 +1,9 @@
 * amux_clkgen non-overlapping clock generator
 .subckt amux_clkgen trk_req sel0 sel1 sel2 sel3 pre_b rst trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 vdd vss
 
+* Load the trk_req pin
+xreq_cap trk_req vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 13 fF, keeps the sequencer flop's own kick on trk_req within 40 mV of the rails
+
 * Keep every switching gate in the delay stages minimum and put the delay in a tail device with its gate on a rail and a capacitor to a rail, so that no fast edge couples a weakly held ramp past the rails.
 * Delay the rise for pre_b
 xramp1_p ramp1 trk_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the fall passes at once
@@ -66,7 +69,7 @@ xpre_p_tap pre_b tap1 pre_src vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 xpre_n_req pre_b trk_req pre_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack of two, fast fall into 220 um of precharge gate
 xpre_n_tap pre_stack tap1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the stack
 xpre_stack_cap vdd pre_stack vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ swamps the kick from tap1 while trk_req is low
-xpre_stack_mim pre_stack vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ swamps the kick from trk_req while tap1 is high
+xpre_stack_mim pre_stack vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ swamps the kick from trk_req while tap1 is high, and from the tap1 fall that leaves the node floating through the hold
 xpre_p_pon pre_src pon vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32 $ twice xpre_p_req, keeps the sampling rise fast; cuts both pull-ups at power-up
 xpre_n_pon pre_b pon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pre_b low at power-up only, no speed needed
 xpre_cap pre_b vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ swamps the kick from trk_req while pre_b waits for tap1
@@ -81,87 +84,141 @@ xrst_n_pon rst_src pon_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1
 xrst_p_pon rst pon_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds rst high at power-up only, no speed needed
 xrst_cap rst vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ swamps the kick from trk_req on the light rst load
 
-* Put sel next to the output in each trk_gate and trkb_gate stack, so that an unselected channel's tap3 and tap4_inv edges move only the inner node.
-* Drive trk and trkb from inverters, so that sel edges in hold couple only into trk_gate and trkb_gate.
-* Gate channel 0
-xsel0_cap sel0 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ loads sel so that a fast driver edge stays within the rails
-xsel_inv0_n sel_inv0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static while tracking
-xsel_inv0_p sel_inv0 sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xsel_inv0_cap sel_inv0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from sel
-xtrk_gate0_n_sel trk_gate0 sel0 trk_stack0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
+* Open the select latches
+* The latches are shut from the trk_req rise, ahead of every channel edge, until tap5 falls
+* after the last one, so a sel that falls with trk_req (rst_n in mid-track) moves trk and trkb
+* only through the timed taps.
+xlatch_open_p_req latch_open_stack trk_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two; trk_req on the rail side, so the stack node is never left floating at vdd under the fast trk_req edge
+xlatch_open_p_tap latch_open tap5 latch_open_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the stack
+xlatch_open_n_req latch_open trk_req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, shuts the latches 2 ns or more before the first channel edge
+xlatch_open_n_tap latch_open tap5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xlatch_shut_n latch_shut latch_open vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, no timing depends on it
+xlatch_shut_p latch_shut latch_open vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
+xlatch_open_cap latch_open vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ slows the latch clock, so its edges kick the latch nodes less
+xlatch_shut_cap latch_shut vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ slows the latch clock, so its edges kick the latch nodes less
+
+* Put the latch clock devices next to held_inv and the sel devices on the rails, so that a sel
+* edge while the latch is shut moves only the inner node, and no inner node floats at a rail while
+* it is open. Each latch closes through a transmission gate from a second inverter, which leaves no
+* floating stack node.
+* Put the held select next to the output in each trk_gate and trkb_gate stack, so that an unselected
+* channel's tap3 and tap4_inv edges move only the inner node.
+* Drive trk and trkb from inverters, so that select edges in hold couple only into trk_gate and trkb_gate.
+* Latch and gate channel 0
+xsel0_cap sel0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, keeps the sequencer flop's own kick on sel within 40 mV of the rails
+xlatch_in0_p_sel latch_in_p0 sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as the sel inverter it replaces
+xlatch_in0_p_open held_inv0 latch_shut latch_in_p0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the latch settles in mid-hold
+xlatch_in0_n_open held_inv0 latch_open latch_in_n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the latch settles in mid-hold
+xlatch_in0_n_sel latch_in_n0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as the sel inverter it replaces
+xheld_inv0_cap held_inv0 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ swamps the latch clock kick and slows the held edges
+xheld0_n held0 held_inv0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static while tracking
+xheld0_p held0 held_inv0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
+xlatch_back0_n latch_back0 held0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds
+xlatch_back0_p latch_back0 held0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
+xlatch_back0_cap latch_back0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from held while the gate is off and nothing else loads it
+xlatch_keep0_n held_inv0 latch_shut latch_back0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds
+xlatch_keep0_p held_inv0 latch_open latch_back0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds
+xtrk_gate0_n_sel trk_gate0 held0 trk_stack0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
 xtrk_gate0_n_tap trk_stack0 tap3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on tap3
-xtrk_gate0_p_sel trk_gate0 sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtrk_gate0_p_sel trk_gate0 held0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtrk_gate0_p_tap trk_gate0 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtrk_stack0_cap vdd trk_stack0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ swamps the kick from tap3
 xtrk0_n trk0 trk_gate0 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.17 ns rise, 0.12 ns fall at tt
 xtrk0_p trk0 trk_gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twice n for balanced edges
-xtrkb_gate0_p_sel trkb_gate0 sel_inv0 trkb_stack0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, drives one inverter
+xtrkb_gate0_p_sel trkb_gate0 held_inv0 trkb_stack0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, drives one inverter
 xtrkb_gate0_p_tap trkb_stack0 tap4_inv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the stack
 xtrkb_gate0_n_tap trkb_gate0 tap4_inv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xtrkb_gate0_n_sel trkb_gate0 sel_inv0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtrkb_gate0_n_sel trkb_gate0 held_inv0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtrkb_stack0_cap vss trkb_stack0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ swamps the kick from tap4_inv
 xtrkb_gate0_cap trkb_gate0 vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ swamps the kick from tap4_inv
 xtrkb0_n trkb0 trkb_gate0 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.16 ns rise, 0.12 ns fall at tt
 xtrkb0_p trkb0 trkb_gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twice n for balanced edges
 
-* Gate channel 1
-xsel1_cap sel1 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ loads sel so that a fast driver edge stays within the rails
-xsel_inv1_n sel_inv1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static while tracking
-xsel_inv1_p sel_inv1 sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xsel_inv1_cap sel_inv1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from sel
-xtrk_gate1_n_sel trk_gate1 sel1 trk_stack1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
+* Latch and gate channel 1
+xsel1_cap sel1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, keeps the sequencer flop's own kick on sel within 40 mV of the rails
+xlatch_in1_p_sel latch_in_p1 sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as the sel inverter it replaces
+xlatch_in1_p_open held_inv1 latch_shut latch_in_p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the latch settles in mid-hold
+xlatch_in1_n_open held_inv1 latch_open latch_in_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the latch settles in mid-hold
+xlatch_in1_n_sel latch_in_n1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as the sel inverter it replaces
+xheld_inv1_cap held_inv1 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ swamps the latch clock kick and slows the held edges
+xheld1_n held1 held_inv1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static while tracking
+xheld1_p held1 held_inv1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
+xlatch_back1_n latch_back1 held1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds
+xlatch_back1_p latch_back1 held1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
+xlatch_back1_cap latch_back1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from held while the gate is off and nothing else loads it
+xlatch_keep1_n held_inv1 latch_shut latch_back1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds
+xlatch_keep1_p held_inv1 latch_open latch_back1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds
+xtrk_gate1_n_sel trk_gate1 held1 trk_stack1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
 xtrk_gate1_n_tap trk_stack1 tap3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on tap3
-xtrk_gate1_p_sel trk_gate1 sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtrk_gate1_p_sel trk_gate1 held1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtrk_gate1_p_tap trk_gate1 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtrk_stack1_cap vdd trk_stack1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ swamps the kick from tap3
 xtrk1_n trk1 trk_gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.17 ns rise, 0.12 ns fall at tt
 xtrk1_p trk1 trk_gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twice n for balanced edges
-xtrkb_gate1_p_sel trkb_gate1 sel_inv1 trkb_stack1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, drives one inverter
+xtrkb_gate1_p_sel trkb_gate1 held_inv1 trkb_stack1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, drives one inverter
 xtrkb_gate1_p_tap trkb_stack1 tap4_inv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the stack
 xtrkb_gate1_n_tap trkb_gate1 tap4_inv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xtrkb_gate1_n_sel trkb_gate1 sel_inv1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtrkb_gate1_n_sel trkb_gate1 held_inv1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtrkb_stack1_cap vss trkb_stack1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ swamps the kick from tap4_inv
 xtrkb_gate1_cap trkb_gate1 vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ swamps the kick from tap4_inv
 xtrkb1_n trkb1 trkb_gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.16 ns rise, 0.12 ns fall at tt
 xtrkb1_p trkb1 trkb_gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twice n for balanced edges
 
-* Gate channel 2
-xsel2_cap sel2 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ loads sel so that a fast driver edge stays within the rails
-xsel_inv2_n sel_inv2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static while tracking
-xsel_inv2_p sel_inv2 sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xsel_inv2_cap sel_inv2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from sel
-xtrk_gate2_n_sel trk_gate2 sel2 trk_stack2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
+* Latch and gate channel 2
+xsel2_cap sel2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, keeps the sequencer flop's own kick on sel within 40 mV of the rails
+xlatch_in2_p_sel latch_in_p2 sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as the sel inverter it replaces
+xlatch_in2_p_open held_inv2 latch_shut latch_in_p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the latch settles in mid-hold
+xlatch_in2_n_open held_inv2 latch_open latch_in_n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the latch settles in mid-hold
+xlatch_in2_n_sel latch_in_n2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as the sel inverter it replaces
+xheld_inv2_cap held_inv2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ swamps the latch clock kick and slows the held edges
+xheld2_n held2 held_inv2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static while tracking
+xheld2_p held2 held_inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
+xlatch_back2_n latch_back2 held2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds
+xlatch_back2_p latch_back2 held2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
+xlatch_back2_cap latch_back2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from held while the gate is off and nothing else loads it
+xlatch_keep2_n held_inv2 latch_shut latch_back2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds
+xlatch_keep2_p held_inv2 latch_open latch_back2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds
+xtrk_gate2_n_sel trk_gate2 held2 trk_stack2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
 xtrk_gate2_n_tap trk_stack2 tap3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on tap3
-xtrk_gate2_p_sel trk_gate2 sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtrk_gate2_p_sel trk_gate2 held2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtrk_gate2_p_tap trk_gate2 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtrk_stack2_cap vdd trk_stack2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ swamps the kick from tap3
 xtrk2_n trk2 trk_gate2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.17 ns rise, 0.12 ns fall at tt
 xtrk2_p trk2 trk_gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twice n for balanced edges
-xtrkb_gate2_p_sel trkb_gate2 sel_inv2 trkb_stack2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, drives one inverter
+xtrkb_gate2_p_sel trkb_gate2 held_inv2 trkb_stack2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, drives one inverter
 xtrkb_gate2_p_tap trkb_stack2 tap4_inv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the stack
 xtrkb_gate2_n_tap trkb_gate2 tap4_inv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xtrkb_gate2_n_sel trkb_gate2 sel_inv2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtrkb_gate2_n_sel trkb_gate2 held_inv2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtrkb_stack2_cap vss trkb_stack2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ swamps the kick from tap4_inv
 xtrkb_gate2_cap trkb_gate2 vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ swamps the kick from tap4_inv
 xtrkb2_n trkb2 trkb_gate2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.16 ns rise, 0.12 ns fall at tt
 xtrkb2_p trkb2 trkb_gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twice n for balanced edges
 
-* Gate channel 3
-xsel3_cap sel3 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ loads sel so that a fast driver edge stays within the rails
-xsel_inv3_n sel_inv3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static while tracking
-xsel_inv3_p sel_inv3 sel3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xsel_inv3_cap sel_inv3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from sel
-xtrk_gate3_n_sel trk_gate3 sel3 trk_stack3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
+* Latch and gate channel 3
+xsel3_cap sel3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, keeps the sequencer flop's own kick on sel within 40 mV of the rails
+xlatch_in3_p_sel latch_in_p3 sel3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as the sel inverter it replaces
+xlatch_in3_p_open held_inv3 latch_shut latch_in_p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the latch settles in mid-hold
+xlatch_in3_n_open held_inv3 latch_open latch_in_n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the latch settles in mid-hold
+xlatch_in3_n_sel latch_in_n3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as the sel inverter it replaces
+xheld_inv3_cap held_inv3 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ swamps the latch clock kick and slows the held edges
+xheld3_n held3 held_inv3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static while tracking
+xheld3_p held3 held_inv3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
+xlatch_back3_n latch_back3 held3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds
+xlatch_back3_p latch_back3 held3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
+xlatch_back3_cap latch_back3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from held while the gate is off and nothing else loads it
+xlatch_keep3_n held_inv3 latch_shut latch_back3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds
+xlatch_keep3_p held_inv3 latch_open latch_back3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds
+xtrk_gate3_n_sel trk_gate3 held3 trk_stack3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
 xtrk_gate3_n_tap trk_stack3 tap3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on tap3
-xtrk_gate3_p_sel trk_gate3 sel3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtrk_gate3_p_sel trk_gate3 held3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtrk_gate3_p_tap trk_gate3 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtrk_stack3_cap vdd trk_stack3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ swamps the kick from tap3
 xtrk3_n trk3 trk_gate3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.17 ns rise, 0.12 ns fall at tt
 xtrk3_p trk3 trk_gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twice n for balanced edges
-xtrkb_gate3_p_sel trkb_gate3 sel_inv3 trkb_stack3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, drives one inverter
+xtrkb_gate3_p_sel trkb_gate3 held_inv3 trkb_stack3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, drives one inverter
 xtrkb_gate3_p_tap trkb_stack3 tap4_inv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the stack
 xtrkb_gate3_n_tap trkb_gate3 tap4_inv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xtrkb_gate3_n_sel trkb_gate3 sel_inv3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtrkb_gate3_n_sel trkb_gate3 held_inv3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtrkb_stack3_cap vss trkb_stack3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ swamps the kick from tap4_inv
 xtrkb_gate3_cap trkb_gate3 vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ swamps the kick from tap4_inv
 xtrkb3_n trkb3 trkb_gate3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.16 ns rise, 0.12 ns fall at tt

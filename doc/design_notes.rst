@@ -143,3 +143,79 @@ The local ``trkb`` inverter added for MK pulled ``trkb`` 53 mV below ground at i
 fall, and needed a capacitor on ``trkb`` too. The up-step overshoot of ``hold`` was
 53 mV at tt with a 1.5 um long transfer PMOS; at 2 um it is 49 mV, and the up-step
 settling error at ss_cold rose from 0.15 to 0.30 mV.
+
+Reset in mid-track breaks the edge order
+----------------------------------------
+
+The sequencer clears ``trk_req`` and ``sel`` together when ``rst_n`` is asserted. In the
+first clock generator ``trk`` was ``sel`` AND ``tap3`` and ``trkb`` followed ``sel`` one stage
+later, so a reset in mid-track dropped ``trk`` and then raised ``trkb`` only 0.30 ns later at tt,
+0.64 ns at ss_cold and 0.17 ns at ff_hot, instead of 1 ns or more after. The stress_reset bench
+(amux_top with its sequencer, ``rst_n`` asserted 21 ns into a track of the 1.4 V channel, 10 ps
+step) shows it as reset_well_release. The gate stress that this order was expected to cause stayed
+small on the schematic, because MBG and MW1 pull ``b`` and the p-well down within 0.3 ns, so the
+well is already low when MW2 turns on: at the reset the channel's own devices saw 38, 42 and 38 mV
+over the supply at tt, ss_cold and ff_hot, and 26, 33 and 24 mV with the latch. The clock generator's ``trk_gate1`` was kicked 47 mV below ground at ss_cold by the
+falling ``sel1``, which sits next to the output of its stack.
+
+Each select now passes a latch that is shut from the rise of ``trk_req`` until ``tap5`` falls after
+the last timed edge (``latch_open`` is NOR of ``trk_req`` and ``tap5``), so ``trk`` and ``trkb``
+follow only the taps. After the reset ``trkb`` rises 3.67, 8.71 and 1.99 ns after ``trk``, the
+same as at the end of a normal track.
+
+Select latch nodes kicked past the rails
+----------------------------------------
+
+The first latch had a weak always-on keeper (0.42 um by 1 um) against a clocked input stage of
+two minimum devices. At ss_cold the input stage could not override the keeper, ``held_inv0`` stuck
+at 0.45 V and channel 0 kept tracking after its ``sel`` fell (clkgen bench). A keeper 2 um long
+coupled the ``held_inv`` edges onto ``held`` through its gate, 56 mV above vdd at tt. A clocked
+feedback inverter left its stack node floating at vdd while the latch was open, and the rising
+``held`` kicked it 244 mV above vdd at tt. The latch now closes through a transmission gate from a
+second inverter (``latch_back``), which leaves no node floating at a rail, and ``held_inv``,
+``latch_back``, ``latch_open`` and ``latch_shut`` each have a small MIM capacitor. The latch nodes
+now stay within 22 mV of the rails at every corner (clkgen bench).
+
+Trapezoidal ringing reads as gate stress
+----------------------------------------
+
+At a 50 ps maximum step ngspice took 50 ps steps through the 0.15 ns edges inside amux_top, and
+the trapezoidal rule rang after them. ``tap2`` read 46 mV below ground at ff_hot, where a 10 ps
+step gives 1.9 mV, and the sequencer's kit cells read 727 mV over the supply at the reset, where a 10 ps step gives
+164 mV (stress_reset on the first clock generator). The stress_reset bench therefore runs
+at a 10 ps maximum step. The stress bench still runs at 50 ps, so part of its figure may be this
+ringing. The clkgen bench now caps its step at 50 ps, so its node kicks are resolved at all.
+
+Clock generator pins kicked by the sequencer's flip-flops
+---------------------------------------------------------
+
+With the sequencer's own dfrtp_1 outputs on the pins (stress_reset, 10 ps step), the worst kick is
+not on an edge of the pin itself but at a clock edge that leaves it unchanged: ``sel0`` went
+51.7 mV below ground at ff_hot with the old 10 fF pin capacitor, and ``trk_req`` 37.1 mV. The
+smaller kick at ss_cold (at most 26 mV) shows that the bench inverters, not the real driver, made the
+55 mV seen on ``trk_req`` at ss_cold before. The kick falls only slowly with added capacitance,
+because the pin already carries about 26 fF of the sequencer's own gates: 18 fF gave 42.3 mV on
+``sel0``. Each ``sel`` pin now has 32 fF and ``trk_req`` 13 fF.
+
+A reset in mid-track lifts hold over the supply
+-----------------------------------------------
+
+When ``rst_n`` cuts a track short, ``pre_b`` rises while ``samp`` is still moving towards the
+input, and ``hold``, now floating, follows ``samp`` up through Ch until the switch is off. At
+ss_cold, 21 ns into an up-step to 1.4 V, ``samp`` is still about 0.35 V from the input, and
+``hold`` reached 346 mV over the supply with the first clock generator (0.3 ns from ``pre_b`` to
+``trk``) and 453 mV with the latch, which keeps the normal 3.8 ns. The comparator load's gates
+take it. At tt and ff_hot ``samp`` has settled 21 ns into the track and the comparator load stays
+at 44 mV. The clock generator cannot tell a cut track from a normal one, and turning the switch
+off before ``pre_b`` rises would make the sampling instant depend on the signal, so this case is
+not repaired here.
+
+Precharge stack node left below ground through the hold
+-------------------------------------------------------
+
+When ``tap1`` falls after the sampling instant, ``pre_stack`` is left floating until the next
+track, and the channel charge of the falling 6 um pull-down put it 42 to 44 mV below ground at
+ff_hot for the whole hold phase (clkgen and stress_reset benches), across the gate of its own MOS
+capacitor. Its MIM capacitor grew from 4 um to 5.5 um square, which gives 35 mV. The charge that
+``pre_stack`` then takes from ``pre_b`` when ``trk_req`` rises lowers ``pre_b`` by 250 mV at tt
+before ``tap1`` pulls it down on time (stress_reset), which leaves the precharge pair off.

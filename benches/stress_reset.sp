@@ -1,0 +1,71 @@
+amux_top gate stress with a reset in mid-track
+
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include netlists/amux_top.spice
+.include netlists/cmp_load.spice
+
+* supply
+vdd vdd 0 {vdd}
+
+* range ends on alternate channels
+vs0 s0 0 0.4
+vs1 s1 0 1.4
+rs0 s0 pad0 100
+rs1 s1 pad1 100
+rs2 s0 pad2 100
+rs3 s1 pad3 100
+cp0 pad0 0 1p
+cp1 pad1 0 1p
+cp2 pad2 0 1p
+cp3 pad3 0 1p
+
+* clock and controls through kit inverters
+* The scan tracks channel 0 from 30 ns and channel 1 (1.4 V) from 130 ns. rst_n falls
+* at 151 ns, 21 ns into that track, and rises at 220 ns, halfway between clock edges,
+* so the scan starts again on channel 0 at 250 ns.
+vclk clk_s 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
+vrst rst_s 0 pwl(0 0 5n 0 5.2n {vdd} 151n {vdd} 151.2n 0 220n 0 220.2n {vdd})
+vctl ctl_s 0 {vdd}
+xiclk1 clk_s 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_2
+xiclk2 clk_n 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
+xirst1 rst_s 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_1
+xirst2 rst_b 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1
+xictl1 ctl_s 0 0 vdd vdd ctl_b sky130_fd_sc_hd__inv_1
+xictl2 ctl_b 0 0 vdd vdd ctl sky130_fd_sc_hd__inv_1
+
+* multiplexer, all channels in the mask
+xdut pad0 pad1 pad2 pad3 hold clk rst_n ctl ctl ctl ctl ctl ch_id0 ch_id1 valid vdd 0 amux_top
+xload hold vdd 0 cmp_load
+
+* converter logic on the sequencer's outputs
+xiid0 ch_id0 0 0 vdd vdd id0_b sky130_fd_sc_hd__inv_1
+xiid1 ch_id1 0 0 vdd vdd id1_b sky130_fd_sc_hd__inv_1
+xivalid valid 0 0 vdd vdd valid_b sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save all
+* Keep the step at 10 ps: at 50 ps the trapezoidal rule rings by up to 45 mV after the
+* clock generator's 0.15 ns edges, which reads as gate stress.
+tran 0.01n 315n 0 10p
+listing e > listing.txt
+set filetype=binary
+write stress.raw all
+
+* Time channel 1's end of track after the reset
+* Preset each measure, since a failed meas leaves the name with its old value.
+let vsup = -1e3
+let reset_trk_fall = -1e3
+let reset_trkb_rise = -1e3
+meas tran vsup avg v(vdd) from=1n to=315n
+let half = vsup/2
+meas tran reset_trk_fall when v(xdut.xcore.trk1)=$&half fall=1 td=145n
+meas tran reset_trkb_rise when v(xdut.xcore.trkb1)=$&half rise=1 td=145n
+if vsup < 0.5 | reset_trk_fall < 145e-9 | reset_trk_fall > 180e-9 | reset_trkb_rise < 145e-9 | reset_trkb_rise > 180e-9
+  echo "Error: channel 1 end of track after the reset not found"
+  quit 1
+end
+let reset_well_release_ns = (reset_trkb_rise - reset_trk_fall)*1e9
+echo "reset_well_release_ns = $&reset_well_release_ns"
+.endc
+.end
