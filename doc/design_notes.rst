@@ -219,3 +219,15 @@ ff_hot for the whole hold phase (clkgen and stress_reset benches), across the ga
 capacitor. Its MIM capacitor grew from 4 um to 5.5 um square, which gives 35 mV. The charge that
 ``pre_stack`` then takes from ``pre_b`` when ``trk_req`` rises lowers ``pre_b`` by 250 mV at tt
 before ``tap1`` pulls it down on time (stress_reset), which leaves the precharge pair off.
+
+Gate stress at the crossings
+----------------------------
+
+The first run of ``make crossings`` (doc/crossings.rst) met every row except gate_stress at three
+of the four crossings. At ff_hot_rc_high and ss_cold_1v98 ``hold`` rises 55 and 69 mV over the
+supply during the up-step, across MPB and the comparator load: this is the track current through
+the precharge pair, the same mechanism as at the signed-off corners, and it is larger at 1.98 V
+with the resistors and capacitors high. At ss_cold_rc_low and ss_cold_1v98 the bench's own
+``sel1`` inverter kicks its output 73 and 57 mV over. The clock generator's own devices stay at 33
+to 42 mV, the worst on ``rst`` and ``trk_req`` at ss_cold_rc_low and ss_cold_1v98, where the
+stress bench still drives ``trk_req`` from an inv_4 at a 50 ps step. None of this was repaired here.
