@@ -46,8 +46,8 @@ covers it is named. The last column says where that cover stands today.
      - Margin on power and reliability
      - MW1 connects B to the p-well, so the well follows B in track and falls with it.
        MW2 and the shunt take over on ``trkb`` after the gate is low.
-     - ``stress`` bench prints ``well_forward_mv``
-     - Built; the bench prints 0.52 to 0.83 V over the three corners
+     - ``stress`` bench prints the forward bias at power-up and in operation apart
+     - Built; row well_forward_operating (at most 0.3 V), see R2
    * - 4
      - A single precharge PMOS of 100 ohm leaks 0.1 to 0.7 uA from ``hold`` at ff_hot,
        a droop of 4 to 20 mV and HD2 of -42 to -55 dB.
@@ -95,7 +95,7 @@ covers it is named. The last column says where that cover stands today.
      - The layout fault wires the T-switch p-well tap to vss instead of ``pw``, which
        LVS refuses.
      - signoff's lvs on the patched layout
-     - Pending: amux_sw is not drawn yet
+     - Built: the fault pwell_tap_vss in signoff/amux_sw.toml is caught by lvs
    * - 10
      - While vdd ramps through 0.5 V, live pads put 1.1 V across gates at 0 V, 0.55 V
        over an instantaneous supply limit, although no oxide sees more than 1.4 V.
@@ -104,3 +104,156 @@ covers it is named. The last column says where that cover stands today.
        during the ramp.
      - tests/test_stress.py (a node known to be over the limit); ``stress`` bench
      - Built
+
+Review after the first cut
+--------------------------
+
+The first cut was simulated in full and reviewed once more. Rows R1 to R6 come from
+that review, S1 to S4 from a second reading of the plan, X1 to X4 from a review of the
+repairs themselves, and N1 and N2 were found while the repairs were built. The runs
+named are ``signoff sim`` runs of the project's benches, with amux_sw extracted from its
+layout unless the schematic is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - ``hold`` reaches vdd + 49 mV during a 0.4 to 1.4 V step at tt, because the whole
+       charging current of Ch leaves through the 176 ohm precharge pair; the clock
+       generator's pins were kicked 54.8 mV over the supply at ss_cold.
+     - Blocks gate_stress
+     - The boost finishes fast once g passes the input by a threshold (MTF, MPU, MDET),
+       so the slow part covers only the movement of ``samp``. The pins carry 13 fF
+       (``trk_req``) and 32 fF (each ``sel``), sized for the sequencer's flip-flops. The
+       stress bench drives amux_top and reports the hand-made devices, the sequencer's
+       kit cells and the bench's cells apart.
+     - ``stress`` bench (gate_stress, switch_stress); ``clkgen`` bench; ``settle``
+     - Still open and listed. The hand-made devices stay within the limit (``hold``
+       49.4, 45.4 and 49.5 mV at tt, ss_cold and ff_hot), but not within the 40 mV
+       budget, and settling at ss_cold is 0.35 mV against the 0.25 mV budget; the
+       design notes record why both cannot be met. The sequencer's kit cells exceed
+       the limit by themselves (N2).
+   * - R2
+     - The p-well forward bias printed by stress (0.52 to 0.83 V) is at power-up; in
+       operation it is about 0.1 V, so the figure could not show finding 3.
+     - Measurement
+     - The stress post prints the power-up and operating figures apart, split at the
+       first rise of ``trk_req``.
+     - Row well_forward_operating (at most 300 mV)
+     - Fixed: 104 to 115 mV in operation, schematic run of the measurement work
+   * - R3
+     - ``make demo`` ran every supply, temperature and seed of the scan rows: 4.5 minutes.
+     - Usability
+     - One scan at tt, 1.8 V and 27 C, printing its eight held samples.
+     - ``make demo``
+     - Fixed: about 1.5 minutes
+   * - R4
+     - The planted transfer-gate fault could not be judged while gate_stress failed,
+       and a schematic patch changes nothing once amux_sw is simulated extracted.
+     - The fault entry would not count
+     - Row switch_stress on amux_sw's own devices; the patch changes the schematic and
+       the layout script together, with ``build = "make layout"``.
+     - Fault conventional_transfer_gate on spec:switch_stress
+     - Fixed: switch_stress is met clean and rises to 1296 mV with the fault at tt
+   * - R5
+     - The power bench rebuilt amux_core from its parts, so supply_power did not follow
+       amux_core's netlist.
+     - Measurement
+     - supply_power comes from amux_top's one vdd pin; the block shares come from the
+       device currents of the same run and must add up to the total within 2%.
+     - ``power`` bench (supply_power)
+     - Fixed
+   * - R6
+     - rst_n asserted in mid-track clears ``sel`` and ``trk_req`` together, and ``trkb``
+       rose 0.30, 0.64 and 0.17 ns after ``trk`` at tt, ss_cold and ff_hot.
+     - Breaks the edge order
+     - Each select is latched from the rise of ``trk_req`` until the last timed edge, so
+       a select that falls in mid-track still ends the track with the timed edges.
+     - ``stress_reset`` bench (rows reset_well_release, reset_stress)
+     - Fixed for the edge order (3.66, 8.71 and 1.99 ns, schematic); reset_stress stays
+       open and listed (N1, N2). The 1.3 V stress that the case predicted was not seen:
+       the channel's devices reached at most 42 mV with the old clock generator.
+   * - S1
+     - The instant at which ``sel`` may change was undefined; dropping it with
+       ``trk_req`` would break the edge order.
+     - Breaks the edge order
+     - ``sel`` changes only in mid-hold, at least one clk period after ``trk_req`` falls
+       and one before it rises, stopping included; written beside the RTL and in the
+       README. The sequencer already kept it, and every core bench that drives ``sel``
+       keeps it.
+     - The sequencer bench, not built yet
+     - Already handled in the RTL; the check is not built yet and is listed
+   * - S2
+     - A stuck output passes the function rows (slope 0, residual 0), and evenly spaced
+       inputs let a reversed order pass.
+     - Blocks the function rows as a check
+     - Inputs 0.42, 0.61, 1.07 and 1.38 V; the scan post voids the run unless the gain is
+       within 3% of 0.985 and the intercept within 50 mV of vdd.
+     - tests/test_post.py (stuck, reversed and swapped outputs must fail); rows
+       scan_gain and scan_intercept
+     - Fixed
+   * - S3
+     - The bottom plate B was thought to be driven 0.3 V below ground at track start,
+       300 mV over the supply on MP1.
+     - Would block gate_stress
+     - None needed: MK presets g from vdd and MBG holds B while MP1 turns on.
+     - ``driver`` bench prints B's lowest value (``plate_floor_v``); switch_stress
+     - Already handled: B stays within 70 mV of ground (driver bench, tt) and amux_sw's
+       devices within 48 mV of the supply in the stress bench
+   * - S4
+     - No row held SFDR and settling to the extraction.
+     - Main figure unchecked
+     - amux_sw's layout key (build/gds/amux_sw.gds) in signoff/amend_mux.toml, so every
+       bench that holds amux_sw simulates its extraction with the kit's well junctions.
+     - sfdr and settle at every corner
+     - Fixed
+   * - X1
+     - A slope limit on the whole boost ramp would take 30 ns and leave three track time
+       constants at ss_cold.
+     - Would block settling
+     - The fast finish of R1.
+     - ``settle`` bench
+     - Fixed
+   * - X2
+     - A small inverter on each clock generator pin lowers the pin load and raises the
+       driver's kick.
+     - Would block gate_stress
+     - Pin loads sized for the real driver instead (R1).
+     - ``clkgen`` bench; ``stress``
+     - Fixed: at most 33 mV at ff_hot
+   * - X3
+     - With amux_top in the stress bench, the sequencer's kit cells count too.
+     - Row scope
+     - Reported apart; the transfer-gate fault moves to switch_stress.
+     - ``stress`` bench
+     - Fixed as a measurement; see N2
+   * - X4
+     - Magic's well capacitance is about a quarter of the kit's junction values.
+     - Flatters settling and the well's lag
+     - layout/amux_sw_wells.py puts the kit's area and sidewall values at mid bias back.
+     - tests/test_amux_sw_wells.py; amux_sw's pex check
+     - Fixed
+   * - N1
+     - A reset that cuts an up-step track short at ss_cold leaves ``samp`` 0.35 V from
+       the input when ``pre_b`` rises, and ``hold`` follows ``samp`` up through Ch to
+       453 mV over the supply, across the comparator load.
+     - Blocks reset_stress
+     - Not built: the clock generator cannot tell a cut track from a full one, so the
+       repair belongs to the sequencer's reset of ``trk_req``.
+     - ``stress_reset`` bench
+     - Still open and listed
+   * - N2
+     - The sequencer's kit cells exceed the 50 mV limit by themselves: internal stack
+       nodes swing 0.3 to 0.42 V past the rails with the kit's models.
+     - Blocks gate_stress and reset_stress
+     - Kit cells are simulated from their extracted layout (293 to 175 mV at ss_cold);
+       no choice of kit cells meets the limit, see the design notes.
+     - ``stress`` bench, sequencer group
+     - Still open and listed

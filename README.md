@@ -4,6 +4,10 @@ amend-mux is a four-channel input multiplexer and track-and-hold in SKY130. It s
 
 The bootstrap driver is bootstrapped in its transfer path as well as in its switch. The transfer PMOS has its gate on the input side of the boost capacitor during track and on its top plate during hold, with its body on the top plate, so its gate never swings past the supply. The sampling and bottom-plate NMOS sit in an isolated p-well over a deep n-well at vdd, and the well follows the input in track. Every device then sees a signal-independent gate voltage no greater than the supply, and the switch resistance carries no body effect.
 
+The boost has two speeds. While `samp` moves, the boosted gate rises slowly through a long transfer PMOS, because the charging current of the hold capacitor leaves through the precharge switch and lifts `hold` over vdd. Once the gate passes the input by a threshold, `samp` is near the input, and a second, wider transfer PMOS finishes the boost within about 2 ns, so the switch has its full gate drive for the rest of the track.
+
+One channel's driver and T-switch, amux_sw, is drawn by `layout/amux_sw.py` (42.64 by 22.89 um, 976 um2, picture in doc/amux_sw_layout.png). `make layout` draws it, extracts it with Magic and puts the kit's well junction capacitance back at mid bias, and every bench that holds amux_sw simulates that extracted netlist.
+
 ```
 pad_k --[amux_esd]-- in_k --+--[amux_tsw: MA -- mid_k -- MB]--+           (k = 0..3)
                             |        shunt MS to vss           |
@@ -49,9 +53,9 @@ The same run also measures the plan's tighter budgets. The track time constant i
 
 ## Getting started
 
-You need ngspice, Yosys, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command (installed on the project's machines). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice, Yosys, Magic, netgen, KLayout with its Python module (named by `PYTHON_EXE`), GNU make, Python 3 with venv, and `signoff`, the project's sign-off command (installed on the project's machines). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the whole multiplexer at typical and print its held samples (this also sets up the Python environment and synthesises the sequencer):
+Run the whole multiplexer at typical and print its held samples (this also sets up the Python environment, synthesises the sequencer and draws amux_sw). It runs one scan at tt, 1.8 V and 27 C, in about a minute and a half:
 
     make demo
 
@@ -59,7 +63,7 @@ Run the tests:
 
     make test
 
-`make signoff` runs every configuration in `signoff/` and stops at a failed verdict. It takes about 10 minutes on 8 cores. `.ci/run` does all three in a clean clone.
+`make signoff` runs every configuration in `signoff/` and stops at a failed verdict. `.ci/run` does all three in a clean clone. `make -j2 crossings` runs the shortest benches at the crossings of the specification's ranges and rewrites doc/crossings.rst; CI never runs it.
 
 ## Interface
 
@@ -99,17 +103,19 @@ The sequencer raises `trk_req` for 40 ns of every 100 ns, and the clock generato
 | | trkb_k rises, 1 ns or more later | shunt on, p-well at ground |
 | | rst rises | `samp` grounded, `hold` shows the sample |
 
-Only the selected channel's `trk` and `trkb` move. The sequencer changes `sel` only while `trk_req` is low, and passes through all-zero between two channels.
+Only the selected channel's `trk` and `trkb` move. `sel` may change only in mid-hold, at least one clk period (20 ns) after `trk_req` falls and at least one before it rises, also when the scan stops, and the sequencer passes through all-zero between two channels. The clock generator latches each select from the rise of `trk_req` until `rst` has risen, so a select that falls in mid-track (`rst_n` asserted) still ends the track with the timed edges.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | One leaf block a file: amux_esd, amux_sw (amux_boot and amux_tsw), amux_hold, amux_clkgen |
+| layout/ | The klayout.db script of amux_sw, the well-junction pass over its extraction and the picture script |
 | netlists/ | The levels above the cells (amux_channel, amux_core, amux_top) and the comparator load, included by the benches |
 | rtl/, synth/ | The scan sequencer, its Yosys script and the converter to a SPICE netlist of kit cells |
 | benches/ | One ngspice deck a bench |
 | amux/ | Measurements on the benches' raw files: held samples, coherent spectrum, line fit, settling tail, gate stress |
-| signoff/ | The configuration, the locked limits and the open items |
+| signoff/ | The configurations (amend_mux for the whole multiplexer, amux_sw for the drawn cell), the locked limits and the open items |
+| crossings/ | The crossing corners and the script that writes doc/crossings.rst |
 | tests/ | Unit tests of the measurements, their inputs, and the planted faults |
-| doc/ | Design review and design notes |
+| doc/ | Design review, design notes, the crossings and the layout of amux_sw |
