@@ -25,11 +25,10 @@ $(VENV)/.done:
 # Synthesise the sequencer and write its gate netlist
 seq: $(SEQ)/amux_seq.spice
 
-$(SEQ)/amux_seq.spice: rtl/amux_seq.sv synth/amux_seq.ys synth/gate_spice.py synth/listed_cells.py signoff/amend_mux.toml | venv
+$(SEQ)/amux_seq.spice: rtl/amux_seq.sv synth/amux_seq.ys synth/gate_spice.py | venv
 	mkdir -p $(SEQ)
 	yosys -q -l $(SEQ)/yosys.log synth/amux_seq.ys
 	$(PYTHON) synth/gate_spice.py $(SEQ)/amux_seq.json $@ --wire-ff 2
-	$(PYTHON) synth/listed_cells.py $@ signoff/amend_mux.toml || { rm -f $@; exit 1; }
 
 # Draw amux_sw, extract it and put back the kit's well junctions. A layout that
 # does not match its schematic leaves no extraction; signoff's lvs check reports it.

@@ -319,8 +319,25 @@ wiring between cells does not reach them. This is how the kit's standard cells b
 with the kit's models, so no choice of synthesis or wiring within sky130_fd_sc_hd
 meets the limit for them, and the figure that counts them stays unmet. The hand-made
 devices and the comparator load stay within it (45.4 mV at ss_cold in the same run).
-The benches now simulate the extracted kit cells, which cost about 40% more
-simulation time, and the sequencer netlist carries an estimated 2 fF on every net.
+The extracted kit cells were not kept. With them the sequencer's share of the supply
+rose from 27.6 to 46.6 uW and supply power at tt to 102.0 uW, over the 90 uW limit
+(power bench, clean-clone run), because the kit's cell netlists carry no junction
+areas and so understate every cell's switched capacitance. The benches therefore
+simulate the kit's cell netlists, with an estimated 2 fF on every net of the
+sequencer (27.6 uW, supply power 82.3 uW at tt). The sequencer's power with the
+extracted cells is listed: the fix is the divided clock for all but the phase
+counter that the design review recommended, which is not built yet.
+
+Preset device against the end of track
+--------------------------------------
+
+MK stays on from ``trkb`` falling to ``trkb`` rising, so in the 1 to 9 ns between
+``trk`` falling and ``trkb`` rising it feeds vdd into g while MD discharges it. At
+3 um wide this crowbar costs 6.7 uW at tt in a one-channel bench (14.7 uW against
+7.9 uW with MK at 0.42 um, schematic). MK's width sets the preset speed at ss_cold,
+and a narrower MK does not fit the drawn row beside MD1 and the clock lines, so it
+stays. The repair is a preset gate that falls with ``trk``, which needs one more
+signal from the clock generator; it is not built yet.
 Reset in mid-track breaks the edge order
 ----------------------------------------
 

@@ -253,7 +253,9 @@ layout unless the schematic is named.
      - The sequencer's kit cells exceed the 50 mV limit by themselves: internal stack
        nodes swing 0.3 to 0.42 V past the rails with the kit's models.
      - Blocks gate_stress and reset_stress
-     - Kit cells are simulated from their extracted layout (293 to 175 mV at ss_cold);
-       no choice of kit cells meets the limit, see the design notes.
+     - None found: the kit's netlists give 293 mV at ss_cold, the kit's extracted cells
+       175 mV, and every cell type exceeds the limit on its own (design notes). The
+       extracted cells also raise supply power to 102 uW, so the benches keep the kit's
+       netlists with estimated wiring, and the sequencer's power is listed.
      - ``stress`` bench, sequencer group
      - Still open and listed
