@@ -135,11 +135,12 @@ layout unless the schematic is named.
        stress bench drives amux_top and reports the hand-made devices, the sequencer's
        kit cells and the bench's cells apart.
      - ``stress`` bench (gate_stress, switch_stress); ``clkgen`` bench; ``settle``
-     - Still open and listed. The hand-made devices stay within the limit (``hold``
-       49.4, 45.4 and 49.5 mV at tt, ss_cold and ff_hot), but not within the 40 mV
-       budget, and settling at ss_cold is 0.35 mV against the 0.25 mV budget; the
-       design notes record why both cannot be met. The sequencer's kit cells exceed
-       the limit by themselves (N2).
+     - Still open and listed. In the clean-clone run of c558036 the hand-made devices
+       reach 49.4, 45.4 and 50.5 mV at tt, ss_cold and ff_hot (``hold`` under an
+       up-step, then the clock generator's ramp3_p at ff_hot), not the 40 mV budget,
+       and settling at ss_cold is 0.38 mV against the 0.25 mV budget; the design notes
+       record why both cannot be met with this precharge. The sequencer's kit cells
+       exceed the limit by themselves (N2).
    * - R2
      - The p-well forward bias printed by stress (0.52 to 0.83 V) is at power-up; in
        operation it is about 0.1 V, so the figure could not show finding 3.
@@ -147,7 +148,7 @@ layout unless the schematic is named.
      - The stress post prints the power-up and operating figures apart, split at the
        first rise of ``trk_req``.
      - Row well_forward_operating (at most 300 mV)
-     - Fixed: 104 to 115 mV in operation, schematic run of the measurement work
+     - Fixed: 89 to 106 mV in operation (clean-clone run of c558036)
    * - R3
      - ``make demo`` ran every supply, temperature and seed of the scan rows: 4.5 minutes.
      - Usability
@@ -205,8 +206,9 @@ layout unless the schematic is named.
      - Would block gate_stress
      - None needed: MK presets g from vdd and MBG holds B while MP1 turns on.
      - ``driver`` bench prints B's lowest value (``plate_floor_v``); switch_stress
-     - Already handled: B stays within 70 mV of ground (driver bench, tt) and amux_sw's
-       devices within 48 mV of the supply in the stress bench
+     - Already handled: B stays within 48 to 72 mV of ground (driver bench, plate_floor_v)
+       and amux_sw's devices within 48.6 mV of the supply in the stress bench (clean-clone
+       run of c558036, extracted)
    * - S4
      - No row held SFDR and settling to the extraction.
      - Main figure unchecked

@@ -24,38 +24,49 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 
 ## Results
 
-Every figure below comes from the schematic netlists (transistors of the kit, estimated wire loads and well capacitances), simulated by ngspice under `signoff`. None comes from an extracted layout or from the model, neither of which exists yet. They are from `signoff run signoff/amend_mux.toml` on commit 573c802 (2026-12-25), run by `.ci/run` in a clean clone, all on the schematic view.
+The figures below are from `.ci/run` in a clean clone of commit c558036 (2026-12-25), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back); amux_esd, amux_hold, amux_clkgen and the comparator load from their schematics, and the sequencer from the kit's cell netlists with an estimated 2 fF on every net. No figure comes from the model, which does not exist yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_typical: scan residual, tt at 1.62/1.98 V and -40/85 C | at most 5 mV | 0.032 to 0.178 mV | | | met |
-| function: scan residual | at most 5 mV | 0.043 mV | 0.036 mV | 0.060 mV | met |
-| function_mismatch: scan residual, 5 seeds at tt | at most 5 mV | 0.046 to 0.163 mV | | | met |
-| sfdr | at least 66 dB | 80.5 dB | 80.2 dB | 76.7 dB | met |
-| sfdr_typical_stretch | at least 72 dB | 80.5 dB | | | met (stretch) |
-| crosstalk | at most -70 dB | -105 dB | -139 dB | -159 dB | met |
-| settling | at most 0.5 mV | 0.027 mV | 0.305 mV | 0.049 mV | met |
-| rc_time_constant | at most 5 ns | 2.15 ns | 2.47 ns | 1.93 ns | met |
-| gate_stress | at most 50 mV | 49.0 mV | 73.0 mV | 48.5 mV | open |
-| pad_leakage, 85 C | at most 30 nA | 0.10 nA | 0.07 nA | 0.15 nA | met |
-| supply_power | at most 90 uW | 62.1 uW | | | met |
-| model_agreement | at most 3 dB | | | | open, no model yet |
-| sequencer_bench, sequencer_reset, sequencer_routing, four slacks | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | | | open, not built yet |
-| boost_ratio_low (project row) | at least 0.85 | 0.936 | 0.922 | 0.928 | met |
-| boost_ratio_high (project row) | at most 0.99 | 0.962 | 0.964 | 0.958 | met |
-| clock_gap (project row) | at least 0.5 ns | 0.99 ns | 1.57 ns | 0.60 ns | met |
-| well_release (project row) | at least 1 ns | 3.67 ns | 8.74 ns | 1.99 ns | met |
-| hold_nonlinear_cap (project row) | at most 2 fF | 1.71 fF | 1.74 fF | 1.87 fF | met |
+| Row | Limit | tt | ss_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|
+| function_typical: scan residual, tt at 1.62/1.98 V and -40/85 C | at most 5 mV | 0.066 to 0.406 mV | | | extracted (amux_sw) | met |
+| function: scan residual | at most 5 mV | 0.184 mV | 0.162 mV | 0.137 mV | extracted (amux_sw) | met |
+| function_mismatch: scan residual, 5 seeds at tt | at most 5 mV | 0.038 to 0.165 mV | | | extracted (amux_sw) | met |
+| sfdr | at least 66 dB | 80.8 dB | 82.9 dB | 75.5 dB | extracted (amux_sw) | met |
+| sfdr_typical_stretch | at least 72 dB | 80.8 dB | | | extracted (amux_sw) | met (stretch) |
+| crosstalk | at most -70 dB | -114.0 dB | -113.7 dB | -113.4 dB | extracted (amux_sw) | met |
+| settling | at most 0.5 mV | 0.005 mV | 0.380 mV | 0.088 mV | extracted (amux_sw) | met |
+| rc_time_constant | at most 5 ns | 1.76 ns | 2.15 ns | 1.52 ns | extracted (amux_sw) | met |
+| gate_stress | at most 50 mV | 232 mV | 253 mV | 828 mV | extracted (amux_sw) | open, sequencer cells |
+| pad_leakage, 85 C | at most 30 nA | 0.11 nA | 0.08 nA | 0.15 nA | extracted (amux_sw) | met |
+| supply_power | at most 90 uW | 82.3 uW | | | extracted (amux_sw) | met |
+| model_agreement | at most 3 dB | | | | | open, no model yet |
+| sequencer_bench, sequencer_reset, sequencer_routing, four slacks | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | | | | open, not built yet |
+| sw_track (amux_sw's own row) | at most 5 ns | 1.38 ns | 1.62 ns | 1.22 ns | extracted (amux_sw) | met |
+| boost_ratio_low (project row) | at least 0.85 | 0.927 | 0.948 | 0.879 | extracted (amux_sw) | met |
+| boost_ratio_high (project row) | at most 0.99 | 0.956 | 0.963 | 0.947 | extracted (amux_sw) | met |
+| clock_gap (project row) | at least 0.5 ns | 0.99 ns | 1.57 ns | 0.61 ns | schematic | met |
+| well_release (project row) | at least 1 ns | 3.67 ns | 8.74 ns | 2.00 ns | schematic | met |
+| hold_nonlinear_cap (project row) | at most 2 fF | 1.71 fF | 1.74 fF | 1.86 fF | schematic | met |
+| scan_gain (project row) | 0.955 to 1.015 | 0.981 | 0.982 | 0.979 | extracted (amux_sw) | met |
+| scan_intercept (project row) | at most 50 mV from vdd | 8.1 mV | 5.1 mV | 9.1 mV | extracted (amux_sw) | met |
+| switch_stress (project row) | at most 50 mV | 38.1 mV | 31.8 mV | 48.6 mV | extracted (amux_sw) | met |
+| well_forward_operating (project row) | at most 300 mV | 100 mV | 106 mV | 89 mV | extracted (amux_sw) | met |
+| reset_well_release (project row) | at least 1 ns | 3.68 ns | 8.74 ns | 2.00 ns | extracted (amux_sw) | met |
+| reset_stress (project row) | at most 50 mV | 187 mV | 622 mV | 176 mV | extracted (amux_sw) | open |
 
 Rows marked open are listed with their reason in `signoff/pending`, which CI prints at the end of every run. The project rows cover findings of the design review (doc/design_review.rst) and are judged like the specification's.
 
-The same run also measures the plan's tighter budgets. The track time constant is at most 2.47 ns against a 3 ns budget at ss_cold, supply power is 62.1 uW against 67 uW (sequencer 22.6, clock generator 22.4, channels 13.3, hold stage 3.8), and SFDR at tt is 80.5 dB against the 72 dB target. The budget of no gate above the supply at all is not met (see gate_stress). The hold-phase droop printed by the sfdr bench is at most 0.010 mV, and the largest forward bias of a p-well junction printed by the stress bench is 0.52 to 0.83 V.
+gate_stress and reset_stress are open for the sequencer's kit cells, whose internal stack nodes swing past the rails with the kit's models; the design notes record three attempts. The hand-made devices reach 49.4, 45.4 and 50.5 mV in the stress bench (`hold` under a full-scale up-step at tt and ss_cold, the clock generator's ramp3_p at ff_hot). At ss_cold a reset that cuts an up-step track short lifts `hold` 622 mV over the supply, which is open too.
+
+The same run measures the plan's tighter budgets, not all of which are met. The track time constant is at most 2.15 ns against a 3 ns budget at ss_cold. Settling at ss_cold is 0.38 mV against a 0.25 mV budget, and the hand-made devices stay 0.5 to 4.6 mV under the limit rather than 10 mV under it; the design notes explain why the two budgets pull against each other through the boost ramp. Supply power is 82.3 uW against a 67 uW budget (sequencer 27.6, clock generator 24.8, channels 25.9, hold stage 4.2). SFDR is 80.8 dB at tt against the 72 dB target. The hold-phase droop printed by the sfdr bench is at most 0.011 mV.
+
+Over the five mismatch seeds at tt, the pedestal (the scan's intercept against vdd - g * Vin, untrimmed) is 7.67 to 7.97 mV and the largest channel-to-channel offset 0.07 to 0.25 mV, untrimmed. The scan inputs are 0.42, 0.61, 1.07 and 1.38 V, scanned round-robin twice, and the scan is void unless the gain is within 3% of 0.985 and the intercept within 50 mV of vdd.
 
 ## Getting started
 
 You need ngspice, Yosys, Magic, netgen, KLayout with its Python module (named by `PYTHON_EXE`), GNU make, Python 3 with venv, and `signoff`, the project's sign-off command (installed on the project's machines). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the whole multiplexer at typical and print its held samples (this also sets up the Python environment, synthesises the sequencer and draws amux_sw). It runs one scan at tt, 1.8 V and 27 C, in about a minute and a half:
+Run the whole multiplexer at typical and print its held samples (this also sets up the Python environment, synthesises the sequencer and draws amux_sw). It runs one scan at tt, 1.8 V and 27 C, in about two minutes:
 
     make demo
 
