@@ -85,7 +85,7 @@ def collect(folder):
 
 
 def render(table, failures):
-    lines = [MARKER, "", f"Run on commit {commit()}, schematic netlists.", ""]
+    lines = [MARKER, "", f"Run on commit {commit()}, amux_sw extracted, the other blocks from their schematics.", ""]
     header = ["Row", "Limit", *CORNERS]
     lines += [".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - " + "\n     - ".join(header))

@@ -261,3 +261,10 @@ layout unless the schematic is named.
        netlists with estimated wiring, and the sequencer's power is listed.
      - ``stress`` bench, sequencer group
      - Still open and listed
+   * - N3
+     - At the crossings ff_hot with resistors and capacitors high and ss_cold at 1.98 V,
+       ``hold`` rises 56.2 and 65.4 mV over the supply during a full-scale up-step.
+     - Margin on gate stress at the crossings
+     - Not built: the same trade between the boost ramp and settling as R1.
+     - ``make crossings`` (doc/crossings.rst)
+     - Still open and listed

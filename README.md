@@ -60,6 +60,8 @@ gate_stress and reset_stress are open for the sequencer's kit cells, whose inter
 
 The same run measures the plan's tighter budgets, not all of which are met. The track time constant is at most 2.15 ns against a 3 ns budget at ss_cold. Settling at ss_cold is 0.38 mV against a 0.25 mV budget, and the hand-made devices stay 0.5 to 4.6 mV under the limit rather than 10 mV under it; the design notes explain why the two budgets pull against each other through the boost ramp. Supply power is 82.3 uW against a 67 uW budget (sequencer 27.6, clock generator 24.8, channels 25.9, hold stage 4.2). SFDR is 80.8 dB at tt against the 72 dB target. The hold-phase droop printed by the sfdr bench is at most 0.011 mV.
 
+At the crossings of the specification's ranges (doc/crossings.rst, `make crossings` on c558036) every row is met except gate_stress; there `hold` rises 56.2 and 65.4 mV over the supply in an up-step at ff_hot with high resistors and capacitors and at ss_cold with 1.98 V, which is listed.
+
 Over the five mismatch seeds at tt, the pedestal (the scan's intercept against vdd - g * Vin, untrimmed) is 7.67 to 7.97 mV and the largest channel-to-channel offset 0.07 to 0.25 mV, untrimmed. The scan inputs are 0.42, 0.61, 1.07 and 1.38 V, scanned round-robin twice, and the scan is void unless the gain is within 3% of 0.985 and the intercept within 50 mV of vdd.
 
 ## Getting started
