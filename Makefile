@@ -10,7 +10,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all seq venv layout layout-png test demo signoff crossings clean
+.PHONY: all seq venv layout layout-png test demo signoff crossings datasheet clean
 
 all: venv seq layout
 
@@ -19,7 +19,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib
 	touch $@
 
 # Synthesise the sequencer and write its gate netlist
@@ -78,6 +78,14 @@ crossings: all
 build/crossings/%.log:
 	@echo "crossings: $(word 1,$(subst ., ,$*)) at $(word 2,$(subst ., ,$*))"
 	-signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --out build/crossings/$* > $@ 2>&1
+
+# Datasheet, its plots and the README's results table from a whole signoff run
+DATASHEET_RUN ?= build/signoff/amend_mux
+DATASHEET_SW_RUN ?= build/signoff/amux_sw
+DATASHEET_LABEL ?= the signoff run in $(DATASHEET_RUN)
+
+datasheet: venv
+	$(PYTHON) doc/datasheet.py --run $(DATASHEET_RUN) --sw-run $(DATASHEET_SW_RUN) --label "$(DATASHEET_LABEL)" --readme
 
 clean:
 	rm -rf build

@@ -26,6 +26,7 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 
 The figures below are from `.ci/run` in a clean clone of commit c558036 (2026-12-25), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back); amux_esd, amux_hold, amux_clkgen and the comparator load from their schematics, and the sequencer from the kit's cell netlists with an estimated 2 fF on every net. No figure comes from the model, which does not exist yet.
 
+<!-- results table: written by doc/datasheet.py -->
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
 | function_typical: scan residual, tt at 1.62/1.98 V and -40/85 C | at most 5 mV | 0.066 to 0.406 mV | | | extracted (amux_sw) | met |
@@ -53,6 +54,7 @@ The figures below are from `.ci/run` in a clean clone of commit c558036 (2026-12
 | well_forward_operating (project row) | at most 300 mV | 100 mV | 106 mV | 89 mV | extracted (amux_sw) | met |
 | reset_well_release (project row) | at least 1 ns | 3.68 ns | 8.74 ns | 2.00 ns | extracted (amux_sw) | met |
 | reset_stress (project row) | at most 50 mV | 187 mV | 622 mV | 176 mV | extracted (amux_sw) | open |
+<!-- end of results table -->
 
 Rows marked open are listed with their reason in `signoff/pending`, which CI prints at the end of every run. The project rows cover findings of the design review (doc/design_review.rst) and are judged like the specification's.
 

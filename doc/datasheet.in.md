@@ -1,0 +1,99 @@
+# amend-mux datasheet
+
+<!-- doc/datasheet.md is generated from this template by doc/datasheet.py (make datasheet); edit the template, not the output. -->
+
+amend-mux is a four-channel bootstrapped input multiplexer and track-and-hold in SKY130 for a 10-bit SAR converter at 10 MS/s. It samples one of four sensor pads onto a 2 pF bottom-plate-sampled hold capacitor and presents the sample, inverted and referred to vdd, to the converter's comparator for the 60 ns hold phase. A round-robin sequencer scans the channels that you list in `mask`.
+
+Every figure on this sheet comes from {run} (commit {commit}, verdict SIGNOFF {verdict} for amend_mux and SIGNOFF {sw_verdict} for amux_sw), unless its row says otherwise. The View column tells you whether a figure comes from the model, the schematic or an extracted layout. "extracted (amux_sw)" means that the run simulated Magic's extraction of amux_sw with the kit's well junctions, and every other analog block from its schematic with estimated wire loads.
+
+## Features
+
+- Four channels, 0.4 to 1.4 V each, from a 100 ohm source, 10 MS/s.
+- Bootstrapped switch whose transfer path is bootstrapped too, so no gate oxide sees more than the supply and the on-resistance carries no body effect.
+- T-switch per channel with a grounded shunt, crosstalk below -110 dB.
+- Bottom-plate sampling on 2 pF of MIM capacitance, output vdd - g * Vin with g about 0.98.
+- Secondary ESD stage per pad, pad leakage well under 1 nA at 85 C.
+- Non-overlapping clock generator and a break-before-make round-robin sequencer on a 50 MHz clock.
+- No trim, no bias current, 1.62 to 1.98 V and -40 to 85 C.
+
+## Block diagram
+
+```
+pad_k --[amux_esd]-- in_k --+--[amux_tsw: MA -- mid_k -- MB]--+           (k = 0..3)
+                            |        shunt MS to vss           |
+                            +--[amux_boot]-- g_k, pw_k --------+
+                                                               |
+                                                        samp (MIM bottom plate)
+                                           [amux_hold]  Ch 2 pF
+                                                        hold (MIM top plate) --> comparator
+                          precharge T-switch vdd -> MPA -- x -- MPB -> hold, gates pre_b
+                          MRST: samp -> vss on rst
+
+clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-- pre_b, rst, trk[3:0], trkb[3:0]
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| pad0..pad3 | analog in | Sensor inputs, 0.4 to 1.4 V, from a 100 ohm source |
+| hold | analog out | Held sample, vdd - g * Vin, loaded by the comparator input |
+| clk | in | 50 MHz sequencer clock |
+| rst_n | in | Asynchronous reset, active low |
+| scan_en | in | The scan runs while high |
+| mask[3:0] | in | Channels in the scan list; one bit set holds one channel |
+| ch_id[1:0] | out | Channel of the sample now held |
+| valid | out | One-cycle strobe at the start of each hold phase |
+| vdd, vss | supply | 1.62 to 1.98 V; the deep n-wells tie to vdd |
+
+## Timing
+
+![One sample period](datasheet_timing.png)
+
+The sequencer raises `trk_req` for 40 ns of every 100 ns (two clk periods), and the clock generator turns each of its edges into an ordered set. The table gives each edge from the `trk_req` edge that starts it, from the clkgen bench (schematic). The sample is taken when `pre_b` rises and is valid on `hold` once `rst` has risen, until `trk_req` rises again. `sel` may change only in mid-hold, at least one clk period after `trk_req` falls and one before it rises.
+
+{timing}
+
+## Electrical characteristics
+
+Min and Max are taken over the three corners (and over the supplies, temperatures or seeds that a row adds), and Typ is tt.
+
+| Corner | Process, supply, temperature, passives |
+|---|---|
+| tt | tt, 1.80 V, 27 C |
+| ss_cold | ss, 1.62 V, -40 C, resistors and capacitors high |
+| ff_hot | ff, 1.98 V, 85 C, resistors and capacitors low |
+
+{characteristics}
+
+{model}
+
+Rows marked "open, listed" stand in signoff/pending with their reason. A stretch row gates nothing.
+
+## Hold range and the converter
+
+The held sample is vdd - g * Vin plus the untrimmed pedestal, so the range on `hold` moves with the supply. The converter must take vdd as its reference, or subtract the sample from vdd, and its comparator input must work over the range below. The table is computed from the scan bench's gain and pedestal at each corner.
+
+{hold_range}
+
+## Power
+
+{power}
+
+The input sources are excluded. The comparator load draws no current. The sequencer is simulated from the kit's cell netlists, which carry no junction areas.
+
+## Curves
+
+![Spectra](datasheet_spectrum.png)
+
+![SFDR against input frequency](datasheet_sfdr_frequency.png)
+
+![Settling of a full-scale channel step](datasheet_settling.png)
+
+![Boost ratio](datasheet_boost.png)
+
+## Layout
+
+![amux_sw layout](amux_sw_layout.png)
+
+amux_sw, one channel's bootstrap driver and T-switch, is drawn by `layout/amux_sw.py` and covers {area} um2. It passes DRC in KLayout and Magic and matches its schematic in netgen in the same run. The other blocks are not drawn yet.
