@@ -425,3 +425,97 @@ with the resistors and capacitors high. At ss_cold_rc_low and ss_cold_1v98 the b
 ``sel1`` inverter kicks its output 73 and 57 mV over. The clock generator's own devices stay at 33
 to 42 mV, the worst on ``rst`` and ``trk_req`` at ss_cold_rc_low and ss_cold_1v98, where the
 stress bench still drives ``trk_req`` from an inv_4 at a 50 ps step. None of this was repaired here.
+
+Sequencer through the stock OpenROAD flow
+-----------------------------------------
+
+The sequencer goes from its RTL through the stock OpenROAD-flow-scripts for sky130hd in
+the ``seq_flow`` bench, which runs ``python3 flow/seq_flow.py``. The script empties
+build/flow, runs the flow's ``finish`` target there with flow/config.mk (WORK_HOME points at
+build/flow, so nothing is written into $FLOW_HOME), and then times the routed design with
+flow/timing.tcl in one OpenROAD session for each corner. You can run it alone with
+``signoff sim signoff/amend_mux.toml seq_flow --corner tt``. The flow's Yosys reads the
+SystemVerilog through read_slang (SYNTH_HDL_FRONTEND = slang) and keeps the binary phase
+counter (``-nofsm``), as synth/amux_seq.ys does.
+
+The flow repairs at two corners of the kit's sky130_fd_sc_hd Liberty, ss_100C_1v60 (slow)
+and ff_n40C_1v95 (fast), with setup and hold margins of 0.1 ns and two threads. The stock
+repair after clock tree synthesis is skipped. flow/post_cts.tcl takes its place: it sets
+``clock_tree_built``, sources flow/amux_seq.sdc again so that the port budgets count from
+the mean clock arrival of the built tree, repairs setup and hold, and legalises. The
+constraints are these:
+
+============================== ========================================================
+Constraint                     Value
+============================== ========================================================
+Clock ``clk``                  20 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold
+Derate                         0.95 early and 1.05 late, on every cell and net
+Inputs (rst_n, scan_en, mask)  0.1 to 4.0 ns after the mean clock arrival, driven by a
+                               buf_2, as from chip-level registers on ``clk``
+Outputs                        0.0 to 4.0 ns before the mean clock arrival
+Output loads                   trk_req 70 fF, sel 40 fF, ch_id and valid 10 fF
+============================== ========================================================
+
+The output loads are estimates from the clock generator's netlist: 29 um of gate and the
+13 fF capacitor on ``trk_req``, the 32 fF capacitor on each ``sel``. ch_id and valid go
+to the converter's logic.
+
+Each corner is timed with only its own Liberty loaded, on the flow's SPEF (6_final.spef,
+from OpenRCX after detailed routing), with the SDC read again and the 5% derate set.
+OpenRCX has one nominal rule set for this platform, so the slow corner is not timed with
+maximum RC nor the fast one with minimum RC. The worst slack is the smallest of
+report_checks over setup and recovery (max) and over hold and removal (min). The bench
+fails if check_setup reports anything, if the SPEF leaves a driver unannotated other than
+an output that drives no net, or if any report is missing or cannot be parsed.
+route_violations is the router's DRC count after its last iteration plus the antenna nets
+of the check that follows it, each the larger of its report and the router's log. The
+KLayout DRC of the GDS was not run, because the platform's deck asks for four threads.
+
+The figures below come from ``seq_flow`` at tt on c98da13, on the routed layout with the
+flow's SPEF.
+
+========================================== ================================================
+Figure                                     Value
+========================================== ================================================
+Logic cells (taps and fill left out)       102, of which 10 dfrtp_1
+Cell area                                  894.6 um2
+Core and die area                          1801.7 and 2178.1 um2, 51% utilisation
+Wire length                                1814 um
+DRC violations after detailed routing      0 (20, 17, 11 and 0 over the four iterations)
+Antenna violations                         0
+Setup slack, slow and fast                 11.135 and 14.364 ns
+Hold slack, slow and fast                  0.643 and 0.176 ns
+Flow run time                              78 s elapsed, 97 s of CPU
+========================================== ================================================
+
+The worst setup path runs from ``mask[3]`` to ``sel[1]`` at the slow corner, and the worst
+hold path from the ``valid`` flip-flop to its output at the fast corner. The repair after
+the tree put one delay cell (dlygate4sd3_1) on ``rst_n`` for the removal check at the fast
+corner.
+
+The routed netlist is not the one the analog benches simulate. The power, stress and
+stress_reset benches take build/seq/amux_seq.spice from synth/amux_seq.ys (89 cells, a
+flip-flop straight on every output). The routed sequencer has the same ten flip-flops but
+the flow's own gates, a buffer on each input, the delay cell on ``rst_n``, and a buf_2
+that the placement repair put on ``trk_req`` and on ``sel[3]``. Its output edges at the
+slow corner are 0.18 to 0.78 ns.
+
+Stock port buffers on the clock generator's pins
+------------------------------------------------
+
+The first flow run buffered every port with clkdlybuf4s15_1, the cell that buffer_ports
+chose, which is a delay buffer. ``trk_req`` then had a 1.06 ns rising edge at the slow
+corner and 0.51 ns at the fast one into its 70 fF, from a cell that no analog bench
+simulates, and the clock generator's pin capacitors were sized for the kick of the
+sequencer's own dfrtp_1 outputs. That run met every flow row (108 cells, setup 11.150 and
+14.382 ns, hold 0.880 and 0.295 ns). The flow now buffers the inputs only
+(BUFFER_PORTS_ARGS = -inputs), which gives the figures above.
+
+Dummy clock loads without parasitics
+------------------------------------
+
+The clock tree builder balances the tree with a dummy load (``clkload0``, a clkinv_1
+whose output drives no net), and report_parasitic_annotation lists that output as an
+unannotated driver in both runs here. The bench lists every output pin that drives no net and
+accepts an unannotated driver only among those, so a SPEF that does not match the layout
+still fails.
