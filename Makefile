@@ -10,7 +10,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all seq venv layout layout-png test demo signoff crossings clean
+.PHONY: all seq seq-bench seq-reset venv layout layout-png test demo signoff crossings clean
 
 all: venv seq layout
 
@@ -29,6 +29,14 @@ $(SEQ)/amux_seq.spice: rtl/amux_seq.sv synth/amux_seq.ys synth/gate_spice.py | v
 	mkdir -p $(SEQ)
 	yosys -q -l $(SEQ)/yosys.log synth/amux_seq.ys
 	$(PYTHON) synth/gate_spice.py $(SEQ)/amux_seq.json $@ --wire-ff 2
+
+# Sequencer testbench around the model, in Icarus
+seq-bench: venv
+	$(PYTHON) -m amux.seqbench bench
+
+# Reset test on the sequencer's RTL and on its gate netlist
+seq-reset: seq
+	$(PYTHON) -m amux.seqbench reset
 
 # Draw amux_sw, extract it and put back the kit's well junctions. A layout that
 # does not match its schematic leaves no extraction; signoff's lvs check reports it.

@@ -26,8 +26,9 @@ cp2 pad2 0 1p
 cp3 pad3 0 1p
 
 * clock and controls through kit inverters
+* Reset is released between clock edges, and the first track starts at 50 ns.
 vclk clk_s 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
-vrst rst_s 0 pwl(0 0 30n 0 30.2n {vdd})
+vrst rst_s 0 pwl(0 0 5n 0 5.2n {vdd})
 vctl ctl_s 0 {vdd}
 xiclk1 clk_s 0 0 bench bench clk_n sky130_fd_sc_hd__inv_2
 xiclk2 clk_n 0 0 bench bench clk sky130_fd_sc_hd__inv_4

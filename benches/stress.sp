@@ -20,10 +20,10 @@ cp2 pad2 0 1p
 cp3 pad3 0 1p
 
 * clock, reset and controls through kit inverters
-* The clock runs through power-up. Reset is released at 300 ns, after the clock
+* The clock runs through power-up. Reset is released at 280 ns, after the clock
 * generator's power-on state has cleared, and the first track starts at 330 ns.
 vclk clk_s 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
-vrst rst_s 0 pwl(0 0 300n 0 300.2n {vdd})
+vrst rst_s 0 pwl(0 0 280n 0 280.2n {vdd})
 vctl ctl_s 0 {vdd}
 xiclk1 clk_s 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_2
 xiclk2 clk_n 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4

@@ -20,11 +20,11 @@ cp2 pad2 0 1p
 cp3 pad3 0 1p
 
 * clock and controls through kit inverters
-* The scan tracks channel 0 from 30 ns and channel 1 (1.4 V) from 130 ns. rst_n falls
-* at 151 ns, 21 ns into that track, and rises at 220 ns, halfway between clock edges,
+* The scan tracks channel 0 from 50 ns and channel 1 (1.4 V) from 150 ns. rst_n falls
+* at 171 ns, 21 ns into that track, and rises at 200 ns, halfway between clock edges,
 * so the scan starts again on channel 0 at 250 ns.
 vclk clk_s 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
-vrst rst_s 0 pwl(0 0 5n 0 5.2n {vdd} 151n {vdd} 151.2n 0 220n 0 220.2n {vdd})
+vrst rst_s 0 pwl(0 0 5n 0 5.2n {vdd} 171n {vdd} 171.2n 0 200n 0 200.2n {vdd})
 vctl ctl_s 0 {vdd}
 xiclk1 clk_s 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_2
 xiclk2 clk_n 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
@@ -59,9 +59,9 @@ let reset_trk_fall = -1e3
 let reset_trkb_rise = -1e3
 meas tran vsup avg v(vdd) from=1n to=315n
 let half = vsup/2
-meas tran reset_trk_fall when v(xdut.xcore.trk1)=$&half fall=1 td=145n
-meas tran reset_trkb_rise when v(xdut.xcore.trkb1)=$&half rise=1 td=145n
-if vsup < 0.5 | reset_trk_fall < 145e-9 | reset_trk_fall > 180e-9 | reset_trkb_rise < 145e-9 | reset_trkb_rise > 180e-9
+meas tran reset_trk_fall when v(xdut.xcore.trk1)=$&half fall=1 td=165n
+meas tran reset_trkb_rise when v(xdut.xcore.trkb1)=$&half rise=1 td=165n
+if vsup < 0.5 | reset_trk_fall < 165e-9 | reset_trk_fall > 200e-9 | reset_trkb_rise < 165e-9 | reset_trkb_rise > 200e-9
   echo "Error: channel 1 end of track after the reset not found"
   quit 1
 end

@@ -425,3 +425,24 @@ with the resistors and capacitors high. At ss_cold_rc_low and ss_cold_1v98 the b
 ``sel1`` inverter kicks its output 73 and 57 mV over. The clock generator's own devices stay at 33
 to 42 mV, the worst on ``rst`` and ``trk_req`` at ss_cold_rc_low and ss_cold_1v98, where the
 stress bench still drives ``trk_req`` from an inv_4 at a 50 ps step. None of this was repaired here.
+
+A short reset breaks break-before-make
+--------------------------------------
+
+seq_bench asserts ``rst_n`` in every phase of the scan for 2.5 to 100 ns. When no rising clock
+edge fell inside the pulse, the sequencer left reset in its idle phase and raised the lowest
+listed select at the very next edge, 3 to 17 ns after the reset had cleared the old one. That gave
+less than a clock period of all-zero ``sel`` between two channels (43 misses of select_gap) and a
+new select less than a period after the reset dropped ``trk_req`` (36 misses of select_in_hold),
+in the Icarus run of seq_bench on the RTL. Reset now loads an unused phase code, which steps to
+the idle phase at the first edge, so the first select always comes at the second edge after
+release and the bench gives no miss. The scan, power, stress and stress_reset benches release
+``rst_n`` one clock period earlier than before, so their tracks keep their times.
+
+The repair costs one flip-flop. ``trk_req`` had shared the flip-flop of bit 1 of the phase counter,
+which now resets to 1, so the sequencer has 11 flip-flops instead of 10 (two of them dfstp_1).
+At tt with amux_sw extracted, the sequencer draws 28.8 uW instead of 27.6 uW and supply power is
+83.9 uW (power bench). The sequencer's kit cells now reach 266 mV over the supply in the stress
+bench and 270 mV in stress_reset, both on an internal node of the o221ai_1 ``x110`` at the first
+clock edge after release, against 232 and 187 mV before. The hand-made devices are unchanged at
+49.4 mV in both.

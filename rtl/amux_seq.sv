@@ -18,6 +18,7 @@ module amux_seq (
   localparam logic [2:0] PH_TRK2  = 3'd3;
   localparam logic [2:0] PH_HOLD  = 3'd4;
   localparam logic [2:0] PH_BREAK = 3'd5;
+  localparam logic [2:0] PH_RESET = 3'd6;
 
   logic [2:0] phase, phase_next;
   logic [1:0] start, channel;
@@ -53,9 +54,13 @@ module amux_seq (
       phase_next = phase + 3'd1;
   end
 
+  // Leave reset through one idle period
+  // A reset pulse shorter than a clock period could otherwise clear a select
+  // and raise the next one at the following edge, with less than a period of
+  // all-zero sel between them. PH_RESET steps to PH_IDLE like any unused code.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase   <= PH_IDLE;
+      phase   <= PH_RESET;
       trk_req <= 1'b0;
       sel     <= 4'b0000;
       ch_id   <= 2'd0;

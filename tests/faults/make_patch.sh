@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Rewrite the planted-fault patches against the current amux_sw schematic and layout
+# Rewrite the planted-fault patches against the current sources
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
@@ -57,3 +57,15 @@ Written by tests/faults/make_patch.sh from layout/amux_sw.py.
 " \
   layout/amux_sw.py \
   's/^wire("met1", (PW_X, YA + 0.8), (PW_X, mw2.y + mw2.w - 0.2))$/wire("met1", (PW_X, YA + 0.8), (VSS_X, YA + 0.8))/'
+
+# Next select raised one clock before the old one drops
+write_patch select_overlap \
+"Deliberate test bug: the sequencer raises the next channel's select in the
+break phase, one clock before it drops the old one, so two selects are high
+together for a clock period in mid-hold and nothing passes through all-zero.
+The break-before-make checks of seq_bench must fail (sequencer_bench).
+Written by tests/faults/make_patch.sh from rtl/amux_seq.sv.
+" \
+  rtl/amux_seq.sv \
+  "s/^\( *PH_BREAK: \)if (!repeat_channel) sel <= 4'b0000;$/\1if (!repeat_channel) sel <= sel | 4'(1 << channel);  \/\/ next select raised before the old one drops/
+s/^\( *PH_MAKE:  \)if (sel == 4'b0000) sel <= 4'(1 << channel);$/\1sel <= 4'(1 << channel);/"
