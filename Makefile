@@ -10,7 +10,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all seq venv layout layout-png test demo signoff crossings clean
+.PHONY: all seq venv layout layout-png test demo signoff crossings model-params clean
 
 all: venv seq layout
 
@@ -54,6 +54,12 @@ test: venv
 demo: all
 	signoff sim signoff/amend_mux.toml scan --corner tt --samples 0 --at vdd=1.8 --at temp=27 -j 1
 	cat build/signoff/amend_mux.sim.scan/spec/scan/*/post.log
+
+# Model parameters at tt for the sequencer bench, from the model bench's own tt run
+MODEL_RUN = build/signoff/amend_mux.sim.model/spec/model/tt
+model-params: all
+	signoff sim signoff/amend_mux.toml model --corner tt -j 1
+	cp $(MODEL_RUN)/amux_params.txt model/params_tt.txt
 
 # Every configuration in signoff/, stopping at a failed verdict
 signoff: all

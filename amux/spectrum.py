@@ -79,3 +79,20 @@ def tone_db(samples, bin, reference_amplitude):
     if tone == 0.0:
         raise MeasureError(f"bin {bin} is exactly zero")
     return 20 * math.log10(tone / reference)
+
+
+def sndr_db(samples, signal_bin):
+    amplitude = coherent_spectrum(samples)
+    size = 2 * (amplitude.size - 1)
+    signal_bin = check_bin(signal_bin, size, "signal_bin")
+
+    # Mean power of each bin; the Nyquist bin is a cosine of its full amplitude
+    power = amplitude**2 / 2
+    power[-1] = amplitude[-1] ** 2
+    signal = float(power[signal_bin])
+    rest = float(np.sum(power[1:]) - signal)
+    if signal == 0.0:
+        raise MeasureError(f"no signal in bin {signal_bin}")
+    if rest <= 0.0:
+        raise MeasureError("no noise or distortion above zero; SNDR is unbounded")
+    return 10 * math.log10(signal / rest)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from amux import MeasureError, coherent_spectrum, sfdr_db, tone_db
+from amux.spectrum import sndr_db
 
 SIZE = 128
 INDEX = np.arange(SIZE)
@@ -91,3 +92,26 @@ def test_bad_records_raise():
         tone_db(tone(0.5, 13), 13, 0.0)
     with pytest.raises(MeasureError, match="bin"):
         tone_db(tone(0.5, 13), 13.0, 0.5)
+
+
+def test_sndr_known_answer():
+    # A 0.5 V tone over a 5 mV spur and a 5 mV Nyquist cosine: 0.125 / (12.5e-6 + 25e-6)
+    record = tone(0.5, 13) + tone(5e-3, 39) + 5e-3 * np.cos(np.pi * INDEX)
+    expected = 10 * math.log10(0.125 / (12.5e-6 + 25e-6))
+    print(f"SNDR {sndr_db(record, 13):.4f} dB, expected {expected:.4f} dB")
+    assert sndr_db(record, 13) == pytest.approx(expected, abs=1e-6)
+    assert sndr_db(tone(1.0, 13) + tone(5e-3, 39), 13) == pytest.approx(20 * math.log10(200), abs=1e-6)
+
+
+def test_sndr_of_white_noise():
+    generator = np.random.default_rng(5)
+    record = np.sin(2 * np.pi * 409 * np.arange(4096) / 4096) + generator.normal(0, 1e-3, 4096)
+    expected = 10 * math.log10(0.5 / 1e-6)
+    assert sndr_db(record, 409) == pytest.approx(expected, abs=0.2)
+
+
+def test_sndr_refuses_clean_and_empty_records():
+    with pytest.raises(MeasureError, match="unbounded"):
+        sndr_db(tone(0.5, 13), 13)
+    with pytest.raises(MeasureError, match="no signal"):
+        sndr_db(np.full(SIZE, 0.3), 14)

@@ -57,3 +57,30 @@ Written by tests/faults/make_patch.sh from layout/amux_sw.py.
 " \
   layout/amux_sw.py \
   's/^wire("met1", (PW_X, YA + 0.8), (PW_X, mw2.y + mw2.w - 0.2))$/wire("met1", (PW_X, YA + 0.8), (VSS_X, YA + 0.8))/'
+
+# Bottom-plate NMOS gated by trk, in the schematic and in the layout alike
+write_patch bottom_plate_gate \
+"Deliberate test bug: the bottom-plate NMOS MBB of the bootstrap driver is gated
+by trk instead of the boosted gate g, in the schematic and in the layout alike.
+The bottom plate then stops about a threshold under vdd, so the boosted gate falls
+short at high inputs and the switch resistance bends up there. The model bench
+fits that curve from its switch simulation, and the model's 4096-point SFDR row
+(model_sfdr_4096) must fail.
+Written by tests/faults/make_patch.sh from cells/amux_sw.spice and layout/amux_sw.py.
+" \
+  cells/amux_sw.spice \
+  's/^xmbb in g b pw \(.*\)\$ .*/xmbb in trk b pw \1$ gated by trk, so b stops about a threshold under vdd/' \
+  layout/amux_sw.py \
+  's/^    # MP2, MBB and MDET in one diffusion on g, sharing b and in$/    # MP2 and MDET on g, MBB on trk, in one diffusion sharing b and in/
+s/\[gate(0\.15), gate(0\.5), gate(1\.5)\], \["p", "b", "in", "pf"\]/[gate(0.15), gate(0.5, B, -0.08), gate(1.5)], ["p", "b", "in", "pf"]/
+s/^wire("met1", (pair\.pin()\[0\], GY), (mw1\.pin()\[0\], GY))$/contact("mcon", *chain.pin(2))\
+&/
+s/^wire("met1", (chain\.col("in"), YA + 5\.7), (chain\.col("in"), IN_Y), (pair\.col("in"), IN_Y), (pair\.col("in"), YA + 0\.2))$/&\
+\
+# Take the MBB gate down on li, then on met2 to the trk riser\
+MBB_X, MBB_Y = chain.pin(1)[0], 10.3\
+wire("li", chain.pin(1), (MBB_X, MBB_Y))\
+contact("mcon", MBB_X, MBB_Y)\
+contact("via", MBB_X, MBB_Y)\
+wire("met2", (MBB_X, MBB_Y), (TRK_X, MBB_Y))\
+contact("via2", TRK_X, MBB_Y)/'
