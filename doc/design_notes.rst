@@ -425,3 +425,190 @@ with the resistors and capacitors high. At ss_cold_rc_low and ss_cold_1v98 the b
 ``sel1`` inverter kicks its output 73 and 57 mV over. The clock generator's own devices stay at 33
 to 42 mV, the worst on ``rst`` and ``trk_req`` at ss_cold_rc_low and ss_cold_1v98, where the
 stress bench still drives ``trk_req`` from an inv_4 at a 50 ps step. None of this was repaired here.
+
+Real-number model
+=================
+
+``model/amux_model.sv`` is a real-number SystemVerilog model of the four channels, the hold
+stage and the clock generator's timing, written for Icarus (``iverilog -g2012``). It has the
+ports of amux_core as the sequencer sees them:
+
+========== ========= ===========================================================================
+Port       Direction Description
+========== ========= ===========================================================================
+pad0..pad3 in, real  Source voltages in volts, behind the 100 ohm sources
+trk_req    in        Track request from the sequencer
+sel[3:0]   in        Channel selects, latched from the rise of ``trk_req`` until ``rst`` rises
+hold       out, real Held output in volts
+========== ========= ===========================================================================
+
+You name the parameter file with ``+amux_params=PATH``. A missing plusarg or file, a line
+that is not one lower-case name and one number, a name given twice, a missing name or an
+impossible value (a capacitance that is not positive, a sampling edge after the switch opens)
+stops the simulation with ``$fatal``. Lines starting with ``#`` are comments. With
+``+amux_noise=SEED`` the model adds the sampled noise from a seeded generator. Without it the
+model is noiseless, as the transistors are in transient.
+
+Equations
+---------
+
+In track, from the rise of ``trk_k`` to its fall, the selected channels drive ``samp`` through a
+first-order RC::
+
+    Vgs_k = boost(V_k) * vdd
+    Ron_k = ron_series + ron_scale / (ron_knee * ln(1 + exp((Vgs_k - ron_threshold) / ron_knee)))
+    R_k   = Ron_k + source_ohms + esd_ohms
+    u     = sum(V_k / R_k) / sum(1 / R_k)
+    tau   = (1 / sum(1 / R_k) + precharge_ohms) * track_farads
+    d samp / dt = (u - samp) / tau
+
+At the rise of ``pre_b`` the model keeps ``Vsamp = samp``, plus ``noise_v`` times a normal draw
+with ``+amux_noise``. ``hold`` is vdd from the fall of ``pre_b`` and shows the sample from the
+rise of ``rst``::
+
+    hold = vdd - gain * Vsamp + pedestal(Vsamp)
+    pedestal(v) = pedestal_0 + pedestal_1 v + pedestal_2 v^2 + pedestal_3 v^3 + pedestal_4 v^4
+
+The boost ratio sets the on-resistance through the gate drive. The switch simulation at 1.62,
+1.8 and 1.98 V gives 39 points at tt that one curve of ``Vgs = boost * vdd`` alone fits within
+0.17%, although Vgs moves by only 0.04 V over the input range at any one supply. Ron is
+therefore written as a function of Vgs only, with a smooth threshold (``ron_knee``) so that the
+same form follows a switch near cut-off. The boost ratio itself is kept as a table over 13
+inputs from 0.3 to 1.5 V and interpolated linearly. The integration is exact for a drive that
+moves linearly over each 0.5 ns step, and the model adds a partial step at the sampling instant.
+Channels that track together are combined as Thevenin sources, so an overlap of selects averages
+the pads as the switches would.
+
+Where the parameters come from
+------------------------------
+
+The model bench (``python3 -m amux.model``, bench ``model`` in ``signoff/amend_mux.toml``)
+writes three decks around the run's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so every
+parameter comes from a block simulation at the same corner, with amux_sw extracted. It writes
+the parameters to ``amux_params.txt`` in its run folder. ``model/params_tt.txt`` is that file
+from a tt run (``make model-params``), kept for the sequencer bench.
+
+=================== ======================================== ==========================================
+Parameter           Meaning                                  Block simulation
+=================== ======================================== ==========================================
+vdd                 supply                                   the corner
+source_ohms         source resistance, 100 ohm               the specification's source
+esd_ohms            pad to ``in``, mean over 0.4 to 1.4 V    switch deck: amux_esd and amux_sw, 20 mV
+                                                             forced on ``samp``, read 0.2 ns before
+                                                             the sampling instant
+ron_series,         Ron against Vgs, least relative error    switch deck at 13 inputs and 1.62, 1.8
+ron_scale,                                                   and 1.98 V
+ron_threshold,
+ron_knee
+boost_0..boost_12   (g - in) / vdd at 0.3 to 1.5 V           switch deck at the corner's supply
+precharge_ohms      precharge pair in track                  hold deck: amux_hold, AC at 1 kHz
+track_farads        capacitance at ``samp`` in track         hold deck, AC at 1 MHz
+gain                capacitive division on ``hold``          hold deck, AC at 1 MHz, hold floating on
+                                                             1 Gohm with the comparator load, at 0.9 V
+pedestal_0..4       quartic, static transfer less            core deck: amux_core at 13 DC inputs,
+                    vdd - gain * Vin                         two periods each, the second read 2 ns
+                                                             before the next ``trk_req``
+delay_precharge_ns, ``trk_req`` to ``pre_b`` fall, ``trk0``  core deck, mean over 29 periods
+delay_track_ns,     rise, ``pre_b`` rise, ``trk0`` fall and
+delay_sample_ns,    ``rst`` rise
+delay_open_ns,
+delay_reset_ns
+noise_v             rms of v(hold, samp), 1 kHz to 1 THz     hold deck: ``.noise`` in track, ``samp``
+                                                             behind the source, ESD and Ron at 0.9 V
+=================== ======================================== ==========================================
+
+ngspice has no periodic noise analysis, so ``noise_v`` is an estimate from ``.noise`` of the
+hold stage in track: the noise across Ch that the sampling instant freezes. It leaves out the
+noise of MRST on ``samp`` during the hold phase. It comes within 2% of kT/C for the measured
+capacitance at every corner.
+
+The bench then compiles the model with its testbenches and runs, at every corner, the
+4096-point coherent record at 10 MS/s (bin 409, 0.9985 MHz, 0.4 to 1.4 V) without and with
+noise, and the channel-scan records: ``rtl/amux_seq.sv`` drives the model through all sixteen
+masks, eight sample periods each, with the scan bench's four inputs. At tt it also simulates
+``benches/sfdr.sp`` as it stands on the transistors, runs the model on the same 128-point record,
+and reads both through the held-sample and spectrum code of the sfdr bench. It writes these
+files into its run folder:
+
+=========================== ==================================================================
+File                        Contents
+=========================== ==================================================================
+amux_params.txt             the model's parameters
+boost_ratio.csv             boost ratio, Ron, its fit, ESD resistance and the plate's lag
+                            against the input, at every supply
+model_spectrum_4096.csv     the model's 4096-point spectrum, without and with noise
+scan_records.csv            every held sample of the sixteen masks, with its residual
+transistor_spectrum_128.csv the transistors' and the model's 128-point spectra (tt)
+model_sfdr_frequency.csv    the model's 4096-point SFDR at eight inputs from 0.1 to 5 MHz (tt)
+=========================== ==================================================================
+
+Results
+-------
+
+The figures below are from ``signoff sim signoff/amend_mux.toml model`` on commit 847edd4, one
+run per corner, with amux_sw extracted and the other blocks from their schematics. The model's
+figures come from the model, the transistor SFDR from the schematic of amux_core with amux_sw
+extracted.
+
+=================================== ============== ============== ==============
+Figure                              tt             ss_cold        ff_hot
+=================================== ============== ============== ==============
+SFDR, 128 points, transistors       80.83 dB
+SFDR, 128 points, model             80.63 dB
+difference (model_agreement)        0.20 dB
+SFDR, 4096 points, model            80.63 dB       84.49 dB       74.30 dB
+SNDR, 4096 points, model with noise 76.12 dB       78.29 dB       72.05 dB
+ENOB, 4096 points, model with noise 12.35          12.71          11.68
+sampled noise from .noise           44.7 uV        37.1 uV        52.1 uV
+gain                                0.9810         0.9830         0.9786
+pedestal at 0.9 V, untrimmed        8.04 mV        5.62 mV        9.81 mV
+Ron at 0.4 and 1.4 V                261, 265 ohm   261, 265 ohm   292, 302 ohm
+boost ratio over 0.4 to 1.4 V       0.940 to 0.959 0.956 to 0.968 0.905 to 0.949
+track time constant at 0.9 V        1.70 ns        2.09 ns        1.46 ns
+scan records, residual from a line  0.036 mV       0.024 mV       0.084 mV
+CPU time of the bench               175 s          37 s           39 s
+=================================== ============== ============== ==============
+
+Both spectra at tt have their largest spur at the second harmonic. The same sine passed through
+the fitted static transfer alone gives 80.7 dB (a calculation on the tt fit, outside the bench),
+so the model's SFDR is set mostly by the pedestal's curvature, and the 4 to 10 ohm of Ron
+modulation over the input range adds little. Over 0.1 to 5 MHz at tt the model's SFDR falls from
+80.7 to 79.1 dB. Each scan mask gave eight records, and every listed channel was held.
+
+Bottom-plate NMOS gated by trk
+------------------------------
+
+The planted fault ``bottom_plate_gate`` gates MBB by ``trk`` instead of g, in the schematic
+and in the layout, which still passes DRC and LVS. The bottom plate then stops about a threshold
+under vdd, so the boosted gate falls short at high inputs and Ron bends up there. In the model
+bench on the patched copy (amux_sw extracted), Ron at 1.4 V rose from 265 to 349 ohm at tt and
+from 265 ohm to 20.4 kohm at ss_cold, where the boost ratio falls to 0.50, and it moved little
+at ff_hot. The model's 4096-point SFDR became 74.8, 22.3 and 75.6 dB at tt, ss_cold and
+ff_hot, so the model_sfdr_4096 row fails at ss_cold. The transistors agree: the sfdr bench on
+the patched copy gives 75.04 dB at tt (model 74.72 dB on the same record) and 21.7 dB at
+ss_cold. At tt the model's SFDR falls to 64.5 dB at 5 MHz.
+
+Supply sweep outside the specification's range
+----------------------------------------------
+
+The first switch deck swept the supply 10% either side of the corner's. At ss_cold that is
+1.46 V, where the driver itself stops working: the bottom plate lagged the input by 0.2 V at
+1.4 V and the switch was off at the top inputs, which pulled the Ron fit 18% off (model bench,
+ss_cold). The deck now uses 1.62, 1.8 and 1.98 V at every corner, the specification's range,
+where the driver must work, and the fit stays within 0.26% at ss_cold.
+
+A cubic pedestal misreads the curvature
+---------------------------------------
+
+A cubic fitted over 0.3 to 1.5 V put the static transfer's second harmonic at 79.9 dB at tt,
+against 80.7 dB for a cubic over 0.4 to 1.4 V and for a quartic over the whole range, because
+the transfer bends at the ends. The pedestal is a quartic over 0.3 to 1.5 V, within 4.6 uV of
+the 13 levels at tt.
+
+Reads at the same instant as the testbench's update
+---------------------------------------------------
+
+The model reads the pads at its own steps, and the record testbench updates the sine at the same
+instants. Icarus may order the two either way, which would move the sampled input by a step
+from one track to the next. The testbench therefore updates the pad with a nonblocking
+assignment, so the model always reads the value of the step before.

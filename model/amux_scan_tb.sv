@@ -31,7 +31,7 @@ module amux_scan_tb;
     $fdisplay(file, "time_ns mask channel hold_v");
     records = 0;
 
-    // Release reset on a falling clock edge
+    // Release reset between clock edges
     wait (dut.loaded);
     #95 rst_n = 1'b1;
 
