@@ -156,7 +156,7 @@ def bench_view(run, bench):
     if bench in LOGIC_VIEWS:
         return LOGIC_VIEWS[bench]
     if bench == "model":
-        return "model, from extracted blocks"
+        return "model (amux_sw extracted)"
     folders = sorted((run / "spec" / bench).glob("*/cells.spice"))
     if not folders:
         raise DatasheetError(f"the run has no netlist for bench {bench}")
@@ -394,8 +394,12 @@ def plot_spectra(run, model_spectrum, path):
     left.set_title("128 points, transistors, tt", fontsize=9)
     left.set_xlabel("frequency (MHz)")
     left.set_ylabel("dB below the signal")
-    model = read_columns(model_spectrum, ("frequency_hz", "amplitude_db"))
-    right.plot(model["frequency_hz"][1:] / 1e6, model["amplitude_db"][1:], color="tab:blue", linewidth=0.5)
+    model = read_columns(model_spectrum, ("frequency_hz", "level_dbc", "level_noise_dbc"))
+    right.plot(model["frequency_hz"] / 1e6, model["level_noise_dbc"], color="0.7", linewidth=0.5,
+               label="with estimated kT/C noise")
+    right.plot(model["frequency_hz"] / 1e6, model["level_dbc"], color="tab:blue", linewidth=0.6,
+               label="without noise")
+    right.legend(fontsize=6, loc="upper right")
     right.set_title("4096 points, model, tt", fontsize=9)
     right.set_xlabel("frequency (MHz)")
     for axis in (left, right):
@@ -541,12 +545,12 @@ def model_table(run):
         "| Figure (model) | tt | ss_cold | ff_hot | Unit |",
         "|---|---|---|---|---|",
     ]
-    per_corner = {corner: bench_figures(run / "spec" / "model" / corner / "run.log") for corner in CORNERS}
+    per_corner = {corner: bench_figures(run / "spec" / "model" / corner / "command.log") for corner in CORNERS}
     for key, label, unit in MODEL_FIGURES:
         cells = []
         for corner in CORNERS:
             if key not in per_corner[corner]:
-                raise DatasheetError(f"model run.log at {corner} has no {key}")
+                raise DatasheetError(f"model command.log at {corner} has no {key}")
             cells.append(number(per_corner[corner][key]))
         lines.append(f"| {label} | {' | '.join(cells)} | {unit} |")
     return "\n".join(lines)
@@ -584,8 +588,8 @@ def main():
     timing, edges = timing_table(run)
     plot_timing(edges, doc / "datasheet_timing.png")
     model_tt = run / "spec" / "model" / "tt"
-    plot_spectra(run, model_tt / "spectrum4096.csv", doc / "datasheet_spectrum.png")
-    plot_sfdr_frequency(model_tt / "sfdr_frequency.csv", doc / "datasheet_sfdr_frequency.png")
+    plot_spectra(run, model_tt / "model_spectrum_4096.csv", doc / "datasheet_spectrum.png")
+    plot_sfdr_frequency(model_tt / "model_sfdr_frequency.csv", doc / "datasheet_sfdr_frequency.png")
     plot_settling(run, doc / "datasheet_settling.png")
     plot_boost(run, doc / "datasheet_boost.png")
 
