@@ -87,7 +87,7 @@ covers it is named. The last column says where that cover stands today.
      - The sequencer budget is 40 uW and the total 67 of 90 uW; the sequencer keeps ten
        flip-flops.
      - ``power`` bench, which prints each block's share
-     - Built
+     - Built; eleven flip-flops since N4, sequencer SEQUW uW in CIRUN
    * - 9
      - A floating deep n-well touches no device terminal in Magic's extraction, so a
        layout fault that leaves it floating is not caught.
@@ -189,8 +189,9 @@ layout unless the schematic is named.
        and one before it rises, stopping included; written beside the RTL and in the
        README. The sequencer already kept it, and every core bench that drives ``sel``
        keeps it.
-     - The sequencer bench, not built yet
-     - Already handled in the RTL; the check is not built yet and is listed
+     - seq_bench checks select_in_hold and select_gap over every mask, mask changes,
+       stops and resets in each phase; the fault select_overlap must fail it
+     - Fixed: 0 failures in CIRUN, and select_overlap is caught (N4 was found on the way)
    * - S2
      - A stuck output passes the function rows (slope 0, residual 0), and evenly spaced
        inputs let a reversed order pass.
@@ -268,3 +269,13 @@ layout unless the schematic is named.
      - Not built: the same trade between the boost ramp and settling as R1.
      - ``make crossings`` (doc/crossings.rst)
      - Still open and listed
+   * - N4
+     - A reset pulse shorter than a clock period, with no rising clk edge inside it, let
+       the sequencer raise the lowest listed select at the next edge, 3 to 17 ns after
+       the reset had cleared the old one (43 select_gap and 36 select_in_hold misses).
+     - Breaks break-before-make
+     - Reset loads an unused phase code, which steps to the idle phase, so the first
+       select comes at the second edge after release. The benches that drive ``rst_n``
+       release it one clock period earlier, so their tracks keep their times.
+     - seq_bench (resets of 2.5 to 100 ns at three points of every phase)
+     - Fixed: 0 failures in CIRUN; one more flip-flop

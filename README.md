@@ -68,7 +68,7 @@ Over the five mismatch seeds at tt, the pedestal (the scan's intercept against v
 
 ## Getting started
 
-You need ngspice, Yosys, Magic, netgen, KLayout with its Python module (named by `PYTHON_EXE`), GNU make, Python 3 with venv, and `signoff`, the project's sign-off command (installed on the project's machines). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice, Yosys, Icarus Verilog 13 (`iverilog`, `vvp`), Magic, netgen, KLayout with its Python module (named by `PYTHON_EXE`), OpenROAD with the stock OpenROAD-flow-scripts in `FLOW_HOME`, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command (installed on the project's machines). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Run the whole multiplexer at typical and print its held samples (this also sets up the Python environment, synthesises the sequencer and draws amux_sw). It runs one scan at tt, 1.8 V and 27 C, in about two minutes:
 
@@ -79,6 +79,8 @@ Run the tests:
     make test
 
 `make signoff` runs every configuration in `signoff/` and stops at a failed verdict. `.ci/run` does all three in a clean clone. `make -j2 crossings` runs the shortest benches at the crossings of the specification's ranges and rewrites doc/crossings.rst; CI never runs it.
+
+`make seq-bench` and `make seq-reset` run the sequencer's testbench and reset test in Icarus, in seconds. `make model-params` runs the model bench at tt and rewrites model/params_tt.txt, the parameters that seq-bench reads. After a whole run of `make signoff`, `make datasheet` rewrites doc/datasheet.md, its plots and the results table above from that run (set `DATASHEET_LABEL` to name the run).
 
 ## Interface
 
@@ -120,6 +122,33 @@ The sequencer raises `trk_req` for 40 ns of every 100 ns, and the clock generato
 
 Only the selected channel's `trk` and `trkb` move. `sel` may change only in mid-hold, at least one clk period (20 ns) after `trk_req` falls and at least one before it rises, also when the scan stops, and the sequencer passes through all-zero between two channels. The clock generator latches each select from the rise of `trk_req` until `rst` has risen, so a select that falls in mid-track (`rst_n` asserted) still ends the track with the timed edges.
 
+## Real-number model
+
+model/amux_model.sv models the four channels, the hold stage and the clock generator's timing in real numbers for Icarus. In track the selected channel's `samp` follows its input through one RC, whose resistance is the T-switch's on-resistance plus the source, ESD and precharge resistances. Ron depends on the gate drive, that is the boost ratio times vdd, and both curves are tables or fits against the input. When `pre_b` rises the model keeps vdd - g * Vsamp plus the pedestal, a quartic in the sampled voltage. Every parameter comes from the model bench, which simulates amux_core, amux_sw with amux_esd, and amux_hold at the same corner (amux_sw extracted) and writes the parameter file into its run folder. The equations and the origin of each parameter are in doc/design_notes.rst (Real-number model).
+
+The model carries the records that are too long for transistors. These are the 4096-point coherent spectrum at 10 MS/s, its SFDR against input frequency at tt, and the channel-scan records of rtl/amux_seq.sv driving the model over all sixteen masks. SNDR and ENOB include kT/C noise from a seeded generator sized from `.noise` of the hold stage, so they are estimates, because ngspice has no periodic noise analysis. At tt the same bench simulates the transistors' 128-point SFDR record and compares the model with it (model_agreement).
+
+## Sequencer verification
+
+seq_bench is a self-checking testbench around rtl/amux_seq.sv and the model, run in Icarus. The four channels are held at 0.42, 0.61, 1.07 and 1.38 V. The testbench scans every mask from a stopped scan and in turn, changes the mask, drops `scan_en` for 5 to 200 ns and asserts `rst_n` for 2.5 to 100 ns, each at three points of every phase. Every miss is printed with its time, and the bench counts these checks:
+
+| Check | Rule |
+|---|---|
+| one_select | never more than one select high |
+| select_gap | at least one clk period of all-zero `sel` between two different channels |
+| select_in_hold | `sel` steady while `trk_req` is high, and changed only at least one clk period after `trk_req` falls and before it rises, stops and resets included (the drop of both by `rst_n` excepted) |
+| track_time | every track 40 ns unless cut by a stop or a reset, rises 100 ns apart while the scan runs |
+| scan_order | a scan that starts from idle takes the lowest listed channel, and any other track the next listed channel after `ch_id` |
+| channel_report | `valid` strobes for one period after each full track, and `ch_id` names the channel held |
+| held_value | the model's `hold` is within 30 mV of vdd - 0.985 Vin at 10 ns and 58 ns after `trk_req` falls |
+| stopped, reset_state, known_outputs | no track or select in a stop, every output low in reset, no X or Z |
+
+A stop during a track ends it at the next clock edge and reports no sample. A reset leaves the sequencer idle for one clock period, so the first select follows the release by two clock edges and the first track by three. seq_reset drives every input to X, then asserts `rst_n` and makes the inputs known around it, and counts unknown output bits at 59 points, with `rst_n` held and after its release. It runs on the RTL and on the Yosys netlist with the kit's functional cell models.
+
+## Sequencer layout
+
+The seq_flow bench takes the sequencer from its RTL through the stock OpenROAD-flow-scripts for sky130hd (`python3 flow/seq_flow.py`, output in build/flow). Inputs are buffered, and outputs stay on their flip-flops, because the clock generator's pin loads are sized for them. Each of the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners is timed alone on the flow's SPEF, with a 5% derate. The routed sequencer is not yet the netlist that the analog benches simulate (see signoff/pending, sequencer_routed_netlist).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -128,9 +157,11 @@ Only the selected channel's `trk` and `trkb` move. `sel` may change only in mid-
 | layout/ | The klayout.db script of amux_sw, the well-junction pass over its extraction and the picture script |
 | netlists/ | The levels above the cells (amux_channel, amux_core, amux_top) and the comparator load, included by the benches |
 | rtl/, synth/ | The scan sequencer, its Yosys script and the converter to a SPICE netlist of kit cells |
-| benches/ | One ngspice deck a bench |
-| amux/ | Measurements on the benches' raw files: held samples, coherent spectrum, line fit, settling tail, gate stress |
+| flow/ | The sequencer's configuration, constraints and script for the stock OpenROAD flow (seq_flow bench) |
+| model/ | The real-number SystemVerilog model, its record and scan testbenches, and its parameters at tt (make model-params) |
+| benches/ | One ngspice deck a bench, and the sequencer's testbench and reset test |
+| amux/ | Measurements on the benches' raw files (held samples, coherent spectrum, line fit, settling tail, gate stress), the model bench and its fits, and the readers of the Icarus and flow reports |
 | signoff/ | The configurations (amend_mux for the whole multiplexer, amux_sw for the drawn cell), the locked limits and the open items |
 | crossings/ | The crossing corners and the script that writes doc/crossings.rst |
 | tests/ | Unit tests of the measurements, their inputs, and the planted faults |
-| doc/ | Design review, design notes, the crossings and the layout of amux_sw |
+| doc/ | The datasheet and its generator, design review, design notes, the crossings and the layout of amux_sw |
