@@ -12,13 +12,13 @@ module amux_seq (
 );
 
   // Phases of one 100 ns sample period
-  localparam logic [2:0] PH_IDLE  = 3'd0;
+  localparam logic [2:0] PH_RESET = 3'd0;
   localparam logic [2:0] PH_MAKE  = 3'd1;
   localparam logic [2:0] PH_TRK1  = 3'd2;
   localparam logic [2:0] PH_TRK2  = 3'd3;
   localparam logic [2:0] PH_HOLD  = 3'd4;
   localparam logic [2:0] PH_BREAK = 3'd5;
-  localparam logic [2:0] PH_RESET = 3'd6;
+  localparam logic [2:0] PH_IDLE  = 3'd6;
 
   logic [2:0] phase, phase_next;
   logic [1:0] start, channel;
@@ -48,7 +48,7 @@ module amux_seq (
       phase_next = trk_req ? PH_HOLD : PH_IDLE;
     else if (phase == PH_BREAK || phase == PH_IDLE)
       phase_next = PH_MAKE;
-    else if (phase > PH_BREAK)
+    else if (phase == PH_RESET || phase > PH_BREAK)
       phase_next = PH_IDLE;
     else
       phase_next = phase + 3'd1;
@@ -57,7 +57,8 @@ module amux_seq (
   // Leave reset through one idle period
   // A reset pulse shorter than a clock period could otherwise clear a select
   // and raise the next one at the following edge, with less than a period of
-  // all-zero sel between them. PH_RESET steps to PH_IDLE like any unused code.
+  // all-zero sel between them. PH_RESET is code 0, so every flip-flop resets
+  // low and the sequencer needs no set flip-flop.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase   <= PH_RESET;
