@@ -78,7 +78,7 @@ ROWS = (
 )
 
 # Benches whose figures come from the logic or its flow
-LOGIC_VIEWS = {"seq_bench": "RTL", "seq_reset": "RTL and gates", "seq_flow": "routed layout"}
+LOGIC_VIEWS = {"seq_bench": "RTL with the model", "seq_reset": "RTL and gates", "seq_flow": "routed layout"}
 
 
 class DatasheetError(Exception):

@@ -533,13 +533,16 @@ the idle phase at the first edge, so the first select always comes at the second
 release and the bench gives no miss. The scan, power, stress and stress_reset benches release
 ``rst_n`` one clock period earlier than before, so their tracks keep their times.
 
-The repair costs one flip-flop. ``trk_req`` had shared the flip-flop of bit 1 of the phase counter,
-which now resets to 1, so the sequencer has 11 flip-flops instead of 10 (two of them dfstp_1).
-At tt with amux_sw extracted, the sequencer draws 28.8 uW instead of 27.6 uW and supply power is
-83.9 uW (power bench). The sequencer's kit cells now reach 266 mV over the supply in the stress
-bench and 270 mV in stress_reset, both on an internal node of the o221ai_1 ``x110`` at the first
-clock edge after release, against 232 and 187 mV before. The hand-made devices are unchanged at
-49.4 mV in both.
+The first repair loaded phase code 6 in reset, which made two of the phase flip-flops set
+flip-flops (dfstp_1) and took one more flip-flop, because ``trk_req`` could no longer share bit 1
+of the counter. In the clean-clone run of 1606dbe (amux_sw extracted) supply power was 83.9 uW at
+tt, and the sequencer's kit cells reached 266 mV (tt) and 1647 mV (ff_hot, on the phase_1
+flip-flop) over the supply in the stress bench and 270 mV at tt in stress_reset, against 232, 828
+and 187 mV before. The reset phase is now code 0 and the idle phase code 6, so every flip-flop
+resets low and no set flip-flop is needed (11 dfrtp_1, 88 cells). With ``signoff sim`` at one
+corner each, supply power is 83.3 uW at tt, the kit cells reach 1088 mV at ff_hot in stress
+(again on the phase_1 flip-flop, which rings past the rails at the bench's 50 ps step) and
+188 mV at tt in stress_reset, and seq_bench, seq_reset and seq_flow are met.
 
 Real-number model
 =================
