@@ -105,7 +105,7 @@ def load_rows(config):
         if "include" in data:
             stack.append(ROOT / data["include"])
         for row in data.get("spec", []):
-            rows[row["name"]] = row
+            rows[row["name"]] = dict(row, project=not path.name.endswith(".limits.toml"))
     return rows
 
 
@@ -251,7 +251,8 @@ def readme_table(rows, table):
     for name, parameter, _ in ROWS:
         row = rows[name]
         if name not in table:
-            lines.append(f"| {name} | {limit_text(row)} | | | | | not measured |")
+            label = f"{name} (project row)" if row.get("project") else name
+            lines.append(f"| {label} | {limit_text(row)} | | | | | not measured |")
             continue
         found, view, state = table[name]
         cells = []
@@ -263,7 +264,8 @@ def readme_table(rows, table):
                 cells.append(number(here[0]))
             else:
                 cells.append(f"{number(min(here))} to {number(max(here))}")
-        lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {view} | {state} |")
+        label = f"{name} (project row)" if row.get("project") else name
+        lines.append(f"| {label} | {limit_text(row)} | {' | '.join(cells)} | {view} | {state} |")
     return "\n".join(lines)
 
 

@@ -87,7 +87,7 @@ covers it is named. The last column says where that cover stands today.
      - The sequencer budget is 40 uW and the total 67 of 90 uW; the sequencer keeps ten
        flip-flops.
      - ``power`` bench, which prints each block's share
-     - Built; eleven flip-flops since N4, sequencer SEQUW uW in CIRUN
+     - Built; eleven flip-flops since N4, sequencer 28.0 uW in the clean-clone run of 2a9c39e
    * - 9
      - A floating deep n-well touches no device terminal in Magic's extraction, so a
        layout fault that leaves it floating is not caught.
@@ -110,7 +110,7 @@ Review after the first cut
 
 The first cut was simulated in full and reviewed once more. Rows R1 to R6 come from
 that review, S1 to S4 from a second reading of the plan, X1 to X4 from a review of the
-repairs themselves, and N1 and N2 were found while the repairs were built. The runs
+repairs themselves, N1 to N3 were found while the repairs were built, and N4 by the sequencer bench. The runs
 named are ``signoff sim`` runs of the project's benches, with amux_sw extracted from its
 layout unless the schematic is named.
 
@@ -135,9 +135,9 @@ layout unless the schematic is named.
        stress bench drives amux_top and reports the hand-made devices, the sequencer's
        kit cells and the bench's cells apart.
      - ``stress`` bench (gate_stress, switch_stress); ``clkgen`` bench; ``settle``
-     - Still open and listed. In the clean-clone run of c558036 the hand-made devices
-       reach 49.4, 45.4 and 50.5 mV at tt, ss_cold and ff_hot (``hold`` under an
-       up-step, then the clock generator's ramp3_p at ff_hot), not the 40 mV budget,
+     - Still open and listed. In the clean-clone run of 2a9c39e the hand-made devices
+       reach 49.4, 45.4 and 49.7 mV at tt, ss_cold and ff_hot (``hold`` under an
+       up-step, then MP1 of channel 3 at ff_hot), not the 40 mV budget,
        and settling at ss_cold is 0.38 mV against the 0.25 mV budget; the design notes
        record why both cannot be met with this precharge. The sequencer's kit cells
        exceed the limit by themselves (N2).
@@ -148,7 +148,7 @@ layout unless the schematic is named.
      - The stress post prints the power-up and operating figures apart, split at the
        first rise of ``trk_req``.
      - Row well_forward_operating (at most 300 mV)
-     - Fixed: 89 to 106 mV in operation (clean-clone run of c558036)
+     - Fixed: 89 to 106 mV in operation (clean-clone runs of c558036 and 2a9c39e)
    * - R3
      - ``make demo`` ran every supply, temperature and seed of the scan rows: 4.5 minutes.
      - Usability
@@ -191,7 +191,7 @@ layout unless the schematic is named.
        keeps it.
      - seq_bench checks select_in_hold and select_gap over every mask, mask changes,
        stops and resets in each phase; the fault select_overlap must fail it
-     - Fixed: 0 failures in CIRUN, and select_overlap is caught (N4 was found on the way)
+     - Fixed: 0 failures in the clean-clone run of 2a9c39e, and select_overlap is caught (N4 was found on the way)
    * - S2
      - A stuck output passes the function rows (slope 0, residual 0), and evenly spaced
        inputs let a reversed order pass.
@@ -208,8 +208,8 @@ layout unless the schematic is named.
      - None needed: MK presets g from vdd and MBG holds B while MP1 turns on.
      - ``driver`` bench prints B's lowest value (``plate_floor_v``); switch_stress
      - Already handled: B stays within 48 to 72 mV of ground (driver bench, plate_floor_v)
-       and amux_sw's devices within 48.6 mV of the supply in the stress bench (clean-clone
-       run of c558036, extracted)
+       and amux_sw's devices within 49.7 mV of the supply in the stress bench (clean-clone
+       run of 2a9c39e, extracted)
    * - S4
      - No row held SFDR and settling to the extraction.
      - Main figure unchecked
@@ -246,7 +246,7 @@ layout unless the schematic is named.
    * - N1
      - A reset that cuts an up-step track short at ss_cold leaves ``samp`` 0.35 V from
        the input when ``pre_b`` rises, and ``hold`` follows ``samp`` up through Ch to
-       453 mV over the supply, across the comparator load.
+       453 mV over the supply, across the comparator load (618 mV in the clean-clone run of 2a9c39e).
      - Blocks reset_stress
      - Not built: the clock generator cannot tell a cut track from a full one, so the
        repair belongs to the sequencer's reset of ``trk_req``.
@@ -278,4 +278,4 @@ layout unless the schematic is named.
        select comes at the second edge after release. The benches that drive ``rst_n``
        release it one clock period earlier, so their tracks keep their times.
      - seq_bench (resets of 2.5 to 100 ns at three points of every phase)
-     - Fixed: 0 failures in CIRUN; one more flip-flop
+     - Fixed: 0 failures in the clean-clone run of 2a9c39e; one more flip-flop

@@ -24,47 +24,55 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone of commit c558036 (2026-12-25), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back); amux_esd, amux_hold, amux_clkgen and the comparator load from their schematics, and the sequencer from the kit's cell netlists with an estimated 2 fF on every net. No figure comes from the model, which does not exist yet.
+The figures below are from `.ci/run` in a clean clone of commit 2a9c39e with an empty HOME (2026-12-25), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`; the run took 24 minutes on 8 cores. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back); amux_esd, amux_hold, amux_clkgen and the comparator load from their schematics, and the sequencer from the kit's cell netlists with an estimated 2 fF on every net. The model rows come from the real-number model, whose parameters the model bench fits to block simulations at each corner, and the sequencer rows from its RTL in Icarus and from the stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run by `make datasheet`, with its curves and the layout; the table below is written with it.
 
 <!-- results table: written by doc/datasheet.py -->
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| function_typical: scan residual, tt at 1.62/1.98 V and -40/85 C | at most 5 mV | 0.066 to 0.406 mV | | | extracted (amux_sw) | met |
-| function: scan residual | at most 5 mV | 0.184 mV | 0.162 mV | 0.137 mV | extracted (amux_sw) | met |
-| function_mismatch: scan residual, 5 seeds at tt | at most 5 mV | 0.038 to 0.165 mV | | | extracted (amux_sw) | met |
-| sfdr | at least 66 dB | 80.8 dB | 82.9 dB | 75.5 dB | extracted (amux_sw) | met |
-| sfdr_typical_stretch | at least 72 dB | 80.8 dB | | | extracted (amux_sw) | met (stretch) |
-| crosstalk | at most -70 dB | -114.0 dB | -113.7 dB | -113.4 dB | extracted (amux_sw) | met |
-| settling | at most 0.5 mV | 0.005 mV | 0.380 mV | 0.088 mV | extracted (amux_sw) | met |
-| rc_time_constant | at most 5 ns | 1.76 ns | 2.15 ns | 1.52 ns | extracted (amux_sw) | met |
-| gate_stress | at most 50 mV | 232 mV | 253 mV | 828 mV | extracted (amux_sw) | open, sequencer cells |
-| pad_leakage, 85 C | at most 30 nA | 0.11 nA | 0.08 nA | 0.15 nA | extracted (amux_sw) | met |
-| supply_power | at most 90 uW | 82.3 uW | | | extracted (amux_sw) | met |
-| model_agreement | at most 3 dB | | | | | open, no model yet |
-| sequencer_bench, sequencer_reset, sequencer_routing, four slacks | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | | | | open, not built yet |
-| sw_track (amux_sw's own row) | at most 5 ns | 1.38 ns | 1.62 ns | 1.22 ns | extracted (amux_sw) | met |
-| boost_ratio_low (project row) | at least 0.85 | 0.927 | 0.948 | 0.879 | extracted (amux_sw) | met |
-| boost_ratio_high (project row) | at most 0.99 | 0.956 | 0.963 | 0.947 | extracted (amux_sw) | met |
-| clock_gap (project row) | at least 0.5 ns | 0.99 ns | 1.57 ns | 0.61 ns | schematic | met |
-| well_release (project row) | at least 1 ns | 3.67 ns | 8.74 ns | 2.00 ns | schematic | met |
-| hold_nonlinear_cap (project row) | at most 2 fF | 1.71 fF | 1.74 fF | 1.86 fF | schematic | met |
-| scan_gain (project row) | 0.955 to 1.015 | 0.981 | 0.982 | 0.979 | extracted (amux_sw) | met |
-| scan_intercept (project row) | at most 50 mV from vdd | 8.1 mV | 5.1 mV | 9.1 mV | extracted (amux_sw) | met |
-| switch_stress (project row) | at most 50 mV | 38.1 mV | 31.8 mV | 48.6 mV | extracted (amux_sw) | met |
-| well_forward_operating (project row) | at most 300 mV | 100 mV | 106 mV | 89 mV | extracted (amux_sw) | met |
-| reset_well_release (project row) | at least 1 ns | 3.68 ns | 8.74 ns | 2.00 ns | extracted (amux_sw) | met |
-| reset_stress (project row) | at most 50 mV | 187 mV | 622 mV | 176 mV | extracted (amux_sw) | open |
+| function | at most 5 mV | 0.0663 | 0.0392 | 0.0833 | extracted (amux_sw) | met |
+| function_typical | at most 5 mV | 0.0385 to 0.0477 |  |  | extracted (amux_sw) | met |
+| function_mismatch | at most 5 mV | 0.0238 to 0.226 |  |  | extracted (amux_sw) | met |
+| scan_gain (project row) | 0.95545 to 1.01455 | 0.981 | 0.983 | 0.978 | extracted (amux_sw) | met |
+| scan_intercept (project row) | at most 50 mV | 7.662 | 5.615 | 9.418 | extracted (amux_sw) | met |
+| sfdr | at least 66 dB | 80.83 | 82.88 | 75.50 | extracted (amux_sw) | met |
+| sfdr_typical_stretch | at least 72 dB | 80.83 |  |  | extracted (amux_sw) | met (stretch) |
+| model_sfdr_4096 (project row) | at least 66 dB | 80.63 | 84.49 | 74.30 | model (amux_sw extracted) | met |
+| model_agreement | at most 3 dB | 0.202 |  |  | model (amux_sw extracted) | met |
+| crosstalk | at most -70 dB | -114.0 | -113.7 | -113.4 | extracted (amux_sw) | met |
+| settling | at most 0.5 mV | 0.00508 | 0.38 | 0.0876 | extracted (amux_sw) | met |
+| rc_time_constant | at most 5 ns | 1.761 | 2.148 | 1.517 | extracted (amux_sw) | met |
+| pad_leakage | at most 30 nA | 0.106 | 0.0754 | 0.151 | extracted (amux_sw) | met |
+| supply_power | at most 90 uW | 83.29 |  |  | extracted (amux_sw) | met |
+| gate_stress | at most 50 mV | 172.4 | 249.2 | 1087.7 | extracted (amux_sw) | open, listed |
+| switch_stress (project row) | at most 50 mV | 39.87 | 32.95 | 49.69 | extracted (amux_sw) | met |
+| reset_stress (project row) | at most 50 mV | 187.8 | 617.8 | 186.1 | extracted (amux_sw) | open, listed |
+| well_forward_operating (project row) | at most 300 mV | 98.88 | 106.0 | 88.58 | extracted (amux_sw) | met |
+| boost_ratio_low (project row) | at least 0.85 | 0.927 | 0.948 | 0.878 | extracted (amux_sw) | met |
+| boost_ratio_high (project row) | at most 0.99 | 0.955 | 0.963 | 0.947 | extracted (amux_sw) | met |
+| hold_nonlinear_cap (project row) | at most 2 fF | 1.711 | 1.738 | 1.865 | schematic | met |
+| clock_gap (project row) | at least 0.5 ns | 0.99 | 1.566 | 0.613 | schematic | met |
+| well_release (project row) | at least 1 ns | 3.672 | 8.741 | 1.995 | schematic | met |
+| reset_well_release (project row) | at least 1 ns | 3.676 | 8.738 | 1.998 | extracted (amux_sw) | met |
+| sequencer_bench | at most 0 | 0 |  |  | RTL with the model | met |
+| sequencer_reset | at most 0 | 0 |  |  | RTL and gates | met |
+| sequencer_routing | at most 0 | 0 |  |  | routed layout | met |
+| sequencer_setup_slow | at least 0 ns | 10.88 |  |  | routed layout | met |
+| sequencer_hold_slow | at least 0 ns | 0.641 |  |  | routed layout | met |
+| sequencer_setup_fast | at least 0 ns | 14.28 |  |  | routed layout | met |
+| sequencer_hold_fast | at least 0 ns | 0.175 |  |  | routed layout | met |
 <!-- end of results table -->
 
-Rows marked open are listed with their reason in `signoff/pending`, which CI prints at the end of every run. The project rows cover findings of the design review (doc/design_review.rst) and are judged like the specification's.
+Rows marked open are listed with their reason in `signoff/pending`, which CI prints at the end of every run. The project rows cover findings of the design review (doc/design_review.rst) and the model's long record, and are judged like the specification's. amux_sw's own configuration holds its track time constant (sw_track, at most 5 ns) to 1.38, 1.62 and 1.22 ns at tt, ss_cold and ff_hot on its extraction, with zero DRC errors and an LVS match.
 
-gate_stress and reset_stress are open for the sequencer's kit cells, whose internal stack nodes swing past the rails with the kit's models; the design notes record three attempts. The hand-made devices reach 49.4, 45.4 and 50.5 mV in the stress bench (`hold` under a full-scale up-step at tt and ss_cold, the clock generator's ramp3_p at ff_hot). At ss_cold a reset that cuts an up-step track short lifts `hold` 622 mV over the supply, which is open too.
+gate_stress and reset_stress are open for the sequencer's kit cells, whose internal nodes swing past the rails with the kit's models; the design notes record the attempts. At ff_hot the figure is 1088 mV on a node of the phase_1 flip-flop during reset, which rings past the rails at the bench's 50 ps step. The hand-made devices reach 49.4, 45.4 and 49.7 mV in the stress bench (`hold` under a full-scale up-step at tt and ss_cold, MP1 of channel 3 at ff_hot), and 49.4, 50.5 and 51.8 mV in stress_reset. At ss_cold a reset that cuts an up-step track short lifts `hold` 618 mV over the supply, which is open too. switch_stress is met with 0.3 mV to spare at ff_hot.
 
-The same run measures the plan's tighter budgets, not all of which are met. The track time constant is at most 2.15 ns against a 3 ns budget at ss_cold. Settling at ss_cold is 0.38 mV against a 0.25 mV budget, and the hand-made devices stay 0.5 to 4.6 mV under the limit rather than 10 mV under it; the design notes explain why the two budgets pull against each other through the boost ramp. Supply power is 82.3 uW against a 67 uW budget (sequencer 27.6, clock generator 24.8, channels 25.9, hold stage 4.2). SFDR is 80.8 dB at tt against the 72 dB target. The hold-phase droop printed by the sfdr bench is at most 0.011 mV.
+The same run measures the plan's tighter budgets, not all of which are met. The track time constant is at most 2.15 ns against a 3 ns budget at ss_cold. Settling at ss_cold is 0.38 mV against a 0.25 mV budget, and the hand-made devices stay up to 4.6 mV under the limit rather than 10 mV under it; the design notes explain why the two budgets pull against each other through the boost ramp. Supply power is 83.3 uW against a 67 uW budget (sequencer 28.0, clock generator 24.8, channels 26.0, hold stage 4.5). SFDR is 80.8 dB at tt against the 72 dB target. The hold-phase droop printed by the sfdr bench is at most 0.011 mV.
 
-At the crossings of the specification's ranges (doc/crossings.rst, `make crossings` on c558036) every row is met except gate_stress; there `hold` rises 56.2 and 65.4 mV over the supply in an up-step at ff_hot with high resistors and capacitors and at ss_cold with 1.98 V, which is listed.
+The model agrees with the transistors within 0.20 dB on the 128-point record at tt (80.63 against 80.83 dB, the same second harmonic). Its 4096-point SFDR is 80.6, 84.5 and 74.3 dB at tt, ss_cold and ff_hot, and with the estimated kT/C noise the SNDR is 76.1, 78.3 and 72.1 dB (ENOB 12.35, 12.71 and 11.68). At tt its SFDR falls from 80.7 dB at 0.1 MHz to 79.1 dB at 4.98 MHz.
 
-Over the five mismatch seeds at tt, the pedestal (the scan's intercept against vdd - g * Vin, untrimmed) is 7.67 to 7.97 mV and the largest channel-to-channel offset 0.07 to 0.25 mV, untrimmed. The scan inputs are 0.42, 0.61, 1.07 and 1.38 V, scanned round-robin twice, and the scan is void unless the gain is within 3% of 0.985 and the intercept within 50 mV of vdd.
+At the crossings of the specification's ranges (doc/crossings.rst, `make crossings` on c558036) every row is met except gate_stress; there `hold` rises 56.2 and 65.4 mV over the supply in an up-step at ff_hot with high resistors and capacitors and at ss_cold with 1.98 V, which is listed. The crossings were not rerun after the sequencer and model work, which changed no analog block.
+
+Over the five mismatch seeds at tt, the pedestal (the scan's intercept against vdd - g * Vin, untrimmed) is 7.87 to 8.13 mV and the largest channel-to-channel offset 0.04 to 0.36 mV, untrimmed. The scan inputs are 0.42, 0.61, 1.07 and 1.38 V, scanned round-robin twice, and the scan is void unless the gain is within 3% of 0.985 and the intercept within 50 mV of vdd.
 
 ## Getting started
 
@@ -147,7 +155,7 @@ A stop during a track ends it at the next clock edge and reports no sample. A re
 
 ## Sequencer layout
 
-The seq_flow bench takes the sequencer from its RTL through the stock OpenROAD-flow-scripts for sky130hd (`python3 flow/seq_flow.py`, output in build/flow). Inputs are buffered, and outputs stay on their flip-flops, because the clock generator's pin loads are sized for them. Each of the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners is timed alone on the flow's SPEF, with a 5% derate. The routed sequencer is not yet the netlist that the analog benches simulate (see signoff/pending, sequencer_routed_netlist).
+The seq_flow bench takes the sequencer from its RTL through the stock OpenROAD-flow-scripts for sky130hd (`python3 flow/seq_flow.py`, output in build/flow). Inputs are buffered, and outputs stay on their flip-flops, because the clock generator's pin loads are sized for them. Each of the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners is timed alone on the flow's SPEF, with a 5% derate. In the clean-clone run of 2a9c39e the flow took 84 s and placed 91 logic cells with no routing or antenna violation; the slacks are in the results table. The routed sequencer is not yet the netlist that the analog benches simulate (see signoff/pending, sequencer_routed_netlist).
 
 ## Layout of the repository
 

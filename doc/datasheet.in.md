@@ -78,19 +78,31 @@ The held sample is vdd - g * Vin plus the untrimmed pedestal, so the range on `h
 
 ## Power
 
+Supply power at tt from the power bench (amux_sw extracted), scanning four channels at 10 MS/s. The block shares come from the device currents of the same run.
+
 {power}
 
 The input sources are excluded. The comparator load draws no current. The sequencer is simulated from the kit's cell netlists, which carry no junction areas.
 
 ## Curves
 
+The plots are drawn by doc/datasheet.py from the records of the same run.
+
 ![Spectra](datasheet_spectrum.png)
+
+The 128-point spectrum of the held samples at tt on the left comes from the sfdr bench (transistors, amux_sw extracted). The 4096-point spectrum on the right comes from the model bench at tt, with and without the estimated kT/C noise.
 
 ![SFDR against input frequency](datasheet_sfdr_frequency.png)
 
+SFDR of the model's 4096-point record at tt from 0.1 MHz to the Nyquist frequency of 10 MS/s (model bench).
+
 ![Settling of a full-scale channel step](datasheet_settling.png)
 
+The bottom plate `samp` during a 0.4 V to 1.4 V channel-to-channel step at tt, against the value that a long track settles to (settle bench, amux_sw extracted). The dashed line is the 0.5 mV settling limit.
+
 ![Boost ratio](datasheet_boost.png)
+
+The boosted gate above the input, over the supply, at the driver bench's four inputs and three corners (amux_sw extracted). The dashed lines are the project's limits of 0.85 and 0.99.
 
 ## Layout
 

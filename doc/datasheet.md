@@ -1,0 +1,170 @@
+# amend-mux datasheet
+
+<!-- doc/datasheet.md is generated from this template by doc/datasheet.py (make datasheet); edit the template, not the output. -->
+
+amend-mux is a four-channel bootstrapped input multiplexer and track-and-hold in SKY130 for a 10-bit SAR converter at 10 MS/s. It samples one of four sensor pads onto a 2 pF bottom-plate-sampled hold capacitor and presents the sample, inverted and referred to vdd, to the converter's comparator for the 60 ns hold phase. A round-robin sequencer scans the channels that you list in `mask`.
+
+Every figure on this sheet comes from the clean-clone run of .ci/run with an empty HOME (commit 2a9c39e, verdict SIGNOFF OPEN for amend_mux and SIGNOFF PASS for amux_sw), unless its row says otherwise. The View column tells you whether a figure comes from the model, the schematic or an extracted layout. "extracted (amux_sw)" means that the run simulated Magic's extraction of amux_sw with the kit's well junctions, and every other analog block from its schematic with estimated wire loads.
+
+## Features
+
+- Four channels, 0.4 to 1.4 V each, from a 100 ohm source, 10 MS/s.
+- Bootstrapped switch whose transfer path is bootstrapped too, so no gate oxide sees more than the supply and the on-resistance carries no body effect.
+- T-switch per channel with a grounded shunt, crosstalk below -110 dB.
+- Bottom-plate sampling on 2 pF of MIM capacitance, output vdd - g * Vin with g about 0.98.
+- Secondary ESD stage per pad, pad leakage well under 1 nA at 85 C.
+- Non-overlapping clock generator and a break-before-make round-robin sequencer on a 50 MHz clock.
+- No trim, no bias current, 1.62 to 1.98 V and -40 to 85 C.
+
+## Block diagram
+
+```
+pad_k --[amux_esd]-- in_k --+--[amux_tsw: MA -- mid_k -- MB]--+           (k = 0..3)
+                            |        shunt MS to vss           |
+                            +--[amux_boot]-- g_k, pw_k --------+
+                                                               |
+                                                        samp (MIM bottom plate)
+                                           [amux_hold]  Ch 2 pF
+                                                        hold (MIM top plate) --> comparator
+                          precharge T-switch vdd -> MPA -- x -- MPB -> hold, gates pre_b
+                          MRST: samp -> vss on rst
+
+clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-- pre_b, rst, trk[3:0], trkb[3:0]
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| pad0..pad3 | analog in | Sensor inputs, 0.4 to 1.4 V, from a 100 ohm source |
+| hold | analog out | Held sample, vdd - g * Vin, loaded by the comparator input |
+| clk | in | 50 MHz sequencer clock |
+| rst_n | in | Asynchronous reset, active low |
+| scan_en | in | The scan runs while high |
+| mask[3:0] | in | Channels in the scan list; one bit set holds one channel |
+| ch_id[1:0] | out | Channel of the sample now held |
+| valid | out | One-cycle strobe at the start of each hold phase |
+| vdd, vss | supply | 1.62 to 1.98 V; the deep n-wells tie to vdd |
+
+## Timing
+
+![One sample period](datasheet_timing.png)
+
+The sequencer raises `trk_req` for 40 ns of every 100 ns (two clk periods), and the clock generator turns each of its edges into an ordered set. The table gives each edge from the `trk_req` edge that starts it, from the clkgen bench (schematic). The sample is taken when `pre_b` rises and is valid on `hold` once `rst` has risen, until `trk_req` rises again. `sel` may change only in mid-hold, at least one clk period after `trk_req` falls and one before it rises.
+
+| Edge | tt (ns) | ss_cold (ns) | ff_hot (ns) |
+|---|---|---|---|
+| trk_req rises | 0.00 | 0.00 | 0.00 |
+| rst falls | 0.30 | 0.50 | 0.23 |
+| pre_b falls | 1.34 | 2.31 | 0.97 |
+| trkb_k falls | 2.39 | 4.36 | 1.59 |
+| trk_k rises | 3.38 | 5.93 | 2.36 |
+| trk_req falls | 0.00 | 0.00 | 0.00 |
+| pre_b rises (sampling instant) | 0.27 | 0.44 | 0.19 |
+| trk_k falls | 1.88 | 3.72 | 1.16 |
+| trkb_k rises | 5.55 | 12.47 | 3.15 |
+| rst rises | 7.07 | 16.77 | 4.00 |
+
+## Electrical characteristics
+
+Min and Max are taken over the three corners (and over the supplies, temperatures or seeds that a row adds), and Typ is tt.
+
+| Corner | Process, supply, temperature, passives |
+|---|---|
+| tt | tt, 1.80 V, 27 C |
+| ss_cold | ss, 1.62 V, -40 C, resistors and capacitors high |
+| ff_hot | ff, 1.98 V, 85 C, resistors and capacitors low |
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Status |
+|---|---|---|---|---|---|---|---|---|
+| Scan residual from a straight line | four channels, round-robin, twice | 0.0392 | 0.0663 | 0.0833 | mV | at most 5 mV | extracted (amux_sw) | met |
+| Scan residual, tt over supply and temperature | 1.62 and 1.98 V, -40 and 85 C | 0.0385 |  | 0.0477 | mV | at most 5 mV | extracted (amux_sw) | met |
+| Scan residual with mismatch | five fixed seeds at tt | 0.0238 |  | 0.226 | mV | at most 5 mV | extracted (amux_sw) | met |
+| Gain, held sample against input | scan inputs 0.42 to 1.38 V | 0.978 | 0.981 | 0.983 |  | 0.95545 to 1.01455 | extracted (amux_sw) | met |
+| Pedestal, intercept from vdd (untrimmed) | scan inputs 0.42 to 1.38 V | 5.615 | 7.662 | 9.418 | mV | at most 50 mV | extracted (amux_sw) | met |
+| SFDR, 128 points | 1 Vpp, 0.4 to 1.4 V, 1.015625 MHz, 10 MS/s | 75.50 | 80.83 | 82.88 | dB | at least 66 dB | extracted (amux_sw) | met |
+| SFDR at tt, stretch goal | as above | 80.83 | 80.83 | 80.83 | dB | at least 72 dB | extracted (amux_sw) | met (stretch) |
+| SFDR, 4096 points | 1 Vpp, 10 MS/s, model | 74.30 | 80.63 | 84.49 | dB | at least 66 dB | model (amux_sw extracted) | met |
+| Model SFDR against transistors | same 128-point record, tt | 0.202 | 0.202 | 0.202 | dB | at most 3 dB | model (amux_sw extracted) | met |
+| Crosstalk from the off channels | 0.9 V selected, 1 Vpp on the others | -114.0 | -114.0 | -113.4 | dB | at most -70 dB | extracted (amux_sw) | met |
+| Settling error 40 ns after a full-scale step | channel to channel, both directions | 0.00508 | 0.00508 | 0.38 | mV | at most 0.5 mV | extracted (amux_sw) | met |
+| Track time constant | 100 ohm source, ESD, T-switch, 2 pF | 1.517 | 1.761 | 2.148 | ns | at most 5 ns | extracted (amux_sw) | met |
+| Pad leakage of an off channel | 85 C, 0.4 to 1.4 V | 0.0754 | 0.106 | 0.151 | nA | at most 30 nA | extracted (amux_sw) | met |
+| Supply power | 10 MS/s, four channels, sequencer included | 83.29 | 83.29 | 83.29 | uW | at most 90 uW | extracted (amux_sw) | met |
+| Oxide voltage over the supply, every device | power-up and scan | 172.4 | 172.4 | 1087.7 | mV | at most 50 mV | extracted (amux_sw) | open, listed |
+| Oxide voltage over the supply, amux_sw | power-up and scan | 32.95 | 39.87 | 49.69 | mV | at most 50 mV | extracted (amux_sw) | met |
+| Oxide voltage over the supply, reset in a track | rst_n 21 ns into a track | 186.1 | 187.8 | 617.8 | mV | at most 50 mV | extracted (amux_sw) | open, listed |
+| P-well forward bias in operation | from the first track on | 88.58 | 98.88 | 106.0 | mV | at most 300 mV | extracted (amux_sw) | met |
+| Boost ratio, lowest | 0.4 V to the supply | 0.878 | 0.927 | 0.948 |  | at least 0.85 | extracted (amux_sw) | met |
+| Boost ratio, highest | 0.4 V to the supply | 0.947 | 0.955 | 0.963 |  | at most 0.99 | extracted (amux_sw) | met |
+| Capacitance change on hold, Ch aside | over the hold range | 1.711 | 1.711 | 1.865 | fF | at most 2 fF | schematic | met |
+| Smallest gap between clock generator edges |  | 0.613 | 0.99 | 1.566 | ns | at least 0.5 ns | schematic | met |
+| trkb rise after trk fall |  | 1.995 | 3.672 | 8.741 | ns | at least 1 ns | schematic | met |
+| trkb rise after trk fall, reset in a track |  | 1.998 | 3.676 | 8.738 | ns | at least 1 ns | extracted (amux_sw) | met |
+| Sequencer bench failures | RTL and model | 0 | 0 | 0 |  | at most 0 | RTL with the model | met |
+| Unknown outputs after reset | Icarus | 0 | 0 | 0 |  | at most 0 | RTL and gates | met |
+| Routing and antenna violations | stock OpenROAD flow | 0 | 0 | 0 |  | at most 0 | routed layout | met |
+| Setup slack, slow corner | 5% derate | 10.88 | 10.88 | 10.88 | ns | at least 0 ns | routed layout | met |
+| Hold slack, slow corner | 5% derate | 0.641 | 0.641 | 0.641 | ns | at least 0 ns | routed layout | met |
+| Setup slack, fast corner | 5% derate | 14.28 | 14.28 | 14.28 | ns | at least 0 ns | routed layout | met |
+| Hold slack, fast corner | 5% derate | 0.175 | 0.175 | 0.175 | ns | at least 0 ns | routed layout | met |
+
+The model also carries the records that are too long for transistors. Its noise is kT/C noise from a seeded generator sized from `.noise` of the hold stage, an estimate, because ngspice has no periodic noise analysis.
+
+| Figure (model) | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| SFDR, 4096 points | 80.63 | 84.49 | 74.30 | dB |
+| SNDR, 4096 points, with estimated kT/C noise | 76.12 | 78.29 | 72.05 | dB |
+| ENOB, 4096 points, with estimated kT/C noise | 12.35 | 12.71 | 11.68 | bits |
+
+Rows marked "open, listed" stand in signoff/pending with their reason. A stretch row gates nothing.
+
+## Hold range and the converter
+
+The held sample is vdd - g * Vin plus the untrimmed pedestal, so the range on `hold` moves with the supply. The converter must take vdd as its reference, or subtract the sample from vdd, and its comparator input must work over the range below. The table is computed from the scan bench's gain and pedestal at each corner.
+
+| Supply (corner) | Gain | Pedestal (mV) | hold for 1.4 V in | hold for 0.4 V in |
+|---|---|---|---|---|
+| 1.80 V (tt) | 0.9810 | +7.7 | 0.434 V | 1.415 V |
+| 1.62 V (ss_cold) | 0.9826 | +5.6 | 0.250 V | 1.233 V |
+| 1.98 V (ff_hot) | 0.9785 | +9.4 | 0.620 V | 1.598 V |
+
+## Power
+
+Supply power at tt from the power bench (amux_sw extracted), scanning four channels at 10 MS/s. The block shares come from the device currents of the same run.
+
+| Block | Power at tt (uW) |
+|---|---|
+| Sequencer (kit cells) | 28.0 |
+| Clock generator | 24.8 |
+| Four channels (drivers, T-switches, ESD) | 26.0 |
+| Hold stage | 4.5 |
+| Supply, total | 83.3 |
+
+The input sources are excluded. The comparator load draws no current. The sequencer is simulated from the kit's cell netlists, which carry no junction areas.
+
+## Curves
+
+The plots are drawn by doc/datasheet.py from the records of the same run.
+
+![Spectra](datasheet_spectrum.png)
+
+The 128-point spectrum of the held samples at tt on the left comes from the sfdr bench (transistors, amux_sw extracted). The 4096-point spectrum on the right comes from the model bench at tt, with and without the estimated kT/C noise.
+
+![SFDR against input frequency](datasheet_sfdr_frequency.png)
+
+SFDR of the model's 4096-point record at tt from 0.1 MHz to the Nyquist frequency of 10 MS/s (model bench).
+
+![Settling of a full-scale channel step](datasheet_settling.png)
+
+The bottom plate `samp` during a 0.4 V to 1.4 V channel-to-channel step at tt, against the value that a long track settles to (settle bench, amux_sw extracted). The dashed line is the 0.5 mV settling limit.
+
+![Boost ratio](datasheet_boost.png)
+
+The boosted gate above the input, over the supply, at the driver bench's four inputs and three corners (amux_sw extracted). The dashed lines are the project's limits of 0.85 and 0.99.
+
+## Layout
+
+![amux_sw layout](amux_sw_layout.png)
+
+amux_sw, one channel's bootstrap driver and T-switch, is drawn by `layout/amux_sw.py` and covers 976 um2. It passes DRC in KLayout and Magic and matches its schematic in netgen in the same run. The other blocks are not drawn yet.
