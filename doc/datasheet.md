@@ -167,4 +167,4 @@ The boosted gate above the input, over the supply, at the driver bench's four in
 
 ![amux_sw layout](amux_sw_layout.png)
 
-amux_sw, one channel's bootstrap driver and T-switch, is drawn by `layout/amux_sw.py` and covers 976 um2. It passes DRC in KLayout and Magic and matches its schematic in netgen in the same run. The other blocks are not drawn yet.
+amux_sw, one channel's bootstrap driver and T-switch, is drawn by `layout/amux_sw.py` and covers 976 um2. In the same run it has no violation in the kit's KLayout DRC deck and in Magic's full rules (density and antenna rules were not run on it), and netgen matches its extraction with its schematic. The other blocks are not drawn yet.
