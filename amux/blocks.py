@@ -8,8 +8,7 @@ from typing import NamedTuple
 import numpy as np
 
 from amux.held import falling_edges, held_samples, rising_edges, sample_at
-from amux.rawfile import read_raw
-from amux.record import MeasureError
+from amux.record import MeasureError, printed_figures
 
 PERIOD = 100e-9
 TRACK = 40e-9
@@ -287,19 +286,6 @@ wrdata noise.txt onoise_spectrum
 """
 
 
-def vectors(path, needed):
-    data = read_raw(path)
-    # Vectors made by let are written as voltages or currents
-    for name in needed:
-        for written in (f"v({name})", f"i({name})"):
-            if name not in data and written in data:
-                data[name] = data[written]
-    absent = [name for name in needed if name not in data]
-    if absent:
-        raise MeasureError(f"{path} lacks {', '.join(absent)}")
-    return data
-
-
 def clock_timing(data, vdd):
     requests_up = rising_edges(data["time"], data["trk_req"], vdd / 2)
     requests_down = falling_edges(data["time"], data["trk_req"], vdd / 2)
@@ -350,15 +336,11 @@ def switch_levels(data, supply, levels, read, delta):
 
 
 def read_printed(text, names):
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([a-z_]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match and match.group(1) in names:
-            found[match.group(1)] = float(match.group(2))
-    absent = [name for name in names if name not in found]
+    printed = printed_figures(text)
+    absent = [name for name in names if name not in printed]
     if absent:
         raise MeasureError(f"the hold deck printed no {', '.join(absent)}")
-    return found
+    return {name: printed[name] for name in names}
 
 
 def read_columns(path, columns=2):

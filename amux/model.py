@@ -17,6 +17,7 @@ from amux.held import held_samples
 from amux.linefit import line_residual
 from amux.params import read_params, write_params
 from amux.post import RECORD, SCAN_INPUTS, SIGNAL_BIN, WARMUP, record_samples
+from amux.rawfile import read_vectors
 from amux.record import MeasureError
 from amux.records import read_events, read_table, write_csv
 from amux.spectrum import coherent_spectrum, sfdr_db, sndr_db
@@ -117,7 +118,7 @@ def characterise(context):
     # Static transfer and clock edges of amux_core
     step("simulating amux_core at 13 DC inputs, amux_sw extracted as configured")
     ngspice(context, "core", blocks.core_deck(context.root, context.header, context.netlist, LEVELS, REPEAT))
-    core = blocks.vectors(context.folder / "core.raw", ("time", "hold", "trk_req", "pre_b", "rst", "trk0", "trkb0"))
+    core = read_vectors(context.folder / "core.raw", ("time", "hold", "trk_req", "pre_b", "rst", "trk0", "trkb0"))
     timing = blocks.clock_timing(core, context.vdd)
     static = blocks.static_transfer(core, context.vdd, LEVELS, REPEAT)
 
@@ -128,7 +129,7 @@ def characterise(context):
     ngspice(context, "switch", deck)
     switches = []
     for index, supply in enumerate(supplies):
-        data = blocks.vectors(context.folder / f"switch_{index}.raw", ("time", "pad", "in", "samp", "gate", "plate", "current"))
+        data = read_vectors(context.folder / f"switch_{index}.raw", ("time", "pad", "in", "samp", "gate", "plate", "current"))
         switches.append(blocks.switch_levels(data, supply, LEVELS, read, DELTA))
 
     # Fit Ron against the gate drive over every supply
@@ -316,7 +317,7 @@ def transistor_sfdr(context):
         deck.append(line)
     step("simulating benches/sfdr.sp on the transistors, 136 periods")
     ngspice(context, "sfdr", "\n".join(deck) + "\n", timeout=1800)
-    data = blocks.vectors(context.folder / "sfdr.raw", ("time", "hold", "trk_req"))
+    data = read_vectors(context.folder / "sfdr.raw", ("time", "hold", "trk_req"))
     values, _ = record_samples(data, context.vdd, RECORD)
     return values
 

@@ -9,7 +9,7 @@ import numpy as np
 from amux.held import falling_edges, held_samples, rising_edges, sample_at
 from amux.linefit import line_residual
 from amux.power import parse_elements, supply_shares
-from amux.rawfile import read_raw
+from amux.rawfile import read_raw, read_vectors
 from amux.record import MeasureError
 from amux.settling import tail_time_constant
 from amux.spectrum import sfdr_db, tone_db
@@ -74,16 +74,7 @@ def supply():
 
 
 def vectors(folder, name, needed):
-    data = read_raw(folder / name)
-
-    # Vectors made by let are written as voltages
-    for vector in needed:
-        if vector not in data and f"v({vector})" in data:
-            data[vector] = data[f"v({vector})"]
-    absent = [vector for vector in needed if vector not in data]
-    if absent:
-        raise MeasureError(f"{name} lacks {', '.join(absent)}")
-    return data
+    return read_vectors(folder / name, needed)
 
 
 def record_samples(data, vdd, count):

@@ -204,3 +204,17 @@ def read_values(data, position, path, count, width):
         line, _ = next_line(data, position, path)
         raise RawFileError(f"{path}: unparsed line after {count} points: {line[:60]!r}")
     return table, position
+
+
+def read_vectors(path, needed):
+    data = read_raw(path)
+
+    # Vectors made by let are written as voltages or currents
+    for name in needed:
+        for written in (f"v({name})", f"i({name})"):
+            if name not in data and written in data:
+                data[name] = data[written]
+    absent = [name for name in needed if name not in data]
+    if absent:
+        raise RawFileError(f"{Path(path).name} lacks {', '.join(absent)}")
+    return data

@@ -1,6 +1,7 @@
 # Record checks
 
 import math
+import re
 
 import numpy as np
 
@@ -53,3 +54,19 @@ def as_number(value, name):
     if not math.isfinite(number):
         raise MeasureError(f"{name}: not finite ({number})")
     return number
+
+
+PRINTED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def printed_figures(text):
+    """Every "name = number" line, the last of each name."""
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"unparsed number in {line.strip()!r}") from None
+    return found

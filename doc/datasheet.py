@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import re
 import subprocess
 import sys
@@ -19,17 +20,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from amux.held import falling_edges, held_samples, rising_edges  # noqa: E402
-from amux.rawfile import read_raw  # noqa: E402
-from amux.record import MeasureError  # noqa: E402
+from amux.rawfile import read_vectors  # noqa: E402
+from amux.record import MeasureError, printed_figures  # noqa: E402
 from amux.spectrum import coherent_spectrum  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
-CORNER_TEXT = {
-    "tt": "tt, 1.80 V, 27 C",
-    "ss_cold": "ss, 1.62 V, -40 C, R and C high",
-    "ff_hot": "ff, 1.98 V, 85 C, R and C low",
-}
-SUPPLY = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 INPUT_LOW = 0.4
 INPUT_HIGH = 1.4
 RECORD = 128
@@ -96,8 +90,9 @@ def need(path):
 
 
 # Read the configuration's rows
-def load_rows(config):
+def load_config(config):
     rows = {}
+    corners = {}
     stack = [config]
     while stack:
         path = stack.pop()
@@ -106,7 +101,25 @@ def load_rows(config):
             stack.append(ROOT / data["include"])
         for row in data.get("spec", []):
             rows[row["name"]] = dict(row, project=not path.name.endswith(".limits.toml"))
-    return rows
+        for corner in data.get("corner", []):
+            corners[corner["name"]] = corner
+    if "tt" not in corners:
+        raise DatasheetError(f"{config} names no tt corner")
+    return rows, corners
+
+
+def corner_table(corners):
+    lines = ["| Corner | Process, supply, temperature, passives |", "|---|---|"]
+    for name, corner in corners.items():
+        lines.append(f"| {name} | {corner_text(corner)} |")
+    return "\n".join(lines)
+
+
+def corner_text(corner):
+    text = f"{corner['process']}, {corner['vdd']:.2f} V, {corner['temp']} C"
+    if "res" in corner:
+        text += f", R and C {corner['res']}"
+    return text
 
 
 def load_values(run):
@@ -126,20 +139,13 @@ def load_values(run):
 
 
 def load_report(run):
-    import json
-
     report = json.loads(need(run / "report.json").read_text())
     status = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     return report, status
 
 
 def bench_figures(path):
-    figures = {}
-    for line in need(path).read_text().splitlines():
-        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return printed_figures(need(path).read_text())
 
 
 def pending_rows():
@@ -243,20 +249,20 @@ def characteristics(rows, values, status, pending, run):
 
 
 # Results table of the README, corner by corner
-def readme_table(rows, table):
+def readme_table(rows, table, corners):
     lines = [
-        "| Row | Limit | tt | ss_cold | ff_hot | View | Status |",
-        "|---|---|---|---|---|---|---|",
+        f"| Row | Limit | {' | '.join(corners)} | View | Status |",
+        "|---|---|" + "---|" * len(corners) + "---|---|",
     ]
     for name, parameter, _ in ROWS:
         row = rows[name]
         if name not in table:
             label = f"{name} (project row)" if row.get("project") else name
-            lines.append(f"| {label} | {limit_text(row)} | | | | | not measured |")
+            lines.append(f"| {label} | {limit_text(row)} | {'| ' * len(corners)}| not measured |")
             continue
         found, view, state = table[name]
         cells = []
-        for corner in CORNERS:
+        for corner in corners:
             here = [value for where, value, _ in found if corner_of(where) == corner]
             if not here:
                 cells.append("")
@@ -305,12 +311,12 @@ def clock_edges(run, corner):
     return edges
 
 
-def timing_table(run):
-    edges = {corner: clock_edges(run, corner) for corner in CORNERS}
-    lines = ["| Edge | tt (ns) | ss_cold (ns) | ff_hot (ns) |", "|---|---|---|---|"]
+def timing_table(run, corners):
+    edges = {corner: clock_edges(run, corner) for corner in corners}
+    lines = ["| Edge | " + " | ".join(f"{corner} (ns)" for corner in corners) + " |", "|---|" + "---|" * len(corners)]
     for name, label in EDGES:
         cells = []
-        for corner in CORNERS:
+        for corner in corners:
             start = edges[corner]["t_req_f"] if EDGES.index((name, label)) >= 5 else edges[corner]["t_req_r"]
             cells.append(f"{(edges[corner][name] - start) * 1e9:.2f}")
         lines.append(f"| {label} | {' | '.join(cells)} |")
@@ -358,12 +364,9 @@ def plot_timing(edges, path):
 
 
 # Held samples of the 128-point transistor record
-def transistor_record(run):
-    data = read_raw(need(run / "spec" / "sfdr" / "tt" / "sfdr.raw"))
-    for name in ("hold", "trk_req"):
-        if name not in data and f"v({name})" in data:
-            data[name] = data[f"v({name})"]
-    samples = held_samples(data["time"], data["hold"], data["trk_req"], SUPPLY["tt"])
+def transistor_record(run, vdd):
+    data = read_vectors(run / "spec" / "sfdr" / "tt" / "sfdr.raw", ("time", "hold", "trk_req"))
+    samples = held_samples(data["time"], data["hold"], data["trk_req"], vdd)
     if samples.values.size < WARMUP + RECORD:
         raise DatasheetError(f"sfdr.raw gives {samples.values.size} held samples")
     return samples.values[WARMUP:WARMUP + RECORD]
@@ -388,8 +391,8 @@ def read_columns(path, names):
     return {name: np.array([float(row[name]) for row in rows]) for name in names}
 
 
-def plot_spectra(run, model_spectrum, path):
-    transistor = spectrum_db(transistor_record(run))
+def plot_spectra(run, vdd, model_spectrum, path):
+    transistor = spectrum_db(transistor_record(run, vdd))
     bins = np.arange(transistor.size) / RECORD * 10
     figure, (left, right) = plt.subplots(1, 2, figsize=FIGURE_SIZE, sharey=True)
     left.plot(bins[1:], transistor[1:], color="black", linewidth=0.8)
@@ -427,14 +430,11 @@ def plot_sfdr_frequency(model_sweep, path):
 
 
 # Bottom plate during the first full-scale up-step
-def plot_settling(run, path):
-    data = read_raw(need(run / "spec" / "settle" / "tt" / "settle.raw"))
-    for name in ("samp", "trk_req"):
-        if name not in data and f"v({name})" in data:
-            data[name] = data[f"v({name})"]
+def plot_settling(run, vdd, path):
+    data = read_vectors(run / "spec" / "settle" / "tt" / "settle.raw", ("time", "samp", "trk_req"))
     time = data["time"]
-    rises = rising_edges(time, data["trk_req"], SUPPLY["tt"] / 2)
-    falls = falling_edges(time, data["trk_req"], SUPPLY["tt"] / 2)
+    rises = rising_edges(time, data["trk_req"], vdd / 2)
+    falls = falling_edges(time, data["trk_req"], vdd / 2)
     if rises.size < SETTLE_LONG_UP + 1:
         raise DatasheetError(f"settle.raw has {rises.size} track requests")
 
@@ -468,21 +468,20 @@ def plot_settling(run, path):
 
 
 # Boost ratio from the driver bench
-def boost_curve(run, corner):
+def boost_curve(run, corner, vdd):
     log = need(run / "spec" / "driver" / corner / "run.log").read_text()
     boosts = [float(value) for value in re.findall(r"^boost\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)]
     levels = [float(value) for value in re.findall(r"^level\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)]
     if not boosts or len(boosts) != len(levels):
         raise DatasheetError(f"driver run.log at {corner}: {len(boosts)} boosts, {len(levels)} levels")
-    vdd = SUPPLY[corner]
     return np.array(levels), (np.array(boosts) - np.array(levels)) / vdd
 
 
-def plot_boost(run, path):
+def plot_boost(run, corners, path):
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
-    for corner, style in zip(CORNERS, ("o-", "s--", "^:")):
-        levels, ratios = boost_curve(run, corner)
-        axis.plot(levels, ratios, style, label=CORNER_TEXT[corner])
+    for (name, corner), style in zip(corners.items(), ("o-", "s--", "^:", "d-.")):
+        levels, ratios = boost_curve(run, name, corner["vdd"])
+        axis.plot(levels, ratios, style, label=corner_text(corner))
     axis.axhline(0.85, color="tab:red", linestyle="--", linewidth=0.8)
     axis.axhline(0.99, color="tab:red", linestyle="--", linewidth=0.8)
     axis.set_xlabel("input (V)")
@@ -512,14 +511,14 @@ def power_table(run):
     return "\n".join(lines)
 
 
-def hold_range(run):
+def hold_range(run, corners):
     lines = ["| Supply (corner) | Gain | Pedestal (mV) | hold for 1.4 V in | hold for 0.4 V in |", "|---|---|---|---|---|"]
-    for corner in CORNERS:
+    for corner, settings in corners.items():
         figures = bench_figures(run / "spec" / "scan" / corner / "post.log")
         for key in ("gain", "pedestal_mv"):
             if key not in figures:
                 raise DatasheetError(f"scan post.log at {corner} has no {key}")
-        vdd = SUPPLY[corner]
+        vdd = settings["vdd"]
         pedestal = figures["pedestal_mv"] / 1e3
         low = vdd - figures["gain"] * INPUT_HIGH + pedestal
         high = vdd - figures["gain"] * INPUT_LOW + pedestal
@@ -538,19 +537,19 @@ MODEL_FIGURES = (
 )
 
 
-def model_table(run):
+def model_table(run, corners):
     lines = [
         "The model also carries the records that are too long for transistors. Its noise is kT/C noise "
         "from a seeded generator sized from `.noise` of the hold stage, an estimate, because ngspice "
         "has no periodic noise analysis.",
         "",
-        "| Figure (model) | tt | ss_cold | ff_hot | Unit |",
-        "|---|---|---|---|---|",
+        f"| Figure (model) | {' | '.join(corners)} | Unit |",
+        "|---|" + "---|" * len(corners) + "---|",
     ]
-    per_corner = {corner: bench_figures(run / "spec" / "model" / corner / "command.log") for corner in CORNERS}
+    per_corner = {corner: bench_figures(run / "spec" / "model" / corner / "command.log") for corner in corners}
     for key, label, unit in MODEL_FIGURES:
         cells = []
-        for corner in CORNERS:
+        for corner in corners:
             if key not in per_corner[corner]:
                 raise DatasheetError(f"model command.log at {corner} has no {key}")
             cells.append(number(per_corner[corner][key]))
@@ -579,7 +578,8 @@ def main():
     doc = ROOT / "doc"
 
     progress(f"reading {run}")
-    rows = load_rows(ROOT / "signoff" / "amend_mux.toml")
+    rows, corners = load_config(ROOT / "signoff" / "amend_mux.toml")
+    typical = corners["tt"]["vdd"]
     values = load_values(run)
     report, status = load_report(run)
     pending = pending_rows()
@@ -587,15 +587,15 @@ def main():
     progress(f"{len(table)} rows with figures, verdict {report['verdict']}")
 
     progress("writing plots")
-    timing, edges = timing_table(run)
+    timing, edges = timing_table(run, corners)
     plot_timing(edges, doc / "datasheet_timing.png")
     model_tt = run / "spec" / "model" / "tt"
-    plot_spectra(run, model_tt / "model_spectrum_4096.csv", doc / "datasheet_spectrum.png")
+    plot_spectra(run, typical, model_tt / "model_spectrum_4096.csv", doc / "datasheet_spectrum.png")
     plot_sfdr_frequency(model_tt / "model_sfdr_frequency.csv", doc / "datasheet_sfdr_frequency.png")
-    plot_settling(run, doc / "datasheet_settling.png")
-    plot_boost(run, doc / "datasheet_boost.png")
+    plot_settling(run, typical, doc / "datasheet_settling.png")
+    plot_boost(run, corners, doc / "datasheet_boost.png")
 
-    sw_report = __import__("json").loads(need(arguments.sw_run / "report.json").read_text())
+    sw_report = json.loads(need(arguments.sw_run / "report.json").read_text())
     area = sw_report["figures"].get("amux_sw.area_um2")
     if area is None:
         raise DatasheetError("the amux_sw report has no area")
@@ -608,8 +608,9 @@ def main():
         "characteristics": text,
         "timing": timing,
         "power": power_table(run),
-        "hold_range": hold_range(run),
-        "model": model_table(run),
+        "hold_range": hold_range(run, corners),
+        "corners": corner_table(corners),
+        "model": model_table(run, corners),
         "area": f"{area:.0f}",
         "sw_verdict": sw_report["verdict"],
     }
@@ -617,7 +618,7 @@ def main():
     (doc / "datasheet.md").write_text(template.format(**fields))
     if arguments.readme:
         progress("writing the README's results table")
-        write_readme_table(readme_table(rows, table))
+        write_readme_table(readme_table(rows, table, corners))
     progress("done")
 
 

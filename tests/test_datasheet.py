@@ -17,12 +17,15 @@ def scan_log(folder, corner, gain, pedestal_mv):
     (path / "post.log").write_text(f"sample 0: channel 0\ngain = {gain}\npedestal_mv = {pedestal_mv}\n")
 
 
+CORNERS = {"tt": {"vdd": 1.8}, "ss_cold": {"vdd": 1.62}, "ff_hot": {"vdd": 1.98}}
+
+
 # Hold range from gain and pedestal
 def test_hold_range_known_answer(tmp_path):
     scan_log(tmp_path, "tt", 1.0, 0.0)
     scan_log(tmp_path, "ss_cold", 0.5, 10.0)
     scan_log(tmp_path, "ff_hot", 0.98, -5.0)
-    table = datasheet.hold_range(tmp_path).splitlines()
+    table = datasheet.hold_range(tmp_path, CORNERS).splitlines()
     assert "| 1.80 V (tt) | 1.0000 | +0.0 | 0.400 V | 1.400 V |" in table
     assert "| 1.62 V (ss_cold) | 0.5000 | +10.0 | 0.930 V | 1.430 V |" in table
     assert "| 1.98 V (ff_hot) | 0.9800 | -5.0 | 0.603 V | 1.583 V |" in table
@@ -35,13 +38,13 @@ def test_hold_range_missing_figure_fails(tmp_path):
     path.mkdir(parents=True)
     (path / "post.log").write_text("gain = 0.98\n")
     with pytest.raises(DatasheetError, match="pedestal_mv"):
-        datasheet.hold_range(tmp_path)
+        datasheet.hold_range(tmp_path, CORNERS)
 
 
 def test_hold_range_missing_corner_fails(tmp_path):
     scan_log(tmp_path, "tt", 1.0, 0.0)
     with pytest.raises(DatasheetError, match="missing"):
-        datasheet.hold_range(tmp_path)
+        datasheet.hold_range(tmp_path, CORNERS)
 
 
 # values.csv
@@ -97,7 +100,7 @@ def test_status_of_stretch_and_pending():
 def test_readme_table_spreads_corners():
     rows = {name: {"max": 5, "unit": "mV"} for name, _, _ in datasheet.ROWS}
     found = [("ss_cold", 2.0, "mV"), ("tt", 1.0, "mV"), ("ff_hot", 3.0, "mV")]
-    table = datasheet.readme_table(rows, {"function": (found, "schematic", "met")})
+    table = datasheet.readme_table(rows, {"function": (found, "schematic", "met")}, list(CORNERS))
     assert "| function | at most 5 mV | 1.000 | 2.000 | 3.000 | schematic | met |" in table.splitlines()
 
 
@@ -106,3 +109,19 @@ def test_readme_without_markers_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     with pytest.raises(DatasheetError, match="markers"):
         datasheet.write_readme_table("| a |")
+
+
+# Corners from the configuration
+def test_corners_from_the_configuration():
+    rows, corners = datasheet.load_config(datasheet.ROOT / "signoff" / "amend_mux.toml")
+    assert list(corners) == ["tt", "ss_cold", "ff_hot"]
+    assert corners["ss_cold"]["vdd"] == 1.62
+    assert rows["sfdr"]["project"] is False
+    assert rows["boost_ratio_low"]["project"] is True
+    assert datasheet.corner_text(corners["ss_cold"]) == "ss, 1.62 V, -40 C, R and C high"
+
+
+def test_configuration_without_typical_fails(tmp_path):
+    (tmp_path / "corners.toml").write_text('[[corner]]\nname = "slow"\nprocess = "ss"\nvdd = 1.6\ntemp = 25\n')
+    with pytest.raises(DatasheetError, match="no tt corner"):
+        datasheet.load_config(tmp_path / "corners.toml")

@@ -132,3 +132,18 @@ def test_held_samples_reject_bad_input():
         held_samples(time, hold, request, VDD, lead=-1e-9)
     with pytest.raises(MeasureError, match="vdd"):
         held_samples(time, hold, request, 0.0)
+
+
+# Printed figures of a bench log
+def test_printed_figures_known_answer():
+    from amux.record import printed_figures
+
+    text = "step 1: up\ngain = 0.981\nmodel.sfdr_db = -80.5e0\n  tau_ns=1.7\ngain = 0.975\nnote: x = y\n"
+    assert printed_figures(text) == {"gain": 0.975, "model.sfdr_db": -80.5, "tau_ns": 1.7}
+
+
+def test_printed_figures_garbled_number_fails():
+    from amux.record import printed_figures
+
+    with pytest.raises(MeasureError, match="unparsed"):
+        printed_figures("gain = 0.9.8\n")

@@ -161,3 +161,21 @@ def test_unknown_header_line_raises(rc_runs):
     )
     with pytest.raises(RawFileError, match="unknown header"):
         read_raw(path)
+
+
+# Vectors by bare name
+def test_vectors_by_bare_name(rc_runs):
+    from amux.rawfile import read_vectors
+
+    vectors = read_vectors(rc_runs / "rc_binary.raw", ("time", "b", "va"))
+    raw = read_raw(rc_runs / "rc_binary.raw")
+    assert np.array_equal(vectors["b"], raw["v(b)"])
+    assert np.array_equal(vectors["va"], raw["i(va)"])
+    assert not np.array_equal(vectors["b"], raw["v(a)"])
+
+
+def test_vectors_missing_name_fails(rc_runs):
+    from amux.rawfile import read_vectors
+
+    with pytest.raises(RawFileError, match="rc_binary.raw lacks c, vb"):
+        read_vectors(rc_runs / "rc_binary.raw", ("time", "c", "vb"))

@@ -58,11 +58,7 @@ The sequencer raises `trk_req` for 40 ns of every 100 ns (two clk periods), and 
 
 Min and Max are taken over the three corners (and over the supplies, temperatures or seeds that a row adds), and Typ is tt.
 
-| Corner | Process, supply, temperature, passives |
-|---|---|
-| tt | tt, 1.80 V, 27 C |
-| ss_cold | ss, 1.62 V, -40 C, resistors and capacitors high |
-| ff_hot | ff, 1.98 V, 85 C, resistors and capacitors low |
+{corners}
 
 {characteristics}
 

@@ -72,8 +72,8 @@ Min and Max are taken over the three corners (and over the supplies, temperature
 | Corner | Process, supply, temperature, passives |
 |---|---|
 | tt | tt, 1.80 V, 27 C |
-| ss_cold | ss, 1.62 V, -40 C, resistors and capacitors high |
-| ff_hot | ff, 1.98 V, 85 C, resistors and capacitors low |
+| ss_cold | ss, 1.62 V, -40 C, R and C high |
+| ff_hot | ff, 1.98 V, 85 C, R and C low |
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Status |
 |---|---|---|---|---|---|---|---|---|
