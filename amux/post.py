@@ -8,7 +8,7 @@ import numpy as np
 
 from amux.held import falling_edges, held_samples, rising_edges, sample_at
 from amux.linefit import line_residual
-from amux.power import charging_power, parse_elements, supply_shares
+from amux.power import parse_elements, rise_charge, supply_shares
 from amux.rawfile import read_raw, read_vectors
 from amux.record import MeasureError
 from amux.settling import tail_time_constant
@@ -51,6 +51,7 @@ POWER_FIRST = 1
 POWER_PERIODS = 8
 SHARE_TOLERANCE = 0.02
 CLOCK_PIN = "i(vclkpin)"
+CLOCK_NODE = "v(clk)"
 POWER_BLOCKS = (
     ("sequencer", "sequencer_uw"),
     ("clock generator", "clock_uw"),
@@ -295,14 +296,20 @@ def post_power(folder, vdd):
     unknown = set(result.shares) - {block for block, _ in POWER_BLOCKS}
     if unknown:
         raise MeasureError(f"unexpected blocks on the supply: {', '.join(sorted(unknown))}")
+
+    # The sequencer's clock input is charged by the chip's clock driver, so count it
+    # with the sequencer and in the total
+    charge, period = rise_charge(data, CLOCK_PIN, CLOCK_NODE, vdd, result.start, result.stop)
+    pin = vdd * charge / period
+    figure("clock_pin_ff", charge / vdd * 1e15)
+    figure("clock_pin_uw", pin * 1e6)
     for block, name in POWER_BLOCKS:
-        figure(name, result.shares.get(block, 0.0) * vdd * 1e6)
+        share = result.shares.get(block, 0.0) * vdd
+        figure(name, (share + (pin if block == "sequencer" else 0.0)) * 1e6)
     shares = sum(result.shares.values())
     figure("shares_uw", shares * vdd * 1e6)
-    figure("supply_uw", result.total * vdd * 1e6)
-
-    # The chip's clock driver charges the sequencer's clock input from its own supply
-    figure("clock_pin_uw", charging_power(data, CLOCK_PIN, vdd, result.start, result.stop) * 1e6)
+    figure("vdd_uw", result.total * vdd * 1e6)
+    figure("supply_uw", (result.total * vdd + pin) * 1e6)
 
     # The shares leave out gate, body and charge currents, so they only come close
     error = shares / result.total - 1

@@ -5,6 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 
+from amux.held import falling_edges, rising_edges
 from amux.record import MeasureError, as_number, as_time, as_vector
 from amux.stress import BLOCKS, CHANNEL, CARD, DUT, SEQUENCER, ListingError
 
@@ -144,14 +145,42 @@ def supply_shares(elements, vectors, start, stop):
     return SupplyResult(total, shares, float(time[inside][0]), float(time[inside][-1]))
 
 
-def charging_power(vectors, key, supply, start, stop):
-    # Power a driver spends charging a pin, from the current into the pin
+def rise_charge(vectors, key, pin, supply, start, stop):
+    # Mean charge a pin takes on each rise, and the mean period of its rises
+    # Integrate the signed current from the middle of the low level to the middle of the
+    # high one. ngspice's trapezoidal step leaves the current of a source that drives a
+    # capacitance alternating in sign from point to point, so clipping it to its positive
+    # part counts that ringing as charge.
     time = as_time(vectors.get("time"))
     supply = as_number(supply, "supply")
+    start = as_number(start, "start")
+    stop = as_number(stop, "stop")
     current = vector(vectors, key, time.size)
-    inside = (time >= as_number(start, "start")) & (time <= as_number(stop, "stop"))
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"the window {start:.6g} to {stop:.6g} s holds fewer than two time points")
-    span = time[inside][-1] - time[inside][0]
-    return supply * float(np.trapezoid(np.maximum(current[inside], 0.0), time[inside]) / span)
+    voltage = vector(vectors, pin, time.size)
+    rises = rising_edges(time, voltage, supply / 2)
+    falls = falling_edges(time, voltage, supply / 2)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    falls = falls[(falls >= start) & (falls <= stop)]
 
+    # Each rise between two falls inside the window
+    charges = []
+    for rise in rises:
+        before = falls[falls < rise]
+        after = falls[falls > rise]
+        if before.size == 0 or after.size == 0:
+            continue
+        first = int(np.searchsorted(time, (before[-1] + rise) / 2))
+        last = int(np.searchsorted(time, (rise + after[0]) / 2))
+        charges.append(float(np.trapezoid(current[first : last + 1], time[first : last + 1])))
+    if len(charges) < 2:
+        raise MeasureError(f"{pin}: {len(charges)} whole rises from {start:.6g} to {stop:.6g} s, need two")
+    charge = float(np.mean(charges))
+    if charge <= 0:
+        raise MeasureError(f"{key}: the pin takes {charge:.4g} C on a rise; is the current's sign swapped?")
+    return charge, float(np.mean(np.diff(rises)))
+
+
+def charging_power(vectors, key, pin, supply, start, stop):
+    # Power a driver spends charging a pin: the charge each rise takes, times the supply
+    charge, period = rise_charge(vectors, key, pin, supply, start, stop)
+    return as_number(supply, "supply") * charge / period

@@ -499,18 +499,22 @@ def plot_boost(run, corners, path):
 def power_table(run):
     figures = bench_figures(run / "spec" / "power" / "tt" / "post.log")
     names = (
-        ("sequencer_uw", "Sequencer (routed, kit cells extracted)"),
+        ("sequencer_uw", "Sequencer (routed, kit cells extracted), clock pin included"),
+        ("clock_pin_uw", "of which the clock pin, charged by the chip's clock driver"),
         ("clock_uw", "Clock generator"),
         ("channels_uw", "Four channels (drivers, T-switches, ESD)"),
         ("hold_uw", "Hold stage"),
-        ("supply_uw", "Supply, total"),
-        ("clock_pin_uw", "Clock pin, charged by the chip's clock driver (not in the total)"),
+        ("vdd_uw", "Drawn from vdd"),
+        ("supply_uw", "Total, vdd and the clock pin"),
     )
     lines = ["| Block | Power at tt (uW) |", "|---|---|"]
     for key, label in names:
         if key not in figures:
             raise DatasheetError(f"power post.log has no {key}")
         lines.append(f"| {label} | {figures[key]:.1f} |")
+    if "clock_pin_ff" not in figures:
+        raise DatasheetError("power post.log has no clock_pin_ff")
+    lines += ["", f"The clk pin presents {figures['clock_pin_ff']:.0f} fF, the charge of one rise over the supply."]
     return "\n".join(lines)
 
 

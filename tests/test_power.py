@@ -1,5 +1,7 @@
 # Supply split tests
 
+import re
+
 import numpy as np
 import pytest
 
@@ -13,6 +15,9 @@ TIME = np.arange(0.0, 100.0001e-9, 0.05e-9)
 VDD = 1.8
 SWITCH = 55e-9
 MICRO = 1e-6
+CLOCK_PERIOD = 5e-9
+PIN_CAPACITANCE = 20e-15
+PIN_RINGING = 16e-6
 
 CARDS = [
     "m.xdut.xseq.x1.x0.msky130_fd_pr__pfet_01v8_hvt vdd a n1 vdd x1.x0:pshort_model l=0.15 w=1",
@@ -130,11 +135,21 @@ def power_folder(folder, supply_scale=1.0):
         request = np.maximum(request, np.interp(TIME, [0, rise - 0.1e-9, rise + 0.1e-9, rise + 4e-9, rise + 4.2e-9, 1], [0, 0, VDD, VDD, 0, 0]))
     vectors["v(xdut.trk_req)"] = request
 
-    # Clock pin current: +3 uA for 2 ns, then -3 uA for 2 ns, every 5 ns
-    phase = np.mod(TIME, 5e-9)
-    vectors["i(vclkpin)"] = np.where(phase < 2e-9, 3 * MICRO, np.where(phase < 4e-9, -3 * MICRO, 0.0))
+    # Clock pin of 20 fF, driven every 5 ns
+    vectors.update(clock_pin())
     write_raw(folder / "power.raw", vectors)
     (folder / "listing.txt").write_text(listing_text(CARDS))
+
+
+def clock_pin(capacitance=PIN_CAPACITANCE, ringing=PIN_RINGING, sign=1.0):
+    # Square clock, 5 ns period, 0.2 ns edges, rising at 1 ns into each period
+    phase = np.mod(TIME, CLOCK_PERIOD)
+    voltage = np.interp(phase, [0, 1e-9, 1.2e-9, 3.5e-9, 3.7e-9, CLOCK_PERIOD], [0, 0, VDD, VDD, 0, 0])
+
+    # Charging current, with the point-to-point sign flips of a trapezoidal step
+    current = capacitance * np.gradient(voltage, TIME)
+    current += ringing * np.where(np.arange(TIME.size) % 2 == 0, 1.0, -1.0)
+    return {"v(clk)": voltage, "i(vclkpin)": sign * current}
 
 
 def test_post_power_known_answer(tmp_path, capsys):
@@ -142,28 +157,60 @@ def test_post_power_known_answer(tmp_path, capsys):
     post_power(tmp_path, VDD)
     found = figures(capsys)
     print(found)
-    assert found["supply_uw"] == pytest.approx(3.7 * VDD, rel=1e-6)
-    assert found["sequencer_uw"] == pytest.approx(2.0 * VDD, rel=1e-6)
+    pin = PIN_CAPACITANCE * VDD**2 / CLOCK_PERIOD / MICRO
+    assert found["clock_pin_uw"] == pytest.approx(pin, rel=0.01)
+    assert found["clock_pin_ff"] == pytest.approx(PIN_CAPACITANCE * 1e15, rel=0.01)
+    assert found["vdd_uw"] == pytest.approx(3.7 * VDD, rel=1e-6)
+    assert found["supply_uw"] == pytest.approx(3.7 * VDD + pin, rel=1e-3)
+    assert found["sequencer_uw"] == pytest.approx(2.0 * VDD + pin, rel=1e-3)
     assert found["clock_uw"] == pytest.approx(0.5 * VDD, rel=1e-6)
     assert found["channels_uw"] == pytest.approx(0.2 * VDD, rel=1e-6)
     assert found["hold_uw"] == pytest.approx(1.0 * VDD, abs=0.02)
     assert abs(found["share_error_pct"]) < 0.5
 
-    # Only the charging half counts: 3 uA for 2 ns of every 5 ns
-    assert found["clock_pin_uw"] == pytest.approx(1.2 * VDD, rel=0.01)
+
+@pytest.mark.parametrize("capacitance", [10e-15, 20e-15, 40e-15])
+def test_clock_pin_power_known_answer(capacitance):
+    vectors = {"time": TIME.copy(), **clock_pin(capacitance)}
+    power = charging_power(vectors, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
+    print(f"{capacitance * 1e15:.0f} fF: {power / MICRO:.4f} uW")
+    assert power == pytest.approx(capacitance * VDD**2 / CLOCK_PERIOD, rel=0.01)
 
 
-def test_clock_pin_power_needs_the_pin_current(tmp_path):
-    power_folder(tmp_path)
-    vectors = record()
-    with pytest.raises(MeasureError, match=r"i\(vclkpin\)"):
-        charging_power(vectors, "i(vclkpin)", VDD, 15e-9, 95e-9)
-    vectors["i(vclkpin)"] = np.full(TIME.size, -1 * MICRO)
-    assert charging_power(vectors, "i(vclkpin)", VDD, 15e-9, 95e-9) == 0.0
-    vectors["i(vclkpin)"] = np.full(TIME.size, 2 * MICRO)
-    assert charging_power(vectors, "i(vclkpin)", VDD, 15e-9, 95e-9) == pytest.approx(2 * MICRO * VDD)
-    with pytest.raises(MeasureError, match="fewer than two"):
-        charging_power(vectors, "i(vclkpin)", VDD, 200e-9, 300e-9)
+def test_clock_pin_power_ignores_ringing():
+    # 16 uA of sign flips on 20 fF counted as charge would read several times too high
+    quiet = {"time": TIME.copy(), **clock_pin(ringing=0.0)}
+    ringing = {"time": TIME.copy(), **clock_pin(ringing=16 * MICRO)}
+    first = charging_power(quiet, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
+    second = charging_power(ringing, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
+    print(f"quiet {first / MICRO:.4f} uW, ringing {second / MICRO:.4f} uW")
+    assert second == pytest.approx(first, rel=0.01)
+
+
+def test_clock_pin_power_refuses_what_it_cannot_read():
+    vectors = {"time": TIME.copy(), **clock_pin()}
+
+    # Missing current or voltage
+    for key in ("i(vclkpin)", "v(clk)"):
+        partial = dict(vectors)
+        del partial[key]
+        with pytest.raises(MeasureError, match=re.escape(key)):
+            charging_power(partial, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
+
+    # Swapped current sign, or a pin that never rises inside the window
+    swapped = {"time": TIME.copy(), **clock_pin(sign=-1.0)}
+    with pytest.raises(MeasureError, match="sign"):
+        charging_power(swapped, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
+    with pytest.raises(MeasureError, match="whole rises"):
+        charging_power(vectors, "i(vclkpin)", "v(clk)", VDD, 15e-9, 19e-9)
+    flat = dict(vectors, **{"v(clk)": np.zeros(TIME.size)})
+    with pytest.raises(MeasureError, match="whole rises"):
+        charging_power(flat, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
+
+    # A garbled vector
+    short = dict(vectors, **{"i(vclkpin)": vectors["i(vclkpin)"][:-3]})
+    with pytest.raises(MeasureError, match="points"):
+        charging_power(short, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
 
 
 @pytest.mark.parametrize("scale", [0.95, 1.05])

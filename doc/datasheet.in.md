@@ -78,7 +78,7 @@ Supply power at tt from the power bench (amux_sw extracted), scanning four chann
 
 {power}
 
-The input sources are excluded. The comparator load draws no current. The sequencer is the netlist that the stock flow routes, with the kit's cells extracted from their layout and each net's routed capacitance. It has no clock tree, so the chip's clock driver charges its clock pin, which the last line gives apart.
+The input sources are excluded. The comparator load draws no current. The sequencer is the netlist that the stock flow routes, with the kit's cells extracted from their layout and each net's routed capacitance. It has no clock tree, so the chip's clock driver charges its clock pin directly. That power is counted in the sequencer's share and in the total, since a clock tree inside the IP would draw it from vdd.
 
 ## Curves
 
