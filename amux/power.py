@@ -179,8 +179,3 @@ def rise_charge(vectors, key, pin, supply, start, stop):
         raise MeasureError(f"{key}: the pin takes {charge:.4g} C on a rise; is the current's sign swapped?")
     return charge, float(np.mean(np.diff(rises)))
 
-
-def charging_power(vectors, key, pin, supply, start, stop):
-    # Power a driver spends charging a pin: the charge each rise takes, times the supply
-    charge, period = rise_charge(vectors, key, pin, supply, start, stop)
-    return as_number(supply, "supply") * charge / period

@@ -591,7 +591,7 @@ nets besides ``clk`` it placed nine clkbuf_1 and, to balance the gated branches,
 delay buffers, 13 uW in all. flow/pre_cts.tcl therefore hides the clock from the tree step:
 the ``clk`` pin drives its four flip-flops and two gates directly, and each gate its own
 flip-flops. The chip's clock driver then charges the pin, which the power bench prints as
-``clock_pin_uw``. Second, a gated dfrtp_1 rests with its clock low, so its master latch is
+``clock_pin_uw`` and counts in the sequencer's share and in the supply total. Second, a gated dfrtp_1 rests with its clock low, so its master latch is
 open and follows the input. Inputs computed from the next phase toggled every period even
 where the register was not clocked, so the next select now depends on the phase only
 through ``phase[1]``, which tells the break from the make. Third, the kit's
@@ -616,8 +616,36 @@ area-oriented mapping (45.0 uW). A core utilisation of 60% gave 38.9 uW and a se
 for ``ch_id`` 39.3 uW, within the spread between placements. The phase counter and
 ``trk_req`` take every edge, about 14 uW of the 37.1, the seven gated flip-flops about 10 uW,
 the two OR gates 2.7 uW, and the logic, the buf_2 on ``trk_req`` and the outputs' loads the
-rest. The clock generator's pin capacitors alone take about 3.6 uW through the outputs. The
-plan's 30 uW for the sequencer was not reached.
+rest. The clock generator's pin capacitors alone take about 3.6 uW through the outputs. With
+the clock pin's 3.1 uW the sequencer costs 40.1 uW at tt, and the plan's 30 uW for the
+sequencer was not reached.
+
+The parts that the function needs already come to more than 30 uW. Split by instance in the
+power bench at tt (clean-clone run of 53c3ecb), a dfrtp_1 on every edge draws 3.5 to 3.7 uW
+and a gated one 1.3 to 1.7 uW. The five phases, reset and idle are seven states, and the four
+flip-flops on every edge take 13.7 uW. Three would do only if ``trk_req`` were decoded from
+the phase, but with seven states in three bits no code assignment keeps that decode free of
+glitches on every transition, so ``trk_req`` keeps its own flip-flop. The selects must drop at
+the break and rise at the make, and ``valid`` must rise and fall, so the seven gated
+flip-flops take 10.3 uW and their two gates 2.7 uW, most of which is the gated clock nets'
+charge. The buf_2 that drives ``trk_req`` into the clock generator's 70 fF takes 2.2 uW and
+the clk pin 3.1 uW. That is 32 uW before any next-state logic, which adds about 8 uW. A
+budget of 30 uW needs fewer registers on the clock, for example ``valid`` taken from a phase
+bit once every track runs to its end, not a different choice of cells.
+
+Clock pin power read from ringing
+---------------------------------
+
+The power bench first read 13.3 uW for the sequencer's clock pin, as if the pin carried
+82 fF, while the routed ``clk`` net holds 7.3 fF and its six sinks about 12 fF. The pin's
+current is read through a 0 V source, and ngspice's trapezoidal step leaves that current
+alternating by about 16 uA from one time point to the next on both clock levels, although
+the pin voltage is flat. The measurement clipped the current to its positive part, so it
+counted half of that ringing as charge. It now integrates the signed current of each rise
+from the middle of the low level to the middle of the high one, where the alternation
+cancels point by point: 34.2 fC a rise, 19.0 fF and 3.1 uW at tt (power bench,
+clean-clone run of 53c3ecb). A unit test puts 16 uA of point-to-point ringing on a 20 fF pin and
+expects the same figure as without it.
 
 Metric reports that do not finish through OR clock gates
 --------------------------------------------------------

@@ -285,8 +285,8 @@ Review of the brief as built
 
 The commit that completed the specification was run from a clean clone and read again as a
 designer would, with held-out cases on the extracted amux_sw. The repairs were then checked
-apart from their drafting (V1 to V5). The sequencer rows R7, R8 and R11 and the correction V4
-are built here; the others follow with the mode changes, the boost and the drawn signal path.
+apart from their drafting (V1 to V5). The sequencer rows R7, R8 and R11 and the corrections V3
+and V4 are built; the others follow with the mode changes, the boost and the drawn signal path.
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +309,10 @@ are built here; the others follow with the mode changes, the boost and the drawn
        only in the cycles in which they may change, and the clock tree is left out.
      - ``power`` bench (sequencer share and ``clock_pin_uw``); ``make seq`` fails on a kit
        cell that is not extracted
-     - SUPPLY_STATUS_R7
+     - Fixed for supply_power: 75.1 uW at tt with the routed sequencer, its kit cells
+       extracted and its clk pin counted (sequencer 40.1, clock generator 24.8, channels
+       5.5, hold 4.6), clean-clone run of 53c3ecb. The sequencer's 30 uW budget is still
+       open and listed (sequencer_power_budget)
    * - R8
      - With gate_stress out of reach for the kit's cells, no row held the hand-made hold
        stage, clock generator and comparator load, which reached 49.4, 45.4 and 49.7 mV.
@@ -317,7 +320,9 @@ are built here; the others follow with the mode changes, the boost and the drawn
      - Project row own_device_stress: the hand-made devices and the comparator load
        together at most 50 mV at every corner. The 40 mV design target is the boost's.
      - ``stress`` bench (``own_excess_mv``)
-     - OWN_STATUS_R8
+     - Fixed: 49.1, 46.4 and 47.9 mV at tt, ss_cold and ff_hot, clean-clone run of
+       53c3ecb. The 40 mV target and the crossings are not reached yet (listed as
+       crossings_hold_overshoot)
    * - R9
      - A track cut short by a reset, a stop or an emptied mask lets ``hold`` follow
        ``samp`` over the supply (618 mV at ss_cold after a reset, 637 mV after a stop).
@@ -343,7 +348,10 @@ are built here; the others follow with the mode changes, the boost and the drawn
        environment installs PyYAML and the flow runs with it. Decks and scripts reach the
        kit through signoff and $PDK_ROOT. The two configurations run at once.
      - ``.ci/run`` on a clean clone, PATH of the system's directories
-     - CI_STATUS_R11
+     - Fixed for the faults' benches, PyYAML and the kit's path: the clean-clone run
+       of 53c3ecb with the system's PATH and an empty HOME is green. Its time, 1836 s on
+       this machine's 8 virtual cores (1114 s in the landing CI of eab2417), is still
+       open and listed (ci_time)
    * - R12
      - At ff_hot the gate drive falls by 90 mV over the input range, against 34 mV at tt.
      - Margin on sfdr at ff_hot
@@ -367,7 +375,9 @@ are built here; the others follow with the mode changes, the boost and the drawn
      - Correction of the preset repair
      - A series NMOS from vdd gated by ``trk``.
      - ``power``; ``stress``
-     - CROWBAR_STATUS_V3
+     - Fixed: MCUT, an NMOS from vdd gated by ``trk``, feeds MK, which keeps its
+       ``trkbn`` gate. The channels draw 5.5 uW at tt against 25.9 uW before (power bench,
+       clean-clone run of 53c3ecb)
    * - V4
      - A clock gated once per sample breaks break-before-make, because the selects and
        ``valid`` change at two or three edges of five.
@@ -384,3 +394,40 @@ are built here; the others follow with the mode changes, the boost and the drawn
      - A mask change acts at the next break phase.
      - seq_bench (scan_order, select_gap)
      - Already handled by the RTL; the README says so
+
+Review of the sequencer as routed
+---------------------------------
+
+The landing that put the routed, gated sequencer with the kit's extracted cells into every
+bench was run again from a clean clone (eab2417), with held-out cases on the same build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R13
+     - supply_power left out the charge of the sequencer's clk pin, which has no clock
+       tree behind it any more, and ``clock_pin_uw`` read 13.3 uW (about 80 fF).
+     - Margin on supply_power
+     - The power bench counts the clk pin in the sequencer's share and in the supply total,
+       and the datasheet gives the pin's capacitance.
+     - ``power`` bench (``clock_pin_ff``, ``clock_pin_uw``, ``supply_uw``); unit tests of
+       the pin's charge with point-to-point ringing
+     - Fixed. The 13.3 uW was wrong: the measurement clipped a current that ngspice's
+       trapezoidal step leaves alternating from point to point. The pin takes 34.2 fC a
+       rise, 19.0 fF and 3.1 uW, and supply power is 75.1 uW at tt (clean-clone run of
+       53c3ecb)
+   * - R14
+     - The out_of_reach entries of gate_stress were sentences, which signoff reads as paths
+       of records, so the row errored.
+     - The row could not be judged
+     - The records are files in the lock.
+     - ``signoff run``
+     - Fixed: the lock was copied again, and gate_stress is judged unmet with its records
+       (clean-clone run of 53c3ecb)

@@ -7,7 +7,7 @@ import pytest
 
 from amux import MeasureError
 from amux.post import post_power
-from amux.power import charging_power, parse_elements, supply_shares
+from amux.power import parse_elements, rise_charge, supply_shares
 from amux.stress import ListingError
 from test_post import figures, write_raw
 
@@ -170,24 +170,25 @@ def test_post_power_known_answer(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("capacitance", [10e-15, 20e-15, 40e-15])
-def test_clock_pin_power_known_answer(capacitance):
+def test_pin_charge_known_answer(capacitance):
     vectors = {"time": TIME.copy(), **clock_pin(capacitance)}
-    power = charging_power(vectors, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
-    print(f"{capacitance * 1e15:.0f} fF: {power / MICRO:.4f} uW")
-    assert power == pytest.approx(capacitance * VDD**2 / CLOCK_PERIOD, rel=0.01)
+    charge, period = rise_charge(vectors, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
+    print(f"{capacitance * 1e15:.0f} fF: {charge * 1e15:.4f} fC every {period * 1e9:.4f} ns")
+    assert charge == pytest.approx(capacitance * VDD, rel=0.01)
+    assert period == pytest.approx(CLOCK_PERIOD, rel=1e-6)
 
 
-def test_clock_pin_power_ignores_ringing():
+def test_pin_charge_ignores_ringing():
     # 16 uA of sign flips on 20 fF counted as charge would read several times too high
     quiet = {"time": TIME.copy(), **clock_pin(ringing=0.0)}
     ringing = {"time": TIME.copy(), **clock_pin(ringing=16 * MICRO)}
-    first = charging_power(quiet, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
-    second = charging_power(ringing, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
-    print(f"quiet {first / MICRO:.4f} uW, ringing {second / MICRO:.4f} uW")
+    first, _ = rise_charge(quiet, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
+    second, _ = rise_charge(ringing, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
+    print(f"quiet {first * 1e15:.4f} fC, ringing {second * 1e15:.4f} fC")
     assert second == pytest.approx(first, rel=0.01)
 
 
-def test_clock_pin_power_refuses_what_it_cannot_read():
+def test_pin_charge_refuses_what_it_cannot_read():
     vectors = {"time": TIME.copy(), **clock_pin()}
 
     # Missing current or voltage
@@ -195,22 +196,22 @@ def test_clock_pin_power_refuses_what_it_cannot_read():
         partial = dict(vectors)
         del partial[key]
         with pytest.raises(MeasureError, match=re.escape(key)):
-            charging_power(partial, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
+            rise_charge(partial, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
 
     # Swapped current sign, or a pin that never rises inside the window
     swapped = {"time": TIME.copy(), **clock_pin(sign=-1.0)}
     with pytest.raises(MeasureError, match="sign"):
-        charging_power(swapped, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
+        rise_charge(swapped, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
     with pytest.raises(MeasureError, match="whole rises"):
-        charging_power(vectors, "i(vclkpin)", "v(clk)", VDD, 15e-9, 19e-9)
+        rise_charge(vectors, "i(vclkpin)", "v(clk)", VDD, 15e-9, 19e-9)
     flat = dict(vectors, **{"v(clk)": np.zeros(TIME.size)})
     with pytest.raises(MeasureError, match="whole rises"):
-        charging_power(flat, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
+        rise_charge(flat, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
 
     # A garbled vector
     short = dict(vectors, **{"i(vclkpin)": vectors["i(vclkpin)"][:-3]})
     with pytest.raises(MeasureError, match="points"):
-        charging_power(short, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
+        rise_charge(short, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
 
 
 @pytest.mark.parametrize("scale", [0.95, 1.05])

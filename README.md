@@ -24,55 +24,59 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone of commit 2a9c39e with an empty HOME (2026-12-25), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`; the run took 24 minutes on 8 cores. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back); amux_esd, amux_hold, amux_clkgen and the comparator load from their schematics, and the sequencer from the kit's cell netlists with an estimated 2 fF on every net. The model rows come from the real-number model, whose parameters the model bench fits to block simulations at each corner, and the sequencer rows from its RTL in Icarus and from the stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run by `make datasheet`, with its curves and the layout; the table below is written with it.
+The figures below are from `.ci/run` in a clean clone of commit 53c3ecb with an empty HOME and only the system's directories on PATH (2026-12-25), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`. The run took 1836 s (30.6 minutes) on this machine's 8 virtual cores, and the landing CI of the previous commit with the same benches, eab2417, took 1114 s. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back), and the sequencer is the netlist that the stock flow routes, with every kit cell extracted from the kit's layout and each net's routed capacitance. amux_esd, amux_hold, amux_clkgen and the comparator load are simulated from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits to block simulations at each corner, and the sequencer rows from its RTL in Icarus and from the stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run by `make datasheet`, with its curves and the layout; the table below is written with it.
 
 <!-- results table: written by doc/datasheet.py -->
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| function | at most 5 mV | 0.0663 | 0.0392 | 0.0833 | extracted (amux_sw) | met |
-| function_typical | at most 5 mV | 0.0385 to 0.0477 |  |  | extracted (amux_sw) | met |
-| function_mismatch | at most 5 mV | 0.0238 to 0.226 |  |  | extracted (amux_sw) | met |
+| function | at most 5 mV | 0.0432 | 0.0206 | 0.0686 | extracted (amux_sw) | met |
+| function_typical | at most 5 mV | 0.0392 to 0.128 |  |  | extracted (amux_sw) | met |
+| function_mismatch | at most 5 mV | 0.0411 to 0.0706 |  |  | extracted (amux_sw) | met |
 | scan_gain (project row) | 0.95545 to 1.01455 | 0.981 | 0.983 | 0.978 | extracted (amux_sw) | met |
-| scan_intercept (project row) | at most 50 mV | 7.662 | 5.615 | 9.418 | extracted (amux_sw) | met |
-| sfdr | at least 66 dB | 80.83 | 82.88 | 75.50 | extracted (amux_sw) | met |
-| sfdr_typical_stretch | at least 72 dB | 80.83 |  |  | extracted (amux_sw) | met (stretch) |
-| model_sfdr_4096 (project row) | at least 66 dB | 80.63 | 84.49 | 74.30 | model (amux_sw extracted) | met |
-| model_agreement | at most 3 dB | 0.202 |  |  | model (amux_sw extracted) | met |
-| crosstalk | at most -70 dB | -114.0 | -113.7 | -113.4 | extracted (amux_sw) | met |
-| settling | at most 0.5 mV | 0.00508 | 0.38 | 0.0876 | extracted (amux_sw) | met |
-| rc_time_constant | at most 5 ns | 1.761 | 2.148 | 1.517 | extracted (amux_sw) | met |
+| scan_intercept (project row) | at most 50 mV | 7.904 | 5.294 | 9.478 | extracted (amux_sw) | met |
+| sfdr | at least 66 dB | 80.30 | 81.71 | 76.80 | extracted (amux_sw) | met |
+| sfdr_typical_stretch | at least 72 dB | 80.30 |  |  | extracted (amux_sw) | met (stretch) |
+| model_sfdr_4096 (project row) | at least 66 dB | 79.59 | 86.92 | 76.91 | model (amux_sw extracted) | met |
+| model_agreement | at most 3 dB | 0.713 |  |  | model (amux_sw extracted) | met |
+| crosstalk | at most -70 dB | -114.6 | -113.8 | -114.4 | extracted (amux_sw) | met |
+| settling | at most 0.5 mV | 0.00334 | 0.378 | 0.0188 | extracted (amux_sw) | met |
+| rc_time_constant | at most 5 ns | 1.764 | 2.148 | 1.521 | extracted (amux_sw) | met |
 | pad_leakage | at most 30 nA | 0.106 | 0.0754 | 0.151 | extracted (amux_sw) | met |
-| supply_power | at most 90 uW | 83.29 |  |  | extracted (amux_sw) | met |
-| gate_stress | at most 50 mV | 172.4 | 249.2 | 1087.7 | extracted (amux_sw) | open, listed |
-| switch_stress (project row) | at most 50 mV | 39.87 | 32.95 | 49.69 | extracted (amux_sw) | met |
-| reset_stress (project row) | at most 50 mV | 187.8 | 617.8 | 186.1 | extracted (amux_sw) | open, listed |
-| well_forward_operating (project row) | at most 300 mV | 98.88 | 106.0 | 88.58 | extracted (amux_sw) | met |
-| boost_ratio_low (project row) | at least 0.85 | 0.927 | 0.948 | 0.878 | extracted (amux_sw) | met |
-| boost_ratio_high (project row) | at most 0.99 | 0.955 | 0.963 | 0.947 | extracted (amux_sw) | met |
+| supply_power | at most 90 uW | 75.09 |  |  | extracted (amux_sw) | met |
+| gate_stress | at most 50 mV | 297.0 | 248.8 | 319.1 | extracted (amux_sw) | open, listed |
+| switch_stress (project row) | at most 50 mV | 38.28 | 38.82 | 38.81 | extracted (amux_sw) | met |
+| channel_stress (project row) | at most 50 mV | 44.18 | 39.06 | 48.43 | extracted (amux_sw) | met |
+| own_device_stress (project row) | at most 50 mV | 49.07 | 46.41 | 47.85 | extracted (amux_sw) | met |
+| reset_stress (project row) | at most 50 mV | 326.3 | 562.9 | 343.7 | extracted (amux_sw) | open, listed |
+| well_forward_operating (project row) | at most 300 mV | 114.8 | 122.1 | 94.93 | extracted (amux_sw) | met |
+| boost_ratio_low (project row) | at least 0.85 | 0.927 | 0.948 | 0.874 | extracted (amux_sw) | met |
+| boost_ratio_high (project row) | at most 0.99 | 0.954 | 0.963 | 0.943 | extracted (amux_sw) | met |
 | hold_nonlinear_cap (project row) | at most 2 fF | 1.711 | 1.738 | 1.865 | schematic | met |
-| clock_gap (project row) | at least 0.5 ns | 0.99 | 1.566 | 0.613 | schematic | met |
-| well_release (project row) | at least 1 ns | 3.672 | 8.741 | 1.995 | schematic | met |
-| reset_well_release (project row) | at least 1 ns | 3.676 | 8.738 | 1.998 | extracted (amux_sw) | met |
+| clock_gap (project row) | at least 0.5 ns | 0.997 | 1.579 | 0.615 | schematic | met |
+| well_release (project row) | at least 1 ns | 3.660 | 8.734 | 1.994 | schematic | met |
+| reset_well_release (project row) | at least 1 ns | 3.661 | 8.720 | 1.986 | extracted (amux_sw) | met |
 | sequencer_bench | at most 0 | 0 |  |  | RTL with the model | met |
 | sequencer_reset | at most 0 | 0 |  |  | RTL and gates | met |
 | sequencer_routing | at most 0 | 0 |  |  | routed layout | met |
-| sequencer_setup_slow | at least 0 ns | 10.88 |  |  | routed layout | met |
-| sequencer_hold_slow | at least 0 ns | 0.641 |  |  | routed layout | met |
-| sequencer_setup_fast | at least 0 ns | 14.28 |  |  | routed layout | met |
-| sequencer_hold_fast | at least 0 ns | 0.175 |  |  | routed layout | met |
+| sequencer_setup_slow | at least 0 ns | 2.504 |  |  | routed layout | met |
+| sequencer_hold_slow | at least 0 ns | 0.683 |  |  | routed layout | met |
+| sequencer_setup_fast | at least 0 ns | 4.697 |  |  | routed layout | met |
+| sequencer_hold_fast | at least 0 ns | 0.189 |  |  | routed layout | met |
 <!-- end of results table -->
 
-Rows marked open are listed with their reason in `signoff/pending`, which CI prints at the end of every run. The project rows cover findings of the design review (doc/design_review.rst) and the model's long record, and are judged like the specification's. amux_sw's own configuration holds its track time constant (sw_track, at most 5 ns) to 1.38, 1.62 and 1.22 ns at tt, ss_cold and ff_hot on its extraction, with zero DRC errors and an LVS match.
+Rows marked open are listed with their reason in `signoff/pending`, which CI prints at the end of every run. The project rows cover findings of the design review (doc/design_review.rst) and the model's long record, and are judged like the specification's. amux_sw's own configuration holds its track time constant (sw_track, at most 5 ns) to 1.38, 1.61 and 1.23 ns at tt, ss_cold and ff_hot on its extraction, with zero DRC errors and an LVS match.
 
-gate_stress and reset_stress are open for the sequencer's kit cells, whose internal nodes swing past the rails with the kit's models; the design notes record the attempts. At ff_hot the figure is 1088 mV on a node of the phase_1 flip-flop during reset, which rings past the rails at the bench's 50 ps step. The hand-made devices reach 49.4, 45.4 and 49.7 mV in the stress bench (`hold` under a full-scale up-step at tt and ss_cold, MP1 of channel 3 at ff_hot), and 49.4, 50.5 and 51.8 mV in stress_reset. At ss_cold a reset that cuts an up-step track short lifts `hold` 618 mV over the supply, which is open too. switch_stress is met with 0.3 mV to spare at ff_hot.
+gate_stress is out of reach for the sequencer's kit cells, whose internal nodes swing past the rails with the kit's models in every cell type. Its three attempts are recorded in the lock, and the row stays listed with its best figure, 249 mV at ss_cold. The hand-made devices and the comparator load are held apart by own_device_stress. They reach 49.1, 46.4 and 47.9 mV at tt, ss_cold and ff_hot (the comparator load's gate, which is `hold`, at tt and ss_cold, and a device of the clock generator's ramp at ff_hot), which is within the 50 mV row but not the 40 mV design target. reset_stress is open. At ss_cold a reset that cuts an up-step track short lifts `hold` 563 mV over the supply across the comparator load, and the sequencer's cells reach 267 to 344 mV.
 
-The same run measures the plan's tighter budgets, not all of which are met. The track time constant is at most 2.15 ns against a 3 ns budget at ss_cold. Settling at ss_cold is 0.38 mV against a 0.25 mV budget, and the hand-made devices stay up to 4.6 mV under the limit rather than 10 mV under it; the design notes explain why the two budgets pull against each other through the boost ramp. Supply power is 83.3 uW against a 67 uW budget (sequencer 28.0, clock generator 24.8, channels 26.0, hold stage 4.5). SFDR is 80.8 dB at tt against the 72 dB target. The hold-phase droop printed by the sfdr bench is at most 0.011 mV.
+Supply power is 75.1 uW at tt, of which 72.0 uW is drawn from vdd and 3.1 uW is the charge of the clk pin (19 fF), which the chip's clock driver supplies. The sequencer's share is 40.1 uW with its clock pin, the clock generator's 24.8, the four channels' 5.5 and the hold stage's 4.6. The whole is under the plan's 80 uW but not its 67 uW goal, and the sequencer is over its 30 uW budget, which is listed.
 
-The model agrees with the transistors within 0.20 dB on the 128-point record at tt (80.63 against 80.83 dB, the same second harmonic). Its 4096-point SFDR is 80.6, 84.5 and 74.3 dB at tt, ss_cold and ff_hot, and with the estimated kT/C noise the SNDR is 76.1, 78.3 and 72.1 dB (ENOB 12.35, 12.71 and 11.68). At tt its SFDR falls from 80.7 dB at 0.1 MHz to 79.1 dB at 4.98 MHz.
+The same run measures the plan's other budgets, not all of which are met. The track time constant is at most 2.15 ns against a 3 ns budget at ss_cold. Settling at ss_cold is 0.38 mV against a 0.25 mV budget. SFDR is 80.3 dB at tt against the 72 dB target and 76.8 dB at ff_hot. The hold-phase droop printed by the sfdr bench is at most 0.015 mV.
 
-At the crossings of the specification's ranges (doc/crossings.rst, `make crossings` on c558036) every row is met except gate_stress; there `hold` rises 56.2 and 65.4 mV over the supply in an up-step at ff_hot with high resistors and capacitors and at ss_cold with 1.98 V, which is listed. The crossings were not rerun after the sequencer and model work, which changed no analog block.
+The model agrees with the transistors within 0.71 dB on the 128-point record at tt (79.59 against 80.30 dB, the same second harmonic). Its 4096-point SFDR is 79.6, 86.9 and 76.9 dB at tt, ss_cold and ff_hot, and with the estimated kT/C noise the SNDR is 75.7, 78.8 and 73.6 dB (ENOB 12.29, 12.80 and 11.94). At tt its SFDR falls from 79.6 dB at 0.1 MHz to 78.4 dB at 4.98 MHz.
 
-Over the five mismatch seeds at tt, the pedestal (the scan's intercept against vdd - g * Vin, untrimmed) is 7.87 to 8.13 mV and the largest channel-to-channel offset 0.04 to 0.36 mV, untrimmed. The scan inputs are 0.42, 0.61, 1.07 and 1.38 V, scanned round-robin twice, and the scan is void unless the gain is within 3% of 0.985 and the intercept within 50 mV of vdd.
+At the crossings of the specification's ranges (doc/crossings.rst, `make crossings` on c558036) every row was met except gate_stress. There `hold` rose 56.2 and 65.4 mV over the supply in an up-step at ff_hot with high resistors and capacitors and at ss_cold with 1.98 V, which is listed. The crossings have not been rerun since, although the preset of the boosted gate in amux_sw has changed (MCUT and a low-threshold MK).
+
+Over the five mismatch seeds at tt, the pedestal (the scan's intercept against vdd - g * Vin, untrimmed) is 7.83 to 7.95 mV and the largest channel-to-channel offset 0.07 to 0.09 mV, untrimmed. The scan inputs are 0.42, 0.61, 1.07 and 1.38 V, scanned round-robin twice, and the scan is void unless the gain is within 3% of 0.985 and the intercept within 50 mV of vdd.
 
 ## Getting started
 
@@ -96,7 +100,7 @@ Run the tests:
 |---|---|---|
 | pad0..pad3 | analog in | Sensor inputs, 0.4 to 1.4 V, from a 100 ohm source |
 | hold | analog out | Held sample, vdd - g * Vin, with g about 0.98 |
-| clk | in | 50 MHz sequencer clock; the pin drives four flip-flops and two clock gates directly |
+| clk | in | 50 MHz sequencer clock; the pin drives four flip-flops and two clock gates directly, 19 fF |
 | rst_n | in | Asynchronous reset, active low, released on the rising edge of clk |
 | scan_en | in | The scan runs while high |
 | mask[3:0] | in | Channels in the scan list; one bit set holds one channel |
@@ -161,7 +165,7 @@ A mask change acts at the next break phase, so the select in hold and the coming
 
 Inputs are buffered. The timing-driven placement puts a buf_2 on `trk_req`, and the other outputs stay on their flip-flops. The pins sit on the top and bottom edges, outputs at the top. The seq_flow bench reads that build and times it alone at each of the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners on the flow's SPEF, with a 5% derate.
 
-The phase counter and `trk_req` take every clk edge. The four selects are clocked only at the edges where the next phase is the break, the make or idle, and `valid` and `ch_id` at the start of a hold and the edge after it. Each group has its own clock gate, a sky130_fd_sc_hd__or2b_1 that passes clk while its enable is high and rests high otherwise. The enables are launched at the rising edge of clk and settle while clk is high, when the gate's output is high whatever they do, so no latch is needed. The kit's latch-based sky130_fd_sc_hd__dlclkp_1 costs about 2.7 uW on the 50 MHz clock, as much as a flip-flop. A clock at rest high also keeps each gated flip-flop's master latch shut. The flow's clock tree step is given no clock (flow/pre_cts.tcl), because it puts a root and two leaf buffers on every clock net, nine clkbuf_1 for three nets of three to six sinks, which drew 13 uW. The clk pin drives its six sinks directly. The design notes give the steps and the figures of each attempt.
+The phase counter and `trk_req` take every clk edge. The four selects are clocked only at the edges where the next phase is the break, the make or idle, and `valid` and `ch_id` at the start of a hold and the edge after it. Each group has its own clock gate, a sky130_fd_sc_hd__or2b_1 that passes clk while its enable is high and rests high otherwise. The enables are launched at the rising edge of clk and settle while clk is high, when the gate's output is high whatever they do, so no latch is needed. The kit's latch-based sky130_fd_sc_hd__dlclkp_1 costs about 2.7 uW on the 50 MHz clock, as much as a flip-flop. A clock at rest high also keeps each gated flip-flop's master latch shut. The flow's clock tree step is given no clock (flow/pre_cts.tcl), because it puts a root and two leaf buffers on every clock net, nine clkbuf_1 for three nets of three to six sinks, which drew 13 uW. The clk pin drives its six sinks directly, 19 fF in all, and the power bench counts the charge of that pin in the sequencer's share and in the supply total. The design notes give the steps and the figures of each attempt.
 
 ## Layout of the repository
 
