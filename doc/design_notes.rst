@@ -592,7 +592,7 @@ Three things cost more than the flip-flops that were gated away. The tree builde
 root and two leaf buffers on every clock net, however few its sinks, and with two gated
 nets besides ``clk`` it placed nine clkbuf_1 and, to balance the gated branches, three
 delay buffers, 13 uW in all. flow/pre_cts.tcl therefore hides the clock from the tree step:
-the ``clk`` pin drives its three or four flip-flops and two gates directly, and each gate its own
+the ``clk`` pin drives its four flip-flops and two gates directly, and each gate its own
 flip-flops. The chip's clock driver then charges the pin, which the power bench prints as
 ``clock_pin_uw`` and counts in the sequencer's share and in the supply total. Second, a gated dfrtp_1 rests with its clock low, so its master latch is
 open and follows the input. Inputs computed from the next phase toggled every period even

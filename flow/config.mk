@@ -27,7 +27,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # Leave out the clock tree
-# Three flip-flops and two clock gates on short wires take the clock straight
+# Four flip-flops and two clock gates on short wires take the clock straight
 # from the pin, and each gate drives its own few flip-flops, so no buffer
 # toggles on the 50 MHz clock (the tree builder puts a root and two leaf
 # buffers on every clock net, however few its sinks).
@@ -40,7 +40,7 @@ export SKIP_REPORT_METRICS = 1
 
 # Leave the outputs on their flip-flops
 # The clock generator's pin loads are sized for the kick of the sequencer's own
-# output cells, and the stock port buffer is a delay cell that gives trk_req
+# dfrtp_1 outputs, and the stock port buffer is a delay cell that gives trk_req
 # a 1.1 ns edge at the slow corner.
 export BUFFER_PORTS_ARGS = -inputs
 
