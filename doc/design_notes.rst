@@ -628,12 +628,7 @@ of the counter changes both phase[1] and phase[0], and ``trk_req`` is phase[1] a
 phase[0], so the decode cannot glitch. The codes need seven of the eight values of three
 bits, and the hold phase must then carry both of those bits high, so a reset in the hold
 phase clears both at once. The decode cell therefore takes ``rst_n`` as its third input and
-pulls ``trk_req`` low before the flip-flops' reset reaches their outputs. The seq_hold_reset
-bench asserts ``rst_n`` in the middle of the hold phase and holds the peak of ``trk_req``
-after it to the project row reset_hold_glitch: 0.33, 0.20 and 0.44 mV at tt, ss_cold and
-ff_hot. A throwaway run of the same routed netlist with a two-input decode and no ``rst_n``
-gave 0.45 mV at ff_hot too, because phase[1] clears first in this placement. The third input
-keeps that so for every placement. The RTL places the
+pulls ``trk_req`` low before the flip-flops' reset reaches their outputs. The RTL places the
 cell (sky130_fd_sc_hd__and3b_1) itself, so that synthesis cannot fold the decode into logic
 that also sees phase[2]. The clk pin lost a sink (15.4 fF), and the sequencer draws 37.0 uW
 at tt with its pin, 3.2 uW less (power bench on the routed netlist of this change).
