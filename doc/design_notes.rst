@@ -582,10 +582,7 @@ The same with a phase code that changes one bit a step (alone)        64.3
 No clock tree (alone)                                                 50.6
 Gated inputs that no longer follow the phase counter (alone)          42.8
 OR gates in place of dlclkp_1 (alone)                                 38.6
-The same, power bench                                                 37.1
-The same with the clk pin counted (power bench, 53c3ecb)              40.1
-Built: ``trk_req`` decoded from two phase bits, clk pin counted       37.0
-  (power bench)
+Built: the same, power bench                                          37.1
 ===================================================================== ===========
 
 Three things cost more than the flip-flops that were gated away. The tree builder puts a
@@ -623,25 +620,18 @@ rest. The clock generator's pin capacitors alone take about 3.6 uW through the o
 the clock pin's 3.1 uW the sequencer costs 40.1 uW at tt, and the plan's 30 uW for the
 sequencer was not reached.
 
-``trk_req`` no longer has a flip-flop of its own. The phase codes were chosen so that no step
-of the counter changes both phase[1] and phase[0], and ``trk_req`` is phase[1] and not
-phase[0], so the decode cannot glitch. The codes need seven of the eight values of three
-bits, and the hold phase must then carry both of those bits high, so a reset in the hold
-phase clears both at once. The decode cell therefore takes ``rst_n`` as its third input and
-pulls ``trk_req`` low before the flip-flops' reset reaches their outputs. The RTL places the
-cell (sky130_fd_sc_hd__and3b_1) itself, so that synthesis cannot fold the decode into logic
-that also sees phase[2]. The clk pin lost a sink (15.4 fF), and the sequencer draws 37.0 uW
-at tt with its pin, 3.2 uW less (power bench on the routed netlist of this change).
-
-The parts that the function needs still come to about 30 uW. Split by instance in that run,
-a dfrtp_1 on every edge draws 3.8 to 3.9 uW and a gated one 1.2 to 1.8 uW. The three
-flip-flops of the phase counter take 11.5 uW. The selects must drop at the break and rise at
-the make, and ``valid`` must rise and fall, so the seven gated flip-flops take 10.5 uW and
-their two gates 2.2 uW, most of which is the gated clock nets' charge. The buf_2 that drives
-``trk_req`` into the clock generator's 70 fF takes 2.1 uW and the clk pin 2.5 uW. That is
-29 uW before any next-state logic, which adds about 8 uW. A budget of 30 uW needs fewer
-registers on the clock, for example ``valid`` decoded from the phase once every track runs
-to its end, not a different choice of cells.
+The parts that the function needs already come to more than 30 uW. Split by instance in the
+power bench at tt (clean-clone run of 53c3ecb), a dfrtp_1 on every edge draws 3.5 to 3.7 uW
+and a gated one 1.3 to 1.7 uW. The five phases, reset and idle are seven states, and the four
+flip-flops on every edge take 13.7 uW. Three would do only if ``trk_req`` were decoded from
+the phase, but with seven states in three bits no code assignment keeps that decode free of
+glitches on every transition, so ``trk_req`` keeps its own flip-flop. The selects must drop at
+the break and rise at the make, and ``valid`` must rise and fall, so the seven gated
+flip-flops take 10.3 uW and their two gates 2.7 uW, most of which is the gated clock nets'
+charge. The buf_2 that drives ``trk_req`` into the clock generator's 70 fF takes 2.2 uW and
+the clk pin 3.1 uW. That is 32 uW before any next-state logic, which adds about 8 uW. A
+budget of 30 uW needs fewer registers on the clock, for example ``valid`` taken from a phase
+bit once every track runs to its end, not a different choice of cells.
 
 Clock pin power read from ringing
 ---------------------------------

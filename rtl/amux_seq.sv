@@ -12,16 +12,15 @@ module amux_seq (
 );
 
   // Phases of one 100 ns sample period
-  // trk_req is phase[1] & ~phase[0], so it needs no flip-flop of its own. No
-  // step of the counter changes both of those bits, so the decode cannot
-  // glitch, and phase[1] still tells the hold from the break.
+  // Successive phases of a scan differ in one bit, except the step from the
+  // break to the make, so the counter and the logic it drives toggle little.
   localparam logic [2:0] PH_RESET = 3'b000;
-  localparam logic [2:0] PH_IDLE  = 3'b001;
-  localparam logic [2:0] PH_MAKE  = 3'b100;
-  localparam logic [2:0] PH_TRK1  = 3'b010;
-  localparam logic [2:0] PH_TRK2  = 3'b110;
-  localparam logic [2:0] PH_HOLD  = 3'b111;
-  localparam logic [2:0] PH_BREAK = 3'b101;
+  localparam logic [2:0] PH_MAKE  = 3'b001;
+  localparam logic [2:0] PH_TRK1  = 3'b011;
+  localparam logic [2:0] PH_TRK2  = 3'b111;
+  localparam logic [2:0] PH_HOLD  = 3'b110;
+  localparam logic [2:0] PH_BREAK = 3'b100;
+  localparam logic [2:0] PH_IDLE  = 3'b101;
 
   logic [2:0] phase, phase_next;
   logic [1:0] start, channel;
@@ -61,7 +60,7 @@ module amux_seq (
   end
 
   // Gate the clock of the selects and the report
-  // Only the phase counter needs every edge. sel may change when
+  // Only the phase counter and trk_req need every edge. sel may change when
   // the next phase is the break, the make or idle, and valid and ch_id when
   // a hold begins and at the edge after it, so each group is clocked in
   // those cycles alone. Each gated group's input equals its output whenever
@@ -85,22 +84,14 @@ module amux_seq (
   // all-zero sel between them. PH_RESET is code 0, so every flip-flop resets
   // low and the sequencer needs no set flip-flop.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      phase <= PH_RESET;
-    else
-      phase <= phase_next;
+    if (!rst_n) begin
+      phase   <= PH_RESET;
+      trk_req <= 1'b0;
+    end else begin
+      phase   <= phase_next;
+      trk_req <= run && (phase_next == PH_TRK1 || phase_next == PH_TRK2);
+    end
   end
-
-  // Decode trk_req in one kit cell
-  // Synthesis must not fold the decode into logic that also sees phase[2].
-  // rst_n is its third input: a reset in the hold phase clears phase[1] and
-  // phase[0] together, and the cell pulls trk_req low before the flip-flops'
-  // reset reaches their outputs.
-`ifdef SYNTHESIS
-  sky130_fd_sc_hd__and3b_1 track_decode (.A_N(phase[0]), .B(phase[1]), .C(rst_n), .X(trk_req));
-`else
-  assign trk_req = phase[1] && !phase[0] && rst_n;
-`endif
 
   // Choose the next select
   // The select's input depends on the phase only through phase[1], which

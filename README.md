@@ -100,7 +100,7 @@ Run the tests:
 |---|---|---|
 | pad0..pad3 | analog in | Sensor inputs, 0.4 to 1.4 V, from a 100 ohm source |
 | hold | analog out | Held sample, vdd - g * Vin, with g about 0.98 |
-| clk | in | 50 MHz sequencer clock; the pin drives three flip-flops and two clock gates directly, 16 fF |
+| clk | in | 50 MHz sequencer clock; the pin drives four flip-flops and two clock gates directly, 19 fF |
 | rst_n | in | Asynchronous reset, active low, released on the rising edge of clk |
 | scan_en | in | The scan runs while high |
 | mask[3:0] | in | Channels in the scan list; one bit set holds one channel |
@@ -163,9 +163,9 @@ A mask change acts at the next break phase, so the select in hold and the coming
 
 `make seq`, part of `make all`, takes the sequencer from its RTL through the stock OpenROAD-flow-scripts for sky130hd (`python3 flow/seq_flow.py build`, output in build/flow) and writes the routed netlist as build/seq/amux_seq.spice with `python3 -m amux.routed`. That is the sequencer amux_top holds in every bench: each cell the flow placed, with the routed capacitance of each net from the flow's SPEF lumped to ground. Taps and fill cells are left out, and the flow places no decap cells. Each kit cell is simulated from the kit's own layout, extracted by signoff (a `[[cell]]` entry with `schematic = ""` and `parasitics = "c"` in signoff/amend_mux.toml), and `make seq` fails if the routed netlist or a bench uses a kit cell that is not listed there. The project has no synthesis of its own any more, and the reset test's gate level runs the routed netlist too.
 
-Inputs are buffered. `trk_req` comes from one sky130_fd_sc_hd__and2b_1 on two phase bits, which the timing-driven placement follows with a buf_2, and the other outputs stay on their flip-flops. The pins sit on the top and bottom edges, outputs at the top. The seq_flow bench reads that build and times it alone at each of the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners on the flow's SPEF, with a 5% derate.
+Inputs are buffered. The timing-driven placement puts a buf_2 on `trk_req`, and the other outputs stay on their flip-flops. The pins sit on the top and bottom edges, outputs at the top. The seq_flow bench reads that build and times it alone at each of the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners on the flow's SPEF, with a 5% derate.
 
-Only the three flip-flops of the phase counter take every clk edge. `trk_req` is decoded from them as phase[1] and not phase[0], in one kit cell that the RTL places itself so that synthesis cannot fold the decode into logic that also sees phase[2]. No step of the counter, a reset included, changes both of those bits, so the decode cannot glitch. The four selects are clocked only at the edges where the next phase is the break, the make or idle, and `valid` and `ch_id` at the start of a hold and the edge after it. Each group has its own clock gate, a sky130_fd_sc_hd__or2b_1 that passes clk while its enable is high and rests high otherwise. The enables are launched at the rising edge of clk and settle while clk is high, when the gate's output is high whatever they do, so no latch is needed. The kit's latch-based sky130_fd_sc_hd__dlclkp_1 costs about 2.7 uW on the 50 MHz clock, as much as a flip-flop. A clock at rest high also keeps each gated flip-flop's master latch shut. The flow's clock tree step is given no clock (flow/pre_cts.tcl), because it puts a root and two leaf buffers on every clock net, nine clkbuf_1 for three nets of three to six sinks, which drew 13 uW. The clk pin drives its five sinks directly, 16 fF in all, and the power bench counts the charge of that pin in the sequencer's share and in the supply total. The design notes give the steps and the figures of each attempt.
+The phase counter and `trk_req` take every clk edge. The four selects are clocked only at the edges where the next phase is the break, the make or idle, and `valid` and `ch_id` at the start of a hold and the edge after it. Each group has its own clock gate, a sky130_fd_sc_hd__or2b_1 that passes clk while its enable is high and rests high otherwise. The enables are launched at the rising edge of clk and settle while clk is high, when the gate's output is high whatever they do, so no latch is needed. The kit's latch-based sky130_fd_sc_hd__dlclkp_1 costs about 2.7 uW on the 50 MHz clock, as much as a flip-flop. A clock at rest high also keeps each gated flip-flop's master latch shut. The flow's clock tree step is given no clock (flow/pre_cts.tcl), because it puts a root and two leaf buffers on every clock net, nine clkbuf_1 for three nets of three to six sinks, which drew 13 uW. The clk pin drives its six sinks directly, 19 fF in all, and the power bench counts the charge of that pin in the sequencer's share and in the supply total. The design notes give the steps and the figures of each attempt.
 
 ## Layout of the repository
 
