@@ -583,6 +583,9 @@ No clock tree (alone)                                                 50.6
 Gated inputs that no longer follow the phase counter (alone)          42.8
 OR gates in place of dlclkp_1 (alone)                                 38.6
 Built: the same, power bench                                          37.1
+The same with the clk pin counted (power bench, 53c3ecb)              40.1
+Tried: ``trk_req`` decoded from two phase bits, clk pin counted       37.0
+  (power bench, not kept)
 ===================================================================== ===========
 
 Three things cost more than the flip-flops that were gated away. The tree builder puts a
@@ -620,18 +623,32 @@ rest. The clock generator's pin capacitors alone take about 3.6 uW through the o
 the clock pin's 3.1 uW the sequencer costs 40.1 uW at tt, and the plan's 30 uW for the
 sequencer was not reached.
 
-The parts that the function needs already come to more than 30 uW. Split by instance in the
+The parts that the function needs already come to about 30 uW. Split by instance in the
 power bench at tt (clean-clone run of 53c3ecb), a dfrtp_1 on every edge draws 3.5 to 3.7 uW
-and a gated one 1.3 to 1.7 uW. The five phases, reset and idle are seven states, and the four
-flip-flops on every edge take 13.7 uW. Three would do only if ``trk_req`` were decoded from
-the phase, but with seven states in three bits no code assignment keeps that decode free of
-glitches on every transition, so ``trk_req`` keeps its own flip-flop. The selects must drop at
-the break and rise at the make, and ``valid`` must rise and fall, so the seven gated
-flip-flops take 10.3 uW and their two gates 2.7 uW, most of which is the gated clock nets'
-charge. The buf_2 that drives ``trk_req`` into the clock generator's 70 fF takes 2.2 uW and
-the clk pin 3.1 uW. That is 32 uW before any next-state logic, which adds about 8 uW. A
-budget of 30 uW needs fewer registers on the clock, for example ``valid`` taken from a phase
-bit once every track runs to its end, not a different choice of cells.
+and a gated one 1.3 to 1.7 uW. The four flip-flops on every edge take 13.7 uW. The selects
+must drop at the break and rise at the make, and ``valid`` must rise and fall, so the seven
+gated flip-flops take 10.3 uW and their two gates 2.7 uW, most of which is the gated clock
+nets' charge. The buf_2 that drives ``trk_req`` into the clock generator's 70 fF takes 2.2 uW
+and the clk pin 3.1 uW. That is 32 uW before any next-state logic, which adds about 8 uW.
+
+The one flip-flop that can go is ``trk_req``'s. With the phase codes reset 000, idle 001,
+make 100, track 010 and 110, hold 111 and break 101, no step of the counter changes both
+phase[1] and phase[0], so ``trk_req`` = phase[1] and not phase[0] cannot glitch, and phase[1]
+still tells the hold from the break for the select logic. A reset in the hold phase clears
+both bits at once, so the decode cell (sky130_fd_sc_hd__and3b_1, placed by the RTL so that
+synthesis keeps it whole) took ``rst_n`` as its third input. seq_bench and seq_reset passed
+unchanged (173,259 checks), the flow met every row, and a bench that asserted ``rst_n`` in
+mid-hold saw at most 0.44 mV on ``trk_req`` at the three corners. The sequencer drew 37.0 uW
+with its clk pin (15.4 fF), 3.2 uW less. It was not kept, because the clean-clone run of
+68502bd missed own_device_stress at ff_hot: 50.5 mV against 47.9 mV before. At the fall of
+``trk_req`` the clock generator's tap2, which follows it through one fast stage, undershoots
+ground under ramp3_p (gate to source 2.031 V at 1.98 V). ``trk_req`` itself falls as before,
+150 ps from 90 to 10%, and the same decode without ``rst_n`` gave 47.0 mV in a stress run of
+its own, so the undershoot moves by 3 mV between placements of nearly the same logic. The
+row has no margin at ff_hot for a change of the sequencer, and the clock generator's input
+stage needs it back before the sequencer can lose this flip-flop. A budget of 30 uW needs fewer registers
+on the clock besides, for example ``valid`` decoded from the phase once every track runs to
+its end.
 
 Clock pin power read from ringing
 ---------------------------------
