@@ -87,7 +87,9 @@ covers it is named. The last column says where that cover stands today.
      - The sequencer budget is 40 uW and the total 67 of 90 uW; the sequencer keeps ten
        flip-flops.
      - ``power`` bench, which prints each block's share
-     - Built; eleven flip-flops since N4, sequencer 28.0 uW in the clean-clone run of 2a9c39e
+     - Built; eleven flip-flops, seven of them behind clock gates. The sequencer draws
+       40.1 uW with its clk pin (clean-clone run of 53c3ecb), over the 30 uW budget that
+       replaced this one (R7)
    * - 9
      - A floating deep n-well touches no device terminal in Magic's extraction, so a
        layout fault that leaves it floating is not caught.
