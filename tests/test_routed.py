@@ -22,7 +22,7 @@ def verilog():
 
 
 def spef():
-    return (CASES / "routed_small.spef").read_text()
+    return (CASES / "routed_small_spef.txt").read_text()
 
 
 def converted(text=None, caps=None, pins=PINS, ports=PORTS):
