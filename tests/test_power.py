@@ -179,7 +179,7 @@ def test_pin_charge_known_answer(capacitance):
 
 
 def test_pin_charge_ignores_ringing():
-    # 16 uA of sign flips on 20 fF counted as charge would read several times too high
+    # 16 uA of sign flips on 20 fF, clipped to their positive part, would read twice the charge
     quiet = {"time": TIME.copy(), **clock_pin(ringing=0.0)}
     ringing = {"time": TIME.copy(), **clock_pin(ringing=16 * MICRO)}
     first, _ = rise_charge(quiet, "i(vclkpin)", "v(clk)", VDD, 15e-9, 95e-9)
