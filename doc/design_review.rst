@@ -351,9 +351,9 @@ and V4 are built; the others follow with the mode changes, the boost and the dra
        kit through signoff and $PDK_ROOT. The two configurations run at once.
      - ``.ci/run`` on a clean clone, PATH of the system's directories
      - Fixed for the faults' benches, PyYAML and the kit's path: the clean-clone run
-       of 53c3ecb with the system's PATH and an empty HOME is green, and so is that of
-       f72919b. Their times, 1836 and 1868 s on this machine's 8 virtual cores (1114 s in
-       the landing CI of eab2417), are still open and listed (ci_time)
+       of 53c3ecb with the system's PATH and an empty HOME is green, and so are those of
+       f72919b and b507818. Their times, 1836, 1868 and 1479 s on this machine's 8 virtual
+       cores (1114 s in the landing CI of eab2417), are still open and listed (ci_time)
    * - R12
      - At ff_hot the gate drive falls by 90 mV over the input range, against 34 mV at tt.
      - Margin on sfdr at ff_hot

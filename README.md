@@ -24,7 +24,7 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone of commit f72919b with an empty HOME and only the system's directories on PATH (2026-12-25), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`. The run took 1868 s (31 minutes) on this machine's 8 virtual cores. An earlier run of 53c3ecb, with the same circuits and benches, gave the same figures in 1836 s, and the landing CI of eab2417 took 1114 s. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back), and the sequencer is the netlist that the stock flow routes, with every kit cell extracted from the kit's layout and each net's routed capacitance. amux_esd, amux_hold, amux_clkgen and the comparator load are simulated from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits to block simulations at each corner, and the sequencer rows from its RTL in Icarus and from the stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run by `make datasheet`, with its curves and the layout; the table below is written with it.
+The figures below are from `.ci/run` in a clean clone of commit b507818 with an empty HOME and only the system's directories on PATH (2026-12-25), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`. The run took 1479 s (25 minutes) on this machine's 8 virtual cores. Earlier runs of 53c3ecb and f72919b, with the same circuits and benches, gave the same figures in 1836 and 1868 s, and the landing CI of eab2417 took 1114 s. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back), and the sequencer is the netlist that the stock flow routes, with every kit cell extracted from the kit's layout and each net's routed capacitance. amux_esd, amux_hold, amux_clkgen and the comparator load are simulated from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits to block simulations at each corner, and the sequencer rows from its RTL in Icarus and from the stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run by `make datasheet`, with its curves and the layout; the table below is written with it.
 
 <!-- results table: written by doc/datasheet.py -->
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
