@@ -138,7 +138,7 @@ xides1 des_s 0 0 vdd vdd des_b sky130_fd_sc_hd__inv_1
 xides2 des_b 0 0 vdd vdd deselect sky130_fd_sc_hd__inv_2
 
 * multiplexer and comparator load
-xdut pad0 pad1 pad2 pad3 hold trk_req sel0 deselect deselect deselect vdd 0 amux_core
+xdut pad0 pad1 pad2 pad3 hold trk_req vdd sel0 deselect deselect deselect vdd 0 amux_core
 xload hold vdd 0 cmp_load
 
 .control

@@ -32,6 +32,7 @@ CHECK_NAMES = (
     "stopped",
     "reset_state",
     "known_outputs",
+    "mask_at_break",
 )
 COMPILE_TIMEOUT = 300
 RUN_TIMEOUT = 600

@@ -28,7 +28,7 @@ xsel3_a sel3_src vss vss vdd vdd sel3_mid sky130_fd_sc_hd__inv_1
 xsel3_b sel3_mid vss vss vdd vdd sel3 sky130_fd_sc_hd__inv_1
 
 * Place the cell
-xdut trk_req sel0 sel1 sel2 sel3 pre_b rst trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 vdd_cell vss amux_clkgen
+xdut trk_req vdd sel0 sel1 sel2 sel3 pre_b rst trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 vdd_cell vss amux_clkgen
 
 * Load pre_b with the precharge pair and MPX
 xpre_sw1 vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=405.8 ps=446.38

@@ -27,7 +27,7 @@ xisel1 req_s 0 0 vdd vdd sel_b sky130_fd_sc_hd__inv_1
 xisel2 sel_b 0 0 vdd vdd deselect sky130_fd_sc_hd__inv_2
 
 * multiplexer and comparator load
-xdut pad0 pad1 pad2 pad3 hold trk_req deselect deselect deselect deselect vdd 0 amux_core
+xdut pad0 pad1 pad2 pad3 hold trk_req vdd deselect deselect deselect deselect vdd 0 amux_core
 xload hold vdd 0 cmp_load
 
 .control

@@ -47,6 +47,8 @@ xload hold bench 0 cmp_load
 set num_threads=1
 listing e > listing.txt
 save all
+* Solve with KLU, a fifth faster here than the default Sparse, with the same figures
+option klu
 tran 0.1n 960n 0 0.2n
 remzerovec
 set filetype=binary

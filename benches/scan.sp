@@ -40,6 +40,8 @@ xload hold vdd 0 cmp_load
 .control
 set num_threads=1
 save v(hold) v(xdut.trk_req) v(ch_id0) v(ch_id1) v(valid)
+* Solve with KLU, a fifth faster here than the default Sparse, with the same figures
+option klu
 tran 0.1n 870n 0 0.2n
 let trk_req = v(xdut.trk_req)
 let hold = v(hold)

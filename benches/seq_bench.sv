@@ -25,7 +25,8 @@ module seq_bench;
   localparam int STOPPED = 7;
   localparam int RESET_STATE = 8;
   localparam int KNOWN_OUTPUTS = 9;
-  localparam int CHECKS = 10;
+  localparam int MASK_AT_BREAK = 10;
+  localparam int CHECKS = 11;
 
   string check_name [CHECKS];
   int check_runs [CHECKS];
@@ -133,6 +134,14 @@ module seq_bench;
   int stopped_edges = 0;
   int resets = 0;
 
+  // Masks at the break and make edges
+  // break_mask is the mask at the edge that ends the hold, which decides
+  // whether the held select is kept; make_mask is the mask at the edge after
+  // it, from which a dropped select's successor is chosen.
+  int edges_since_fall = -1;
+  logic [3:0] break_mask = 4'b0000, make_mask = 4'b0000;
+  bit break_seen = 0, make_seen = 0;
+
   task automatic forget_scan;
     restart = 1;
     steady = 0;
@@ -140,6 +149,7 @@ module seq_bench;
     last_reported = 0;
     waiting = 0;
     stopped_edges = 0;
+    edges_since_fall = -1;
   endtask
 
   task automatic check_reset_state;
@@ -180,12 +190,17 @@ module seq_bench;
             $sformatf("trk_req rose %0.3f ns after sel changed", now - change_time));
     end
 
-    // Track end by reset
+    // Track end
+    // Only rst_n may cut a track short; every other track lasts 40 ns, also
+    // when scan_en drops or the mask empties during it.
     if (trk_req === 1'b0 && seen_trk === 1'b1) begin
       fall_time = now;
       if (!rst_n)
         check(TRACK_TIME, now - rise_time <= TRACK + SLACK,
               $sformatf("track of %0.3f ns cut by reset", now - rise_time));
+      else
+        check(TRACK_TIME, magnitude(now - rise_time - TRACK) <= SLACK,
+              $sformatf("track of %0.3f ns with rst_n high", now - rise_time));
     end
 
     // Select changes
@@ -228,13 +243,14 @@ module seq_bench;
   // outputs 2 ps later, after watch_outputs has judged the same instant.
   real edge_time;
   bit edge_reset, edge_run, edge_before;
-  logic [3:0] edge_mask;
+  logic [3:0] edge_mask, edge_sel;
 
   always @(posedge clk) begin
     edge_time = $realtime;
     edge_reset = rst_n !== 1'b1;
     edge_run = scan_en === 1'b1 && mask != 4'b0000;
     edge_mask = mask;
+    edge_sel = sel;
     edge_before = trk_req === 1'b1;
     #0.002;
     if (armed) watch_edge();
@@ -245,7 +261,7 @@ module seq_bench;
 
   task automatic watch_edge;
     bit rose, fell, full, expect_valid, order_met;
-    int channel;
+    int channel, expected;
     real length;
 
     if (edge_reset) begin
@@ -264,10 +280,23 @@ module seq_bench;
     if (fell) begin
       length = edge_time - rise_time;
       full = magnitude(length - TRACK) <= SLACK;
-      check(TRACK_TIME, length <= TRACK + SLACK && (full || !edge_run),
-            $sformatf("track of %0.3f ns with the scan running", length));
-      expect_valid = full && edge_run;
+      check(TRACK_TIME, full,
+            $sformatf("track of %0.3f ns ended at a clock edge (scan %s)", length,
+                      edge_run ? "running" : "stopped"));
+      expect_valid = full;
       masks_seen = '0;
+      edges_since_fall = 0;
+      break_seen = 0;
+      make_seen = 0;
+    end else if (edges_since_fall >= 0 && !rose) begin
+      edges_since_fall++;
+      if (edges_since_fall == 1) begin
+        break_mask = edge_mask;
+        break_seen = edge_run;
+      end else if (edges_since_fall == 2) begin
+        make_mask = edge_mask;
+        make_seen = edge_run;
+      end
     end
     check(CHANNEL_REPORT, valid === expect_valid,
           $sformatf("valid %b, expected %b", valid, expect_valid));
@@ -298,6 +327,19 @@ module seq_bench;
         check(SCAN_ORDER, order_met,
               $sformatf("track on sel %b after channel %0d, masks seen %b", sel, last_reported,
                         masks_seen));
+
+      // A mask change acts at the next break
+      // In a scan that ran on through the hold, the mask at the break edge
+      // keeps the held channel if it is the next listed one, and otherwise the
+      // mask at the make edge chooses the next channel.
+      if (!restart && break_seen && make_seen && edges_since_fall == 2) begin
+        expected = next_listed(last_reported, break_mask) == last_reported
+                   ? last_reported : next_listed(last_reported, make_mask);
+        check(MASK_AT_BREAK, channel == expected,
+              $sformatf("track on sel %b after channel %0d, mask %b at the break, %b at the make",
+                        sel, last_reported, break_mask, make_mask));
+      end
+      edges_since_fall = -1;
       if (steady)
         check(TRACK_TIME, magnitude(edge_time - previous_rise - PERIOD) <= SLACK,
               $sformatf("tracks %0.3f ns apart", edge_time - previous_rise));
@@ -311,13 +353,17 @@ module seq_bench;
     end
 
     // Stopped scan
-    // A stop ends a running track at the edge without reporting it, and sel
-    // falls one edge later.
+    // A stop lets a running track finish its 40 ns and reports it; no new
+    // track begins, and sel falls at the first edge after the track, or at
+    // the first edge of the stop if no track is running.
     if (!edge_run) begin
-      check(STOPPED, trk_req === 1'b0 && valid === 1'b0,
-            $sformatf("trk_req %b valid %b with the scan stopped", trk_req, valid));
-      if (stopped_edges > 0)
-        check(STOPPED, sel === 4'b0000, $sformatf("sel %b two edges into a stop", sel));
+      check(STOPPED, !rose, $sformatf("trk_req rose with the scan stopped, sel %b", sel));
+      if (!edge_before)
+        check(STOPPED, sel === 4'b0000,
+              $sformatf("sel %b after an edge of a stop outside a track", sel));
+      else
+        check(STOPPED, sel === edge_sel,
+              $sformatf("sel %b to %b at the end of a track in a stop", edge_sel, sel));
       stopped_edges++;
       if (!edge_before) begin
         restart = 1;
@@ -391,7 +437,8 @@ module seq_bench;
 
   initial begin
     check_name = '{"one_select", "select_gap", "select_in_hold", "track_time", "scan_order",
-                   "channel_report", "held_value", "stopped", "reset_state", "known_outputs"};
+                   "channel_report", "held_value", "stopped", "reset_state", "known_outputs",
+                   "mask_at_break"};
     for (int id = 0; id < CHECKS; id++) begin
       check_runs[id] = 0;
       check_failures[id] = 0;

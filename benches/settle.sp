@@ -35,12 +35,14 @@ xides1 des_s 0 0 vdd vdd des_b sky130_fd_sc_hd__inv_1
 xides2 des_b 0 0 vdd vdd deselect sky130_fd_sc_hd__inv_2
 
 * multiplexer and comparator load
-xdut pad0 pad1 pad2 pad3 hold trk_req sel0 sel1 deselect deselect vdd 0 amux_core
+xdut pad0 pad1 pad2 pad3 hold trk_req vdd sel0 sel1 deselect deselect vdd 0 amux_core
 xload hold vdd 0 cmp_load
 
 .control
 set num_threads=1
 save v(hold) v(trk_req) v(xdut.samp)
+* Solve with KLU, a fifth faster here than the default Sparse, with the same figures
+option klu
 tran 0.05n 1575n 0 0.2n
 let trk_req = v(trk_req)
 let hold = v(hold)

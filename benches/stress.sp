@@ -40,6 +40,8 @@ xload hold vdd 0 cmp_load
 set num_threads=1
 listing e > listing.txt
 save all
+* Solve with KLU, a fifth faster here than the default Sparse, with the same figures
+option klu
 tran 0.01n 900n 0 50p
 set filetype=binary
 write stress.raw all

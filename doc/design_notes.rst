@@ -433,6 +433,56 @@ step gives 1.9 mV, and the sequencer's kit cells read 727 mV over the supply at 
 at a 10 ps maximum step. The stress bench still runs at 50 ps, so part of its figure may be this
 ringing. The clkgen bench now caps its step at 50 ps, so its node kicks are resolved at all.
 
+When the stress_reset bench grew to 440 ns to hold a stop case as well, its 10 ps step would
+have taken about 22 minutes a corner. Lowering trtol lets the truncation error shorten the step
+through the fast edges, so the ceiling can stay at 50 ps through the quiet parts. On the first
+195 ns of stress_reset (the first track, the cut track and its end) at ff_hot and ss_cold, the own
+devices read as follows, with KLU as the solver:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - ff_hot, mV
+     - ss_cold, mV
+     - Time at ff_hot, s
+   * - fixed 2.5 ps, the reference
+     - 49.04
+     - 49.40
+     - 1502 (Sparse)
+   * - fixed 10 ps
+     - 48.37
+     - 49.39
+     - 314
+   * - 50 ps ceiling, trtol 0.05
+     - 48.54
+     - 49.39
+     - 161
+   * - 50 ps ceiling, trtol 0.1
+     - 48.34
+     - 49.35
+     - 129
+   * - 50 ps ceiling, trtol 0.2
+     - 47.83
+     - 49.32
+     - 155
+   * - fixed 20 ps
+     - 47.46
+     - 49.38
+     - 282 (Sparse)
+   * - Gear, fixed 20 ps
+     - 46.18
+     - 49.36
+     - 251 (Sparse)
+
+Gear's damping reads the sharp kicks low, and so does a fixed 20 ps step. stress_reset now runs
+at a 50 ps ceiling with trtol 0.05. The p-well figure at ss_cold moves by at most 1 mV between
+these steps (286.9 mV at 2.5 ps). KLU gives the same figures as Sparse to the fifth digit on
+this bench and on the scan bench, and it is about a fifth faster, so every long transient bench
+uses it, the model bench's copy of the sfdr deck included. The hold stage's .noise deck keeps
+Sparse, because KLU breaks .noise. The times were taken with six to eight runs at once on this
+machine's eight cores.
+
 Clock generator pins kicked by the sequencer's flip-flops
 ---------------------------------------------------------
 
@@ -453,9 +503,58 @@ ss_cold, 21 ns into an up-step to 1.4 V, ``samp`` is still about 0.35 V from the
 ``hold`` reached 346 mV over the supply with the first clock generator (0.3 ns from ``pre_b`` to
 ``trk``) and 453 mV with the latch, which keeps the normal 3.8 ns. The comparator load's gates
 take it. At tt and ff_hot ``samp`` has settled 21 ns into the track and the comparator load stays
-at 44 mV. The clock generator cannot tell a cut track from a normal one, and turning the switch
-off before ``pre_b`` rises would make the sampling instant depend on the signal, so this case is
-not repaired here.
+at 44 mV. The clock generator cannot tell a cut track from a normal one from ``trk_req`` alone,
+and turning the switch off before ``pre_b`` rises would make the sampling instant depend on the
+signal. The repair is in the next section.
+
+Tracks that run out, and a precharge held through a cut track
+-------------------------------------------------------------
+
+The sequencer used to end a track at the next clock edge when ``scan_en`` dropped or the mask
+emptied, which cut it short in the same way: a stop 11 ns into a 1.4 V track after a 0.4 V
+sample put ``hold`` 637 mV over the supply at ss_cold. Now a track that has begun always runs its
+two clock periods. The phase counter steps from the first track phase to the second and from
+the second to the hold whatever ``scan_en`` and the mask do, and ``trk_req`` follows the phase
+alone. The stop takes effect at the edge that ends the hold, where the select falls. Such a track
+is a whole sample and is reported with ``valid`` like any other. Only ``rst_n`` still cuts a
+track, because it must stay an asynchronous clear of every flip-flop. A sequencer powered up
+without a clock must leave every channel in hold.
+
+The clock generator therefore takes ``rst_n``. The node ``pre_force`` already held ``pre_b`` low
+at power-up, through ``xpre_p_pon`` (which cuts both pull-ups of ``pre_b``) and ``xpre_n_pon``.
+Now it is also set when ``rst_n`` falls while ``rst`` is low, that is while a track runs or its
+edges are still under way, and it keeps itself set until ``rst`` rises again. By then the cut
+channel's ``trk`` has fallen and its ``trkb`` has risen. ``xforce_n_rst`` is long, so
+``pre_force`` falls over a few nanoseconds and ``pre_b`` rises while ``rst`` grounds ``samp``.
+``samp`` can then only fall, so ``hold`` cannot go over the supply. A reset while ``rst`` is
+high, in a hold, leaves ``pre_force`` low.
+
+The set path must shut ``xpre_p_pon`` before the flip-flop's clear lets ``trk_req`` fall far
+enough to turn on the wide ``xpre_p_req``. That clear passes the routed reset net, the
+flip-flop and ``trk_req``'s buffer, so ``trk_req`` fell 1.1 ns after ``rst_n`` at ff_hot and
+2.2 ns after it at ss_cold. Two 4 um PMOS in series raised ``pre_force`` near the supply 0.4 to
+1.0 ns after ``rst_n`` fell, and ``pre_b`` moved by at most 15 mV (stress_reset, first version).
+``rst``, the only input that switches in operation, is the rail device of the pull-up stack.
+Every gate on that node sits at vdd while it floats. The keeping devices are switched by
+``rst_n`` and ``rst`` themselves, so no state of the node has two paths fighting.
+
+Keep node of the precharge force kicked over the supply
+-------------------------------------------------------
+
+In the first version ``pre_force_b``, the output of a minimum inverter that drives only the two
+keeping gates, was kicked up by the fast rise of ``pre_force`` through its own inverter and the
+keeping NMOS. It reached 133 mV over the supply at ss_cold and 63 mV at tt (stress_reset at a
+10 ps step), across the gate of ``xforce_n_keep``. An 18 fF MIM capacitor on ``pre_force_b``
+brought the clock generator's worst device to 40.6 mV at ss_cold.
+
+Reset driver kicked on the new rst_n load
+-----------------------------------------
+
+With that capacitor in place, the worst own device at ss_cold became ``xforce_n_req``. Its gate
+is ``rst_n``, which the bench drives from a kit inv_1. That inverter kicks its own output 64 mV
+over the supply as it starts to fall (stress_reset at a 50 ps Gear step). The kick used to land
+only on the sequencer's kit cells. As for ``trk_req`` and ``sel``, the clock generator now loads
+its ``rst_n`` pin with an 18 fF MIM capacitor.
 
 Precharge stack node left below ground through the hold
 -------------------------------------------------------

@@ -43,20 +43,18 @@ module amux_seq (
   assign repeat_channel = (sel == 4'(1 << channel));
 
   // Step the phase counter
-  // A stop during tracking passes through the hold phase, so sel falls one
-  // cycle after trk_req and never together with it.
+  // A track once begun runs its two clock periods: a stop or an emptied mask
+  // ends the scan only at the hold that follows, where sel falls one edge
+  // after trk_req. Only rst_n cuts a track short.
   always_comb begin
-    if (!run)
-      phase_next = trk_req ? PH_HOLD : PH_IDLE;
-    else
-      case (phase)
-        PH_MAKE:           phase_next = PH_TRK1;
-        PH_TRK1:           phase_next = PH_TRK2;
-        PH_TRK2:           phase_next = PH_HOLD;
-        PH_HOLD:           phase_next = PH_BREAK;
-        PH_BREAK, PH_IDLE: phase_next = PH_MAKE;
-        default:           phase_next = PH_IDLE;
-      endcase
+    case (phase)
+      PH_MAKE:           phase_next = run ? PH_TRK1 : PH_IDLE;
+      PH_TRK1:           phase_next = PH_TRK2;
+      PH_TRK2:           phase_next = PH_HOLD;
+      PH_HOLD:           phase_next = run ? PH_BREAK : PH_IDLE;
+      PH_BREAK, PH_IDLE: phase_next = run ? PH_MAKE : PH_IDLE;
+      default:           phase_next = PH_IDLE;
+    endcase
   end
 
   // Gate the clock of the selects and the report
@@ -65,12 +63,13 @@ module amux_seq (
   // a hold begins and at the edge after it, so each group is clocked in
   // those cycles alone. Each gated group's input equals its output whenever
   // its enable can fall in mid-cycle (a stop or an emptied mask), because
-  // the gate then passes a late edge; see amux_clock_gate.
+  // the gate then passes a late edge; see amux_clock_gate. A track that ends
+  // after a stop is a whole sample, so it is reported as any other.
   logic sel_enable, report_enable, take_channel, at_break;
   logic sel_clk, report_clk;
   logic [3:0] sel_next;
 
-  assign take_channel = run && phase_next == PH_HOLD;
+  assign take_channel = phase_next == PH_HOLD;
   assign sel_enable = phase_next == PH_BREAK || phase_next == PH_MAKE ||
                       (phase_next == PH_IDLE && phase != PH_IDLE && phase != PH_RESET);
   assign report_enable = take_channel || phase == PH_HOLD;
@@ -89,7 +88,7 @@ module amux_seq (
       trk_req <= 1'b0;
     end else begin
       phase   <= phase_next;
-      trk_req <= run && (phase_next == PH_TRK1 || phase_next == PH_TRK2);
+      trk_req <= phase_next == PH_TRK1 || phase_next == PH_TRK2;
     end
   end
 

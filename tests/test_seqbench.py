@@ -25,7 +25,7 @@ def test_bench_known_answer():
     result = parse_bench(case("seq_bench_misses.log"))
     print(f"failures {result.failures}, checks {result.checks}, misses {result.misses}")
     assert result.failures == 3
-    assert result.checks == 1729
+    assert result.checks == 1775
     assert result.samples == 96
     assert result.tracks == 50
     assert result.failed["one_select"] == 1
@@ -57,8 +57,8 @@ def test_bench_without_summary_fails():
     [
         ("FAIL one_select at 1090.001 ns: sel 0011", "FAIL one_select at 1090.001 ns sel 0011", "cannot read"),
         ("CHECK stopped run 14 failed 0", "CHECK stopped run fourteen failed 0", "cannot read"),
-        ("SUMMARY checks 1729 failures 3", "SUMMARY checks 1729 failures 2", "failures add up to 3"),
-        ("SUMMARY checks 1729", "SUMMARY checks 1730", "checks add up to 1729"),
+        ("SUMMARY checks 1775 failures 3", "SUMMARY checks 1775 failures 2", "failures add up to 3"),
+        ("SUMMARY checks 1775", "SUMMARY checks 1776", "checks add up to 1775"),
         ("CHECK one_select run 70 failed 1", "CHECK one_select run 70 failed 2", "failures add up"),
         ("CHECK held_value run 96 failed 0\n", "", "no result for held_value"),
         ("CHECK stopped run 14 failed 0", "CHECK stopped run 0 failed 0", "never ran"),

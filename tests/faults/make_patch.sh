@@ -98,3 +98,14 @@ contact("mcon", MBB_X, MBB_Y)\
 contact("via", MBB_X, MBB_Y)\
 wire("met2", (MBB_X, MBB_Y), (TRK_X, MBB_Y))\
 contact("via2", TRK_X, MBB_Y)/'
+
+# A dropped scan_en ends the track at the next clock edge
+write_patch stop_cuts_track \
+"Deliberate test bug: the sequencer ends a track at the next clock edge when
+scan_en drops, instead of letting it run its 40 ns, so a stop in the first
+half of a track cuts it short. seq_bench's track-time check must fail
+(sequencer_bench).
+Written by tests/faults/make_patch.sh from rtl/amux_seq.sv.
+" \
+  rtl/amux_seq.sv \
+  's/^      PH_TRK1:           phase_next = PH_TRK2;$/      PH_TRK1:           phase_next = scan_en ? PH_TRK2 : PH_HOLD;  \/\/ a dropped scan_en ends the track here/'

@@ -102,8 +102,8 @@ Run the tests:
 | hold | analog out | Held sample, vdd - g * Vin, with g about 0.98 |
 | clk | in | 50 MHz sequencer clock; the pin drives four flip-flops and two clock gates directly, 19 fF |
 | rst_n | in | Asynchronous reset, active low, released on the rising edge of clk |
-| scan_en | in | The scan runs while high |
-| mask[3:0] | in | Channels in the scan list; one bit set holds one channel |
+| scan_en | in | The scan runs while high; a drop ends it after the track in progress |
+| mask[3:0] | in | Channels in the scan list; one bit set holds one channel; a change acts at the next break |
 | ch_id[1:0], valid | out | Channel of the sample now held, and a one-cycle strobe at the start of each hold phase |
 | vdd, vss | supply | 1.62 to 1.98 V; the deep n-wells tie to vdd |
 
@@ -134,6 +134,15 @@ The sequencer raises `trk_req` for 40 ns of every 100 ns, and the clock generato
 | | trkb_k rises, 1 ns or more later | shunt on, p-well at ground |
 | | rst rises | `samp` grounded, `hold` shows the sample |
 
+A stop, a mask change, a reset and a stopped clock do this:
+
+- Stop. When `scan_en` is low or `mask` is empty at a rising clk edge, no new track begins. A track already running keeps its full 40 ns and is reported with `valid` and `ch_id` like any other, so only `rst_n` can cut a track short. The select falls at the first edge of the stop that finds no track running, which after a finished track is the edge that ends its hold. When the scan runs again, it starts from the lowest listed channel, with the select at the next edge and the track at the one after.
+- Mask change. The mask is taken at the break edge, the edge that ends a hold. If the held channel is the next listed one, it stays selected. Otherwise its select falls, and the mask at the following edge chooses the next channel. A change during a track or a hold moves neither.
+- Reset. `rst_n` clears every flip-flop at once, so `trk_req`, `sel`, `valid` and `ch_id` fall together. The clock generator takes `rst_n` too. On a reset while `rst` is low, that is in a track or while its edges are still under way, it keeps `pre_b` low until `rst` has risen again, after the cut channel's `trk` has fallen and its `trkb` has risen. `hold` stays pinned to vdd while `samp` moves and never follows it over the supply. The cut sample is never marked valid. After the release the sequencer is idle for one clk period, so the first select comes at the second edge and the first track at the third.
+- Stopped clock. The sequencer moves only on rising clk edges. A clock stopped in a track leaves that channel tracking with `hold` pinned to vdd until clk runs again or `rst_n` is asserted. A clock stopped in a hold leaves the sample held, drooping. With `rst_n` low the sequencer needs no clock: every flip-flop is cleared and every channel is in hold, as at power-up.
+
+The stress_reset bench runs a reset 21 ns into a 1.4 V track after a 0.4 V sample, then the scan again, and a `scan_en` drop 11 ns into the next such track, with every device of amux_top and the comparator load counted.
+
 Only the selected channel's `trk` and `trkb` move. `sel` may change only in mid-hold, at least one clk period (20 ns) after `trk_req` falls and at least one before it rises, also when the scan stops, and the sequencer passes through all-zero between two channels. The clock generator latches each select from the rise of `trk_req` until `rst` has risen, so a select that falls in mid-track (`rst_n` asserted) still ends the track with the timed edges.
 
 ## Real-number model
@@ -151,19 +160,20 @@ seq_bench is a self-checking testbench around rtl/amux_seq.sv and the model, run
 | one_select | never more than one select high |
 | select_gap | at least one clk period of all-zero `sel` between two different channels |
 | select_in_hold | `sel` steady while `trk_req` is high, and changed only at least one clk period after `trk_req` falls and before it rises, stops and resets included (the drop of both by `rst_n` excepted) |
-| track_time | every track 40 ns unless cut by a stop or a reset, rises 100 ns apart while the scan runs |
+| track_time | every track 40 ns unless cut by `rst_n`, across stops and emptied masks too; rises 100 ns apart while the scan runs |
 | scan_order | a scan that starts from idle takes the lowest listed channel, and any other track the next listed channel after `ch_id` |
 | channel_report | `valid` strobes for one period after each full track, and `ch_id` names the channel held |
 | held_value | the model's `hold` is within 30 mV of vdd - 0.985 Vin at 10 ns and 58 ns after `trk_req` falls |
-| stopped, reset_state, known_outputs | no track or select in a stop, every output low in reset, no X or Z |
+| mask_at_break | in a scan that runs on through a hold, the next track takes the held channel if the mask at the break edge lists it next, and otherwise the next listed channel of the mask at the make edge |
+| stopped, reset_state, known_outputs | no new track in a stop, the select steady until the track ends and low after the next edge, every output low in reset, no X or Z |
 
-A mask change acts at the next break phase, so the select in hold and the coming track keep their channel. A stop during a track ends it at the next clock edge and reports no sample. A reset leaves the sequencer idle for one clock period, so the first select follows the release by two clock edges and the first track by three. seq_reset drives every input to X, then asserts `rst_n` and makes the inputs known around it, and counts unknown output bits at 59 points, with `rst_n` held and after its release. It runs on the RTL and on the routed netlist with the kit's functional cell models.
+A mask change acts at the next break phase, so the select in hold and the coming track keep their channel. A stop during a track lets it run its 40 ns and reports it. A reset leaves the sequencer idle for one clock period, so the first select follows the release by two clock edges and the first track by three. seq_reset drives every input to X, then asserts `rst_n` and makes the inputs known around it, and counts unknown output bits at 59 points, with `rst_n` held and after its release. It runs on the RTL and on the routed netlist with the kit's functional cell models.
 
 ## Sequencer layout
 
 `make seq`, part of `make all`, takes the sequencer from its RTL through the stock OpenROAD-flow-scripts for sky130hd (`python3 flow/seq_flow.py build`, output in build/flow) and writes the routed netlist as build/seq/amux_seq.spice with `python3 -m amux.routed`. That is the sequencer amux_top holds in every bench: each cell the flow placed, with the routed capacitance of each net from the flow's SPEF lumped to ground. Taps and fill cells are left out, and the flow places no decap cells. Each kit cell is simulated from the kit's own layout, extracted by signoff (a `[[cell]]` entry with `schematic = ""` and `parasitics = "c"` in signoff/amend_mux.toml), and `make seq` fails if the routed netlist or a bench uses a kit cell that is not listed there. The project has no synthesis of its own any more, and the reset test's gate level runs the routed netlist too.
 
-Inputs are buffered. The timing-driven placement puts a buf_2 on `trk_req`, and the other outputs stay on their flip-flops. The pins sit on the top and bottom edges, outputs at the top. The seq_flow bench reads that build and times it alone at each of the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners on the flow's SPEF, with a 5% derate.
+Inputs are buffered, and `rst_n` also passes a delay cell that the flow adds for the removal check. The timing-driven placement puts a buf_2 on `sel[0]`, `sel[3]` and one internal net; `trk_req` and the other outputs stay on their flip-flops. The pins sit on the top and bottom edges, outputs at the top. The seq_flow bench reads that build and times it alone at each of the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners on the flow's SPEF, with a 5% derate.
 
 The phase counter and `trk_req` take every clk edge. The four selects are clocked only at the edges where the next phase is the break, the make or idle, and `valid` and `ch_id` at the start of a hold and the edge after it. Each group has its own clock gate, a sky130_fd_sc_hd__or2b_1 that passes clk while its enable is high and rests high otherwise. The enables are launched at the rising edge of clk and settle while clk is high, when the gate's output is high whatever they do, so no latch is needed. The kit's latch-based sky130_fd_sc_hd__dlclkp_1 costs about 2.7 uW on the 50 MHz clock, as much as a flip-flop. A clock at rest high also keeps each gated flip-flop's master latch shut. The flow's clock tree step is given no clock (flow/pre_cts.tcl), because it puts a root and two leaf buffers on every clock net, nine clkbuf_1 for three nets of three to six sinks, which drew 13 uW. The clk pin drives its six sinks directly, 19 fF in all, and the power bench counts the charge of that pin in the sequencer's share and in the supply total. The design notes give the steps and the figures of each attempt.
 

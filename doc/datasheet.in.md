@@ -39,9 +39,9 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 | pad0..pad3 | analog in | Sensor inputs, 0.4 to 1.4 V, from a 100 ohm source |
 | hold | analog out | Held sample, vdd - g * Vin, loaded by the comparator input |
 | clk | in | 50 MHz sequencer clock |
-| rst_n | in | Asynchronous reset, active low |
-| scan_en | in | The scan runs while high |
-| mask[3:0] | in | Channels in the scan list; one bit set holds one channel |
+| rst_n | in | Asynchronous reset, active low; released on the rising edge of clk |
+| scan_en | in | The scan runs while high; a drop ends it after the track in progress |
+| mask[3:0] | in | Channels in the scan list; one bit set holds one channel; a change acts at the next break |
 | ch_id[1:0] | out | Channel of the sample now held |
 | valid | out | One-cycle strobe at the start of each hold phase |
 | vdd, vss | supply | 1.62 to 1.98 V; the deep n-wells tie to vdd |
@@ -53,6 +53,13 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 The sequencer raises `trk_req` for 40 ns of every 100 ns (two clk periods), and the clock generator turns each of its edges into an ordered set. The table gives each edge from the `trk_req` edge that starts it, from the clkgen bench (schematic). The sample is taken when `pre_b` rises and is valid on `hold` once `rst` has risen, until `trk_req` rises again. `sel` may change only in mid-hold, at least one clk period after `trk_req` falls and one before it rises.
 
 {timing}
+
+### Mode changes
+
+- Stop. When `scan_en` is low or `mask` is empty at a rising clk edge, no new track begins. A track already running keeps its full 40 ns and is reported with `valid` and `ch_id` like any other, so a stop never cuts a sample short. The select falls at the first edge of the stop that finds no track running, which after a finished track is the edge that ends its hold, one clk period after `trk_req` falls. When the scan runs again, it starts from the lowest listed channel, with the select at the next edge and the track at the one after.
+- Mask change. The mask is taken at the break edge, the edge that ends a hold. If the held channel is the next listed one, it stays selected. Otherwise its select falls, and the mask at the following edge chooses the next channel. A change during a track or a hold moves neither that track nor the held sample.
+- Reset. `rst_n` clears every flip-flop at once, so `trk_req`, `sel`, `valid` and `ch_id` fall together. If this cuts a track, the clock generator keeps `pre_b` low, so `hold` stays pinned to vdd, until the cut channel's `trk` has fallen, its `trkb` has risen and `rst` has risen to ground `samp`. `hold` never follows `samp` over the supply, and the cut sample is never marked valid. After the release the sequencer is idle for one clk period, so the first select comes at the second edge and the first track at the third.
+- Stopped clock. The sequencer moves only on rising clk edges. If the clock stops in a track, that channel keeps tracking with `hold` pinned to vdd until clk runs again or `rst_n` is asserted. If it stops in a hold, the sample stays held and droops. With `rst_n` low the sequencer needs no clock: every channel is in hold, which is also the state at power-up.
 
 ## Electrical characteristics
 
