@@ -538,6 +538,22 @@ flip-flop and ``trk_req``'s buffer, so ``trk_req`` fell 1.1 ns after ``rst_n`` a
 Every gate on that node sits at vdd while it floats. The keeping devices are switched by
 ``rst_n`` and ``rst`` themselves, so no state of the node has two paths fighting.
 
+Other figures moved by the change (clean-clone run of ffefac2, against that of b507818):
+settling at ss_cold went from 0.378 to 0.415 mV. The one change in operation is the load on
+``rst``, which now drives the gates of ``xforce_p_rst`` and ``xforce_n_rst``, with a smaller
+capacitor. With signoff sim at ss_cold, ``rst``'s capacitor back at 2.5 um gave 0.400 mV, and
+the two new gates tied off 0.407 mV. Tying ``rst_n`` to vdd or adding a capacitor across the
+ideal supply changed nothing, to five digits. Crosstalk at ss_cold went from -113.8 to
+-103.5 dB (-105.5 dB with Sparse on the same circuit), still 33 dB inside its row. The scan
+residuals rose from 0.04 to 0.21 mV at tt. Channel 0's first sample reads 0.25 mV over its
+second. The two part at the sampling instant, where ``ch_id0`` flips in the later sample
+only, although nothing in the bench couples it to ``hold``. The same deck at a fixed 20 ps
+step, from 0 to 520 ns, gives 1.39574 V for both samples, against 1.39620 and 1.39595 V at
+the scan bench's 0.2 ns ceiling. The scan bench thus resolves held values to a few tenths of
+a millivolt, enough for its 5 mV rows. Its residuals, offsets and pedestal below that level
+are the simulator's, and the old routed netlist happened to give the same error in both
+samples.
+
 Keep node of the precharge force kicked over the supply
 -------------------------------------------------------
 
@@ -685,6 +701,8 @@ Built: the same, power bench                                          37.1
 The same with the clk pin counted (power bench, 53c3ecb)              40.1
 Tried: ``trk_req`` decoded from two phase bits, clk pin counted       37.0
   (power bench, not kept)
+Built: tracks run out after a stop, clk pin counted (power bench,     44.1
+  ffefac2)
 ===================================================================== ===========
 
 Three things cost more than the flip-flops that were gated away. The tree builder puts a
@@ -721,6 +739,13 @@ the two OR gates 2.7 uW, and the logic, the buf_2 on ``trk_req`` and the outputs
 rest. The clock generator's pin capacitors alone take about 3.6 uW through the outputs. With
 the clock pin's 3.1 uW the sequencer costs 40.1 uW at tt, and the plan's 30 uW for the
 sequencer was not reached.
+
+When the tracks were made to run out after a stop, the next-state logic changed little, but
+the flow mapped it to other cells: 101 placed cells with 4x-drive and3b_4, and3_4 and or4_4
+gates, buf_2 on ``sel[0]``, ``sel[3]`` and one inner net, and none on ``trk_req``. The clk
+pin grew to 21.1 fF. The sequencer draws 44.1 uW with its pin (clean-clone run of ffefac2).
+The flow's area-oriented mapping, tried again on this logic, gave 126 cells, mostly NAND
+gates, and was not kept.
 
 The parts that the function needs already come to about 30 uW. Split by instance in the
 power bench at tt (clean-clone run of 53c3ecb), a dfrtp_1 on every edge draws 3.5 to 3.7 uW

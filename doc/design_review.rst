@@ -250,10 +250,10 @@ layout unless the schematic is named.
        the input when ``pre_b`` rises, and ``hold`` follows ``samp`` up through Ch to
        453 mV over the supply, across the comparator load (618 mV in the clean-clone run of 2a9c39e).
      - Blocks reset_stress
-     - Not built: the clock generator cannot tell a cut track from a full one, so the
-       repair belongs to the sequencer's reset of ``trk_req``.
-     - ``stress_reset`` bench
-     - Still open and listed
+     - Built with R9: the clock generator takes ``rst_n`` and keeps ``pre_b`` low through a
+       cut track.
+     - ``stress_reset`` bench (reset_own_device_stress)
+     - Fixed: ``hold`` and the comparator load stay within 49.4 mV at ss_cold (R9)
    * - N2
      - The sequencer's kit cells exceed the 50 mV limit by themselves: internal stack
        nodes swing 0.3 to 0.42 V past the rails with the kit's models.
@@ -287,8 +287,9 @@ Review of the brief as built
 
 The commit that completed the specification was run from a clean clone and read again as a
 designer would, with held-out cases on the extracted amux_sw. The repairs were then checked
-apart from their drafting (V1 to V5). The sequencer rows R7, R8 and R11 and the corrections V3
-and V4 are built; the others follow with the mode changes, the boost and the drawn signal path.
+apart from their drafting (V1 to V5). The sequencer rows R7, R8 and R11, the mode changes R9
+and the corrections V1, V3, V4 and V5 are built; the others follow with the boost and the drawn
+signal path.
 
 .. list-table::
    :header-rows: 1
@@ -311,10 +312,11 @@ and V4 are built; the others follow with the mode changes, the boost and the dra
        only in the cycles in which they may change, and the clock tree is left out.
      - ``power`` bench (sequencer share and ``clock_pin_uw``); ``make seq`` fails on a kit
        cell that is not extracted
-     - Fixed for supply_power: 75.1 uW at tt with the routed sequencer, its kit cells
-       extracted and its clk pin counted (sequencer 40.1, clock generator 24.8, channels
-       5.5, hold 4.6), clean-clone run of 53c3ecb. The sequencer's 30 uW budget is still
-       open and listed (sequencer_power_budget)
+     - Fixed for supply_power: 78.6 uW at tt with the routed sequencer, its kit cells
+       extracted and its clk pin counted (sequencer 44.1, clock generator 24.9, channels
+       5.4, hold 4.3), clean-clone run of ffefac2 (75.1 uW in that of 53c3ecb, before the
+       tracks ran out after a stop). The sequencer's 30 uW budget is still open and listed
+       (sequencer_power_budget)
    * - R8
      - With gate_stress out of reach for the kit's cells, no row held the hand-made hold
        stage, clock generator and comparator load, which reached 49.4, 45.4 and 49.7 mV.
@@ -322,17 +324,27 @@ and V4 are built; the others follow with the mode changes, the boost and the dra
      - Project row own_device_stress: the hand-made devices and the comparator load
        together at most 50 mV at every corner. The 40 mV design target is the boost's.
      - ``stress`` bench (``own_excess_mv``)
-     - Fixed: 49.1, 46.4 and 47.9 mV at tt, ss_cold and ff_hot, clean-clone run of
-       53c3ecb. The 40 mV target and the crossings are not reached yet (listed as
-       crossings_hold_overshoot)
+     - Fixed: 49.1, 46.4 and 46.2 mV at tt, ss_cold and ff_hot, clean-clone run of
+       ffefac2 (47.9 mV at ff_hot in that of 53c3ecb). The 40 mV target and the crossings
+       are not reached yet (listed as crossings_hold_overshoot)
    * - R9
      - A track cut short by a reset, a stop or an emptied mask lets ``hold`` follow
        ``samp`` over the supply (618 mV at ss_cold after a reset, 637 mV after a stop).
      - Blocks reset_stress
-     - A stop or an emptied mask ends the scan after the track; the clock generator keeps
-       ``pre_b`` low on a reset until ``samp`` is grounded.
-     - ``stress_reset``; seq_bench
-     - Not built yet, still open and listed (reset_stress)
+     - A stop or an emptied mask ends the scan after the track, which runs its 40 ns and is
+       reported. The clock generator takes ``rst_n``: a reset while ``rst`` is low sets
+       ``pre_force``, which keeps ``pre_b`` low until ``rst`` has risen again, after the cut
+       channel's ``trk`` has fallen and its ``trkb`` has risen.
+     - seq_bench (track_time, stopped, channel_report); planted fault stop_cuts_track;
+       ``stress_reset`` with a reset 21 ns and a stop 11 ns into a 1.4 V track after a 0.4 V
+       sample (rows reset_own_device_stress, reset_well_forward, reset_well_release,
+       reset_stress)
+     - Fixed: the hand-made devices and the comparator load reach 49.1, 49.4 and 48.6 mV
+       at tt, ss_cold and ff_hot, against 326, 563 and 344 mV over every device before. The
+       p-well's forward bias reaches 108, 288 and 100 mV (row 300). The track across the
+       stop lasts 38.3, 37.4 and 38.7 ns on ``trk``. seq_bench has 0 failures, and
+       stop_cuts_track is caught. Clean-clone run of ffefac2. reset_stress, which counts the sequencer's kit
+       cells too (292, 254 and 266 mV), stays listed beside gate_stress
    * - R10
      - The boost ends 14 to 22 ns after ``trk`` at ss_cold, later for higher inputs;
        settling at ss_cold is 0.38 mV of 0.5.
@@ -352,8 +364,10 @@ and V4 are built; the others follow with the mode changes, the boost and the dra
      - ``.ci/run`` on a clean clone, PATH of the system's directories
      - Fixed for the faults' benches, PyYAML and the kit's path: the clean-clone run
        of 53c3ecb with the system's PATH and an empty HOME is green, and so are those of
-       f72919b and b507818. Their times, 1836, 1868 and 1479 s on this machine's 8 virtual
-       cores (1114 s in the landing CI of eab2417), are still open and listed (ci_time)
+       f72919b, b507818 and ffefac2. Their times were 1836, 1868 and 1479 s on this
+       machine's 8 virtual cores (1114 and 1349 s in the landing CIs of eab2417 and 634dcec). ffefac2 took 1251 s after
+       stress_reset moved to a step set by the truncation error and the long benches to KLU.
+       That is still over 20 minutes here and stays listed (ci_time)
    * - R12
      - At ff_hot the gate drive falls by 90 mV over the input range, against 34 mV at tt.
      - Margin on sfdr at ff_hot
@@ -364,8 +378,10 @@ and V4 are built; the others follow with the mode changes, the boost and the dra
      - Deferring ``rst_n`` to the end of a track leaves an unclocked sequencer unknown.
      - Correction of R9
      - ``rst_n`` stays an asynchronous clear of every flip-flop.
-     - seq_reset
-     - Already handled: every flip-flop, the gated ones too, is cleared by ``rst_n``
+     - seq_reset; ``stress_reset``
+     - Fixed: every flip-flop, the gated ones too, is still cleared by ``rst_n`` (seq_reset
+       0 unknown bits on the RTL and the routed netlist). The clock generator orders the
+       edges of the cut track, and ``pre_b`` stays low through it (R9). Clean-clone run of ffefac2
    * - V2
      - A lower-resistance precharge is not available within hold_nonlinear_cap.
      - Correction of R10
@@ -394,8 +410,11 @@ and V4 are built; the others follow with the mode changes, the boost and the dra
        ``trk_req``.
      - Correction of R9
      - A mask change acts at the next break phase.
-     - seq_bench (scan_order, select_gap)
-     - Already handled by the RTL; the README says so
+     - seq_bench (mask_at_break, scan_order, select_gap)
+     - Fixed: the RTL already acted at the break. seq_bench's new check mask_at_break
+       predicts each next channel from the masks at the break and make edges (4673 checks,
+       0 failures). The README and the datasheet say what a stop, a mask change, a reset and
+       a stopped clock do. Clean-clone run of ffefac2
 
 Review of the sequencer as routed
 ---------------------------------

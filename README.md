@@ -24,59 +24,63 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone of commit b507818 with an empty HOME and only the system's directories on PATH (2026-12-25), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`. The run took 1479 s (25 minutes) on this machine's 8 virtual cores. Earlier runs of 53c3ecb and f72919b, with the same circuits and benches, gave the same figures in 1836 and 1868 s, and the landing CI of eab2417 took 1114 s. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back), and the sequencer is the netlist that the stock flow routes, with every kit cell extracted from the kit's layout and each net's routed capacitance. amux_esd, amux_hold, amux_clkgen and the comparator load are simulated from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits to block simulations at each corner, and the sequencer rows from its RTL in Icarus and from the stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run by `make datasheet`, with its curves and the layout; the table below is written with it.
+The figures below are from `.ci/run` in a clean clone of commit ffefac2 with an empty HOME and only the system's directories on PATH (2026-12-26), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`. The run took 1251 s (21 minutes) on this machine's 8 virtual cores, of which signoff took 1145 s. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back), and the sequencer is the netlist that the stock flow routes, with every kit cell extracted from the kit's layout and each net's routed capacitance. amux_esd, amux_hold, amux_clkgen and the comparator load are simulated from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits to block simulations at each corner, and the sequencer rows from its RTL in Icarus and from the stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run by `make datasheet`, with its curves and the layout; the table below is written with it.
 
 <!-- results table: written by doc/datasheet.py -->
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| function | at most 5 mV | 0.0432 | 0.0206 | 0.0686 | extracted (amux_sw) | met |
-| function_typical | at most 5 mV | 0.0392 to 0.128 |  |  | extracted (amux_sw) | met |
-| function_mismatch | at most 5 mV | 0.0411 to 0.0706 |  |  | extracted (amux_sw) | met |
+| function | at most 5 mV | 0.211 | 0.294 | 0.277 | extracted (amux_sw) | met |
+| function_typical | at most 5 mV | 0.0437 to 0.228 |  |  | extracted (amux_sw) | met |
+| function_mismatch | at most 5 mV | 0.045 to 0.404 |  |  | extracted (amux_sw) | met |
 | scan_gain (project row) | 0.95545 to 1.01455 | 0.981 | 0.983 | 0.978 | extracted (amux_sw) | met |
-| scan_intercept (project row) | at most 50 mV | 7.904 | 5.294 | 9.478 | extracted (amux_sw) | met |
-| sfdr | at least 66 dB | 80.30 | 81.71 | 76.80 | extracted (amux_sw) | met |
-| sfdr_typical_stretch | at least 72 dB | 80.30 |  |  | extracted (amux_sw) | met (stretch) |
-| model_sfdr_4096 (project row) | at least 66 dB | 79.59 | 86.92 | 76.91 | model (amux_sw extracted) | met |
-| model_agreement | at most 3 dB | 0.713 |  |  | model (amux_sw extracted) | met |
-| crosstalk | at most -70 dB | -114.6 | -113.8 | -114.4 | extracted (amux_sw) | met |
-| settling | at most 0.5 mV | 0.00334 | 0.378 | 0.0188 | extracted (amux_sw) | met |
-| rc_time_constant | at most 5 ns | 1.764 | 2.148 | 1.521 | extracted (amux_sw) | met |
+| scan_intercept (project row) | at most 50 mV | 8.124 | 5.269 | 9.370 | extracted (amux_sw) | met |
+| sfdr | at least 66 dB | 80.47 | 82.01 | 76.26 | extracted (amux_sw) | met |
+| sfdr_typical_stretch | at least 72 dB | 80.47 |  |  | extracted (amux_sw) | met (stretch) |
+| model_sfdr_4096 (project row) | at least 66 dB | 79.92 | 83.20 | 75.49 | model (amux_sw extracted) | met |
+| model_agreement | at most 3 dB | 0.549 |  |  | model (amux_sw extracted) | met |
+| crosstalk | at most -70 dB | -114.2 | -103.5 | -113.8 | extracted (amux_sw) | met |
+| settling | at most 0.5 mV | 0.00233 | 0.415 | 0.00657 | extracted (amux_sw) | met |
+| rc_time_constant | at most 5 ns | 1.762 | 2.148 | 1.519 | extracted (amux_sw) | met |
 | pad_leakage | at most 30 nA | 0.106 | 0.0754 | 0.151 | extracted (amux_sw) | met |
-| supply_power | at most 90 uW | 75.09 |  |  | extracted (amux_sw) | met |
-| gate_stress | at most 50 mV | 297.0 | 248.8 | 319.1 | extracted (amux_sw) | open, listed |
-| switch_stress (project row) | at most 50 mV | 38.28 | 38.82 | 38.81 | extracted (amux_sw) | met |
-| channel_stress (project row) | at most 50 mV | 44.18 | 39.06 | 48.43 | extracted (amux_sw) | met |
-| own_device_stress (project row) | at most 50 mV | 49.07 | 46.41 | 47.85 | extracted (amux_sw) | met |
-| reset_stress (project row) | at most 50 mV | 326.3 | 562.9 | 343.7 | extracted (amux_sw) | open, listed |
-| well_forward_operating (project row) | at most 300 mV | 114.8 | 122.1 | 94.93 | extracted (amux_sw) | met |
+| supply_power | at most 90 uW | 78.64 |  |  | extracted (amux_sw) | met |
+| gate_stress | at most 50 mV | 204.6 | 234.6 | 211.4 | extracted (amux_sw) | open, listed |
+| switch_stress (project row) | at most 50 mV | 37.60 | 39.19 | 37.88 | extracted (amux_sw) | met |
+| channel_stress (project row) | at most 50 mV | 44.18 | 39.56 | 48.43 | extracted (amux_sw) | met |
+| own_device_stress (project row) | at most 50 mV | 49.06 | 46.41 | 46.19 | extracted (amux_sw) | met |
+| reset_stress (project row) | at most 50 mV | 291.8 | 254.0 | 265.7 | extracted (amux_sw) | open, listed |
+| reset_own_device_stress (project row) | at most 50 mV | 49.07 | 49.39 | 48.61 | extracted (amux_sw) | met |
+| well_forward_operating (project row) | at most 300 mV | 115.3 | 122.3 | 94.27 | extracted (amux_sw) | met |
+| reset_well_forward (project row) | at most 300 mV | 107.7 | 287.9 | 99.81 | extracted (amux_sw) | met |
 | boost_ratio_low (project row) | at least 0.85 | 0.927 | 0.948 | 0.874 | extracted (amux_sw) | met |
 | boost_ratio_high (project row) | at most 0.99 | 0.954 | 0.963 | 0.943 | extracted (amux_sw) | met |
 | hold_nonlinear_cap (project row) | at most 2 fF | 1.711 | 1.738 | 1.865 | schematic | met |
-| clock_gap (project row) | at least 0.5 ns | 0.997 | 1.579 | 0.615 | schematic | met |
+| clock_gap (project row) | at least 0.5 ns | 0.997 | 1.579 | 0.614 | schematic | met |
 | well_release (project row) | at least 1 ns | 3.660 | 8.734 | 1.994 | schematic | met |
-| reset_well_release (project row) | at least 1 ns | 3.661 | 8.720 | 1.986 | extracted (amux_sw) | met |
+| reset_well_release (project row) | at least 1 ns | 3.661 | 8.721 | 1.986 | extracted (amux_sw) | met |
 | sequencer_bench | at most 0 | 0 |  |  | RTL with the model | met |
 | sequencer_reset | at most 0 | 0 |  |  | RTL and gates | met |
 | sequencer_routing | at most 0 | 0 |  |  | routed layout | met |
-| sequencer_setup_slow | at least 0 ns | 2.504 |  |  | routed layout | met |
-| sequencer_hold_slow | at least 0 ns | 0.683 |  |  | routed layout | met |
-| sequencer_setup_fast | at least 0 ns | 4.697 |  |  | routed layout | met |
-| sequencer_hold_fast | at least 0 ns | 0.189 |  |  | routed layout | met |
+| sequencer_setup_slow | at least 0 ns | 3.379 |  |  | routed layout | met |
+| sequencer_hold_slow | at least 0 ns | 0.675 |  |  | routed layout | met |
+| sequencer_setup_fast | at least 0 ns | 4.958 |  |  | routed layout | met |
+| sequencer_hold_fast | at least 0 ns | 0.187 |  |  | routed layout | met |
 <!-- end of results table -->
 
 Rows marked open are listed with their reason in `signoff/pending`, which CI prints at the end of every run. The project rows cover findings of the design review (doc/design_review.rst) and the model's long record, and are judged like the specification's. amux_sw's own configuration holds its track time constant (sw_track, at most 5 ns) to 1.38, 1.61 and 1.23 ns at tt, ss_cold and ff_hot on its extraction, with zero DRC errors and an LVS match.
 
-gate_stress is out of reach for the sequencer's kit cells, whose internal nodes swing past the rails with the kit's models in every cell type. Its three attempts are recorded in the lock, and the row stays listed with its best figure, 249 mV at ss_cold. The hand-made devices and the comparator load are held apart by own_device_stress. They reach 49.1, 46.4 and 47.9 mV at tt, ss_cold and ff_hot (the comparator load's gate, which is `hold`, at tt and ss_cold, and a device of the clock generator's ramp at ff_hot), which is within the 50 mV row but not the 40 mV design target. reset_stress is open. At ss_cold a reset that cuts an up-step track short lifts `hold` 563 mV over the supply across the comparator load, and the sequencer's cells reach 267 to 344 mV.
+gate_stress is out of reach for the sequencer's kit cells, whose internal nodes swing past the rails with the kit's models in every cell type. Its three attempts are recorded in the lock, and the row stays listed; in this run it reads 205, 235 and 211 mV. The hand-made devices and the comparator load are held apart by own_device_stress. They reach 49.1, 46.4 and 46.2 mV at tt, ss_cold and ff_hot, which is within the 50 mV row but not the 40 mV design target. The largest is the comparator load's gate, which is `hold`, as it rises over the supply while `samp` moves in a track.
 
-Supply power is 75.1 uW at tt, of which 72.0 uW is drawn from vdd and 3.1 uW is the charge of the clk pin (19 fF), which the chip's clock driver supplies. The sequencer's share is 40.1 uW with its clock pin, the clock generator's 24.8, the four channels' 5.5 and the hold stage's 4.6. The whole is under the plan's 80 uW but not its 67 uW goal, and the sequencer is over its 30 uW budget, which is listed.
+A track cut by `rst_n` no longer lifts `hold` over the supply, and a stop lets the track run out. In stress_reset, a reset 21 ns into a 1.4 V track and a stop 11 ns into the next such track, the hand-made devices and the comparator load reach 49.1, 49.4 and 48.6 mV (reset_own_device_stress). Before, a reset at ss_cold lifted `hold` 563 mV over the supply. The p-well's forward bias reaches 288 mV at ss_cold against its 300 mV row (reset_well_forward). A track that a reset cuts leaves `samp` 0.26 V under the input while the well still sits at the input, until `trkb` grounds it. reset_stress counts the sequencer's kit cells as well, 292, 254 and 266 mV, and stays listed beside gate_stress.
 
-The same run measures the plan's other budgets, not all of which are met. The track time constant is at most 2.15 ns against a 3 ns budget at ss_cold. Settling at ss_cold is 0.38 mV against a 0.25 mV budget. SFDR is 80.3 dB at tt against the 72 dB target and 76.8 dB at ff_hot. The hold-phase droop printed by the sfdr bench is at most 0.015 mV.
+Supply power is 78.6 uW at tt, of which 75.2 uW is drawn from vdd and 3.4 uW is the charge of the clk pin (21 fF), which the chip's clock driver supplies. The sequencer's share is 44.1 uW with its clock pin, the clock generator's 24.9, the four channels' 5.4 and the hold stage's 4.3. The sequencer drew 40.1 uW before its tracks were made to run out after a stop, when the flow mapped the new next-state logic to other cells. The whole is under the plan's 80 uW but not its 67 uW goal, and the sequencer is over its 30 uW budget, which is listed.
 
-The model agrees with the transistors within 0.71 dB on the 128-point record at tt (79.59 against 80.30 dB, the same second harmonic). Its 4096-point SFDR is 79.6, 86.9 and 76.9 dB at tt, ss_cold and ff_hot, and with the estimated kT/C noise the SNDR is 75.7, 78.8 and 73.6 dB (ENOB 12.29, 12.80 and 11.94). At tt its SFDR falls from 79.6 dB at 0.1 MHz to 78.4 dB at 4.98 MHz.
+The same run measures the plan's other budgets, not all of which are met. The track time constant is at most 2.15 ns against a 3 ns budget at ss_cold. Settling at ss_cold is 0.415 mV against a 0.25 mV budget (0.378 mV before the clock generator took `rst_n`; the load on `rst` moves it by 10 to 15 uV either way, and the boost, not yet reworked, sets most of it). SFDR is 80.5 dB at tt against the 72 dB target and 76.3 dB at ff_hot. The hold-phase droop printed by the sfdr bench is at most 0.014 mV.
+
+The model agrees with the transistors within 0.55 dB on the 128-point record at tt (79.92 against 80.47 dB). Its 4096-point SFDR is 79.9, 83.2 and 75.5 dB at tt, ss_cold and ff_hot, and with the estimated kT/C noise the SNDR is 75.9, 78.0 and 72.8 dB (ENOB 12.31, 12.67 and 11.80). At tt its SFDR falls from 80.0 dB at 0.1 MHz to 78.6 dB at 4.98 MHz.
 
 At the crossings of the specification's ranges (doc/crossings.rst, `make crossings` on c558036) every row was met except gate_stress. There `hold` rose 56.2 and 65.4 mV over the supply in an up-step at ff_hot with high resistors and capacitors and at ss_cold with 1.98 V, which is listed. The crossings have not been rerun since, although the preset of the boosted gate in amux_sw has changed (MCUT and a low-threshold MK).
 
-Over the five mismatch seeds at tt, the pedestal (the scan's intercept against vdd - g * Vin, untrimmed) is 7.83 to 7.95 mV and the largest channel-to-channel offset 0.07 to 0.09 mV, untrimmed. The scan inputs are 0.42, 0.61, 1.07 and 1.38 V, scanned round-robin twice, and the scan is void unless the gain is within 3% of 0.985 and the intercept within 50 mV of vdd.
+Over the five mismatch seeds at tt, the pedestal (the scan's intercept against vdd - g * Vin, untrimmed) is 7.69 to 8.12 mV and the largest channel-to-channel offset 0.08 to 0.28 mV, untrimmed. The scan residuals, 0.21 to 0.40 mV, are five times those of the run before. The first sample of channel 0 reads 0.25 mV above its second one at tt. The difference arises at the sampling instant, when the sequencer's `ch_id0` flips in the later sample and not in the first. Nothing couples `ch_id0` to `hold` in the bench, whose supplies are ideal. With a fixed 20 ps step both samples read 1.39574 V, so the difference comes from the bench's 0.2 ns step ceiling through the `pre_b` edge. At that ceiling the held values are 0.2 to 0.5 mV off, which is small against the 5 mV rows but sets the resolution of the residuals, offsets and pedestal (doc/design_notes.rst). The scan inputs are 0.42, 0.61, 1.07 and 1.38 V, scanned round-robin twice, and the scan is void unless the gain is within 3% of 0.985 and the intercept within 50 mV of vdd.
 
 ## Getting started
 
@@ -100,7 +104,7 @@ Run the tests:
 |---|---|---|
 | pad0..pad3 | analog in | Sensor inputs, 0.4 to 1.4 V, from a 100 ohm source |
 | hold | analog out | Held sample, vdd - g * Vin, with g about 0.98 |
-| clk | in | 50 MHz sequencer clock; the pin drives four flip-flops and two clock gates directly, 19 fF |
+| clk | in | 50 MHz sequencer clock; the pin drives four flip-flops and two clock gates directly, 21 fF |
 | rst_n | in | Asynchronous reset, active low, released on the rising edge of clk |
 | scan_en | in | The scan runs while high; a drop ends it after the track in progress |
 | mask[3:0] | in | Channels in the scan list; one bit set holds one channel; a change acts at the next break |
@@ -175,7 +179,7 @@ A mask change acts at the next break phase, so the select in hold and the coming
 
 Inputs are buffered, and `rst_n` also passes a delay cell that the flow adds for the removal check. The timing-driven placement puts a buf_2 on `sel[0]`, `sel[3]` and one internal net; `trk_req` and the other outputs stay on their flip-flops. The pins sit on the top and bottom edges, outputs at the top. The seq_flow bench reads that build and times it alone at each of the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners on the flow's SPEF, with a 5% derate.
 
-The phase counter and `trk_req` take every clk edge. The four selects are clocked only at the edges where the next phase is the break, the make or idle, and `valid` and `ch_id` at the start of a hold and the edge after it. Each group has its own clock gate, a sky130_fd_sc_hd__or2b_1 that passes clk while its enable is high and rests high otherwise. The enables are launched at the rising edge of clk and settle while clk is high, when the gate's output is high whatever they do, so no latch is needed. The kit's latch-based sky130_fd_sc_hd__dlclkp_1 costs about 2.7 uW on the 50 MHz clock, as much as a flip-flop. A clock at rest high also keeps each gated flip-flop's master latch shut. The flow's clock tree step is given no clock (flow/pre_cts.tcl), because it puts a root and two leaf buffers on every clock net, nine clkbuf_1 for three nets of three to six sinks, which drew 13 uW. The clk pin drives its six sinks directly, 19 fF in all, and the power bench counts the charge of that pin in the sequencer's share and in the supply total. The design notes give the steps and the figures of each attempt.
+The phase counter and `trk_req` take every clk edge. The four selects are clocked only at the edges where the next phase is the break, the make or idle, and `valid` and `ch_id` at the start of a hold and the edge after it. Each group has its own clock gate, a sky130_fd_sc_hd__or2b_1 that passes clk while its enable is high and rests high otherwise. The enables are launched at the rising edge of clk and settle while clk is high, when the gate's output is high whatever they do, so no latch is needed. The kit's latch-based sky130_fd_sc_hd__dlclkp_1 costs about 2.7 uW on the 50 MHz clock, as much as a flip-flop. A clock at rest high also keeps each gated flip-flop's master latch shut. The flow's clock tree step is given no clock (flow/pre_cts.tcl), because it puts a root and two leaf buffers on every clock net, nine clkbuf_1 for three nets of three to six sinks, which drew 13 uW. The clk pin drives its six sinks directly, 21 fF in all, and the power bench counts the charge of that pin in the sequencer's share and in the supply total. The design notes give the steps and the figures of each attempt.
 
 ## Layout of the repository
 

@@ -4,7 +4,7 @@
 
 amend-mux is a four-channel bootstrapped input multiplexer and track-and-hold in SKY130 for a 10-bit SAR converter at 10 MS/s. It samples one of four sensor pads onto a 2 pF bottom-plate-sampled hold capacitor and presents the sample, inverted and referred to vdd, to the converter's comparator for the 60 ns hold phase. A round-robin sequencer scans the channels that you list in `mask`.
 
-Every figure on this sheet comes from the clean-clone run of .ci/run with an empty HOME and only the system's directories on PATH (commit b507818, verdict SIGNOFF OPEN for amend_mux and SIGNOFF PASS for amux_sw), unless its row says otherwise. The View column tells you whether a figure comes from the model, the schematic or an extracted layout. "extracted (amux_sw)" means that the run simulated Magic's extraction of amux_sw with the kit's well junctions, and every other analog block from its schematic with estimated wire loads.
+Every figure on this sheet comes from the clean-clone run of .ci/run with an empty HOME and only the system's directories on PATH (commit ffefac2, verdict SIGNOFF OPEN for amend_mux and SIGNOFF PASS for amux_sw), unless its row says otherwise. The View column tells you whether a figure comes from the model, the schematic or an extracted layout. "extracted (amux_sw)" means that the run simulated Magic's extraction of amux_sw with the kit's well junctions, and every other analog block from its schematic with estimated wire loads.
 
 ## Features
 
@@ -39,9 +39,9 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 | pad0..pad3 | analog in | Sensor inputs, 0.4 to 1.4 V, from a 100 ohm source |
 | hold | analog out | Held sample, vdd - g * Vin, loaded by the comparator input |
 | clk | in | 50 MHz sequencer clock |
-| rst_n | in | Asynchronous reset, active low |
-| scan_en | in | The scan runs while high |
-| mask[3:0] | in | Channels in the scan list; one bit set holds one channel |
+| rst_n | in | Asynchronous reset, active low; released on the rising edge of clk |
+| scan_en | in | The scan runs while high; a drop ends it after the track in progress |
+| mask[3:0] | in | Channels in the scan list; one bit set holds one channel; a change acts at the next break |
 | ch_id[1:0] | out | Channel of the sample now held |
 | valid | out | One-cycle strobe at the start of each hold phase |
 | vdd, vss | supply | 1.62 to 1.98 V; the deep n-wells tie to vdd |
@@ -55,7 +55,7 @@ The sequencer raises `trk_req` for 40 ns of every 100 ns (two clk periods), and 
 | Edge | tt (ns) | ss_cold (ns) | ff_hot (ns) |
 |---|---|---|---|
 | trk_req rises | 0.00 | 0.00 | 0.00 |
-| rst falls | 0.30 | 0.50 | 0.23 |
+| rst falls | 0.31 | 0.50 | 0.23 |
 | pre_b falls | 1.34 | 2.32 | 0.98 |
 | trkb_k falls | 2.39 | 4.37 | 1.59 |
 | trk_k rises | 3.39 | 5.95 | 2.37 |
@@ -63,7 +63,14 @@ The sequencer raises `trk_req` for 40 ns of every 100 ns (two clk periods), and 
 | pre_b rises (sampling instant) | 0.27 | 0.44 | 0.19 |
 | trk_k falls | 1.88 | 3.73 | 1.17 |
 | trkb_k rises | 5.54 | 12.47 | 3.16 |
-| rst rises | 7.07 | 16.77 | 4.01 |
+| rst rises | 7.08 | 16.78 | 4.03 |
+
+### Mode changes
+
+- Stop. When `scan_en` is low or `mask` is empty at a rising clk edge, no new track begins. A track already running keeps its full 40 ns and is reported with `valid` and `ch_id` like any other, so a stop never cuts a sample short. The select falls at the first edge of the stop that finds no track running, which after a finished track is the edge that ends its hold, one clk period after `trk_req` falls. When the scan runs again, it starts from the lowest listed channel, with the select at the next edge and the track at the one after.
+- Mask change. The mask is taken at the break edge, the edge that ends a hold. If the held channel is the next listed one, it stays selected. Otherwise its select falls, and the mask at the following edge chooses the next channel. A change during a track or a hold moves neither that track nor the held sample.
+- Reset. `rst_n` clears every flip-flop at once, so `trk_req`, `sel`, `valid` and `ch_id` fall together. If this cuts a track, the clock generator keeps `pre_b` low, so `hold` stays pinned to vdd, until the cut channel's `trk` has fallen, its `trkb` has risen and `rst` has risen to ground `samp`. `hold` never follows `samp` over the supply, and the cut sample is never marked valid. After the release the sequencer is idle for one clk period, so the first select comes at the second edge and the first track at the third.
+- Stopped clock. The sequencer moves only on rising clk edges. If the clock stops in a track, that channel keeps tracking with `hold` pinned to vdd until clk runs again or `rst_n` is asserted. If it stops in a hold, the sample stays held and droops. With `rst_n` low the sequencer needs no clock: every channel is in hold, which is also the state at power-up.
 
 ## Electrical characteristics
 
@@ -77,47 +84,49 @@ Min and Max are taken over the three corners (and over the supplies, temperature
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| Scan residual from a straight line | four channels, round-robin, twice | 0.0206 | 0.0432 | 0.0686 | mV | at most 5 mV | extracted (amux_sw) | met |
-| Scan residual, tt over supply and temperature | 1.62 and 1.98 V, -40 and 85 C | 0.0392 |  | 0.128 | mV | at most 5 mV | extracted (amux_sw) | met |
-| Scan residual with mismatch | five fixed seeds at tt | 0.0411 |  | 0.0706 | mV | at most 5 mV | extracted (amux_sw) | met |
+| Scan residual from a straight line | four channels, round-robin, twice | 0.211 | 0.211 | 0.294 | mV | at most 5 mV | extracted (amux_sw) | met |
+| Scan residual, tt over supply and temperature | 1.62 and 1.98 V, -40 and 85 C | 0.0437 |  | 0.228 | mV | at most 5 mV | extracted (amux_sw) | met |
+| Scan residual with mismatch | five fixed seeds at tt | 0.045 |  | 0.404 | mV | at most 5 mV | extracted (amux_sw) | met |
 | Gain, held sample against input | scan inputs 0.42 to 1.38 V | 0.978 | 0.981 | 0.983 |  | 0.95545 to 1.01455 | extracted (amux_sw) | met |
-| Pedestal, intercept from vdd (untrimmed) | scan inputs 0.42 to 1.38 V | 5.294 | 7.904 | 9.478 | mV | at most 50 mV | extracted (amux_sw) | met |
-| SFDR, 128 points | 1 Vpp, 0.4 to 1.4 V, 1.015625 MHz, 10 MS/s | 76.80 | 80.30 | 81.71 | dB | at least 66 dB | extracted (amux_sw) | met |
-| SFDR at tt, stretch goal | as above | 80.30 | 80.30 | 80.30 | dB | at least 72 dB | extracted (amux_sw) | met (stretch) |
-| SFDR, 4096 points | 1 Vpp, 10 MS/s, model | 76.91 | 79.59 | 86.92 | dB | at least 66 dB | model (amux_sw extracted) | met |
-| Model SFDR against transistors | same 128-point record, tt | 0.713 | 0.713 | 0.713 | dB | at most 3 dB | model (amux_sw extracted) | met |
-| Crosstalk from the off channels | 0.9 V selected, 1 Vpp on the others | -114.6 | -114.6 | -113.8 | dB | at most -70 dB | extracted (amux_sw) | met |
-| Settling error 40 ns after a full-scale step | channel to channel, both directions | 0.00334 | 0.00334 | 0.378 | mV | at most 0.5 mV | extracted (amux_sw) | met |
-| Track time constant | 100 ohm source, ESD, T-switch, 2 pF | 1.521 | 1.764 | 2.148 | ns | at most 5 ns | extracted (amux_sw) | met |
+| Pedestal, intercept from vdd (untrimmed) | scan inputs 0.42 to 1.38 V | 5.269 | 8.124 | 9.370 | mV | at most 50 mV | extracted (amux_sw) | met |
+| SFDR, 128 points | 1 Vpp, 0.4 to 1.4 V, 1.015625 MHz, 10 MS/s | 76.26 | 80.47 | 82.01 | dB | at least 66 dB | extracted (amux_sw) | met |
+| SFDR at tt, stretch goal | as above | 80.47 | 80.47 | 80.47 | dB | at least 72 dB | extracted (amux_sw) | met (stretch) |
+| SFDR, 4096 points | 1 Vpp, 10 MS/s, model | 75.49 | 79.92 | 83.20 | dB | at least 66 dB | model (amux_sw extracted) | met |
+| Model SFDR against transistors | same 128-point record, tt | 0.549 | 0.549 | 0.549 | dB | at most 3 dB | model (amux_sw extracted) | met |
+| Crosstalk from the off channels | 0.9 V selected, 1 Vpp on the others | -114.2 | -114.2 | -103.5 | dB | at most -70 dB | extracted (amux_sw) | met |
+| Settling error 40 ns after a full-scale step | channel to channel, both directions | 0.00233 | 0.00233 | 0.415 | mV | at most 0.5 mV | extracted (amux_sw) | met |
+| Track time constant | 100 ohm source, ESD, T-switch, 2 pF | 1.519 | 1.762 | 2.148 | ns | at most 5 ns | extracted (amux_sw) | met |
 | Pad leakage of an off channel | 85 C, 0.4 to 1.4 V | 0.0754 | 0.106 | 0.151 | nA | at most 30 nA | extracted (amux_sw) | met |
-| Supply power | 10 MS/s, four channels, sequencer included | 75.09 | 75.09 | 75.09 | uW | at most 90 uW | extracted (amux_sw) | met |
-| Oxide voltage over the supply, every device | power-up and scan | 248.8 | 297.0 | 319.1 | mV | at most 50 mV | extracted (amux_sw) | open, listed |
-| Oxide voltage over the supply, amux_sw | power-up and scan | 38.28 | 38.28 | 38.82 | mV | at most 50 mV | extracted (amux_sw) | met |
-| Oxide voltage over the supply, one channel's amux_sw | power-up and four full-scale steps | 39.06 | 44.18 | 48.43 | mV | at most 50 mV | extracted (amux_sw) | met |
-| Oxide voltage over the supply, hand-made devices and comparator load | power-up and scan | 46.41 | 49.07 | 49.07 | mV | at most 50 mV | extracted (amux_sw) | met |
-| Oxide voltage over the supply, reset in a track | rst_n 21 ns into a track | 326.3 | 326.3 | 562.9 | mV | at most 50 mV | extracted (amux_sw) | open, listed |
-| P-well forward bias in operation | from the first track on | 94.93 | 114.8 | 122.1 | mV | at most 300 mV | extracted (amux_sw) | met |
+| Supply power | 10 MS/s, four channels, sequencer included | 78.64 | 78.64 | 78.64 | uW | at most 90 uW | extracted (amux_sw) | met |
+| Oxide voltage over the supply, every device | power-up and scan | 204.6 | 204.6 | 234.6 | mV | at most 50 mV | extracted (amux_sw) | open, listed |
+| Oxide voltage over the supply, amux_sw | power-up and scan | 37.60 | 37.60 | 39.19 | mV | at most 50 mV | extracted (amux_sw) | met |
+| Oxide voltage over the supply, one channel's amux_sw | power-up and four full-scale steps | 39.56 | 44.18 | 48.43 | mV | at most 50 mV | extracted (amux_sw) | met |
+| Oxide voltage over the supply, hand-made devices and comparator load | power-up and scan | 46.19 | 49.06 | 49.06 | mV | at most 50 mV | extracted (amux_sw) | met |
+| Oxide voltage over the supply, reset and stop in a track | rst_n 21 ns, scan_en 11 ns into a track | 254.0 | 291.8 | 291.8 | mV | at most 50 mV | extracted (amux_sw) | open, listed |
+| Oxide voltage over the supply, hand-made devices and comparator load, reset and stop | rst_n 21 ns, scan_en 11 ns into a track | 48.61 | 49.07 | 49.39 | mV | at most 50 mV | extracted (amux_sw) | met |
+| P-well forward bias in operation | from the first track on | 94.27 | 115.3 | 122.3 | mV | at most 300 mV | extracted (amux_sw) | met |
+| P-well forward bias, reset and stop in a track | from the first track on | 99.81 | 107.7 | 287.9 | mV | at most 300 mV | extracted (amux_sw) | met |
 | Boost ratio, lowest | 0.4 V to the supply | 0.874 | 0.927 | 0.948 |  | at least 0.85 | extracted (amux_sw) | met |
 | Boost ratio, highest | 0.4 V to the supply | 0.943 | 0.954 | 0.963 |  | at most 0.99 | extracted (amux_sw) | met |
 | Capacitance change on hold, Ch aside | over the hold range | 1.711 | 1.711 | 1.865 | fF | at most 2 fF | schematic | met |
-| Smallest gap between clock generator edges |  | 0.615 | 0.997 | 1.579 | ns | at least 0.5 ns | schematic | met |
+| Smallest gap between clock generator edges |  | 0.614 | 0.997 | 1.579 | ns | at least 0.5 ns | schematic | met |
 | trkb rise after trk fall |  | 1.994 | 3.660 | 8.734 | ns | at least 1 ns | schematic | met |
-| trkb rise after trk fall, reset in a track |  | 1.986 | 3.661 | 8.720 | ns | at least 1 ns | extracted (amux_sw) | met |
+| trkb rise after trk fall, reset in a track |  | 1.986 | 3.661 | 8.721 | ns | at least 1 ns | extracted (amux_sw) | met |
 | Sequencer bench failures | RTL and model | 0 | 0 | 0 |  | at most 0 | RTL with the model | met |
 | Unknown outputs after reset | Icarus | 0 | 0 | 0 |  | at most 0 | RTL and gates | met |
 | Routing and antenna violations | stock OpenROAD flow | 0 | 0 | 0 |  | at most 0 | routed layout | met |
-| Setup slack, slow corner | 5% derate | 2.504 | 2.504 | 2.504 | ns | at least 0 ns | routed layout | met |
-| Hold slack, slow corner | 5% derate | 0.683 | 0.683 | 0.683 | ns | at least 0 ns | routed layout | met |
-| Setup slack, fast corner | 5% derate | 4.697 | 4.697 | 4.697 | ns | at least 0 ns | routed layout | met |
-| Hold slack, fast corner | 5% derate | 0.189 | 0.189 | 0.189 | ns | at least 0 ns | routed layout | met |
+| Setup slack, slow corner | 5% derate | 3.379 | 3.379 | 3.379 | ns | at least 0 ns | routed layout | met |
+| Hold slack, slow corner | 5% derate | 0.675 | 0.675 | 0.675 | ns | at least 0 ns | routed layout | met |
+| Setup slack, fast corner | 5% derate | 4.958 | 4.958 | 4.958 | ns | at least 0 ns | routed layout | met |
+| Hold slack, fast corner | 5% derate | 0.187 | 0.187 | 0.187 | ns | at least 0 ns | routed layout | met |
 
 The model also carries the records that are too long for transistors. Its noise is kT/C noise from a seeded generator sized from `.noise` of the hold stage, an estimate, because ngspice has no periodic noise analysis.
 
 | Figure (model) | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| SFDR, 4096 points | 79.59 | 86.92 | 76.91 | dB |
-| SNDR, 4096 points, with estimated kT/C noise | 75.72 | 78.81 | 73.62 | dB |
-| ENOB, 4096 points, with estimated kT/C noise | 12.29 | 12.80 | 11.94 | bits |
+| SFDR, 4096 points | 79.92 | 83.20 | 75.49 | dB |
+| SNDR, 4096 points, with estimated kT/C noise | 75.86 | 78.03 | 72.81 | dB |
+| ENOB, 4096 points, with estimated kT/C noise | 12.31 | 12.67 | 11.80 | bits |
 
 Rows marked "open, listed" stand in signoff/pending with their reason. A stretch row gates nothing.
 
@@ -127,9 +136,9 @@ The held sample is vdd - g * Vin plus the untrimmed pedestal, so the range on `h
 
 | Supply (corner) | Gain | Pedestal (mV) | hold for 1.4 V in | hold for 0.4 V in |
 |---|---|---|---|---|
-| 1.80 V (tt) | 0.9810 | +7.9 | 0.435 V | 1.416 V |
-| 1.62 V (ss_cold) | 0.9827 | +5.3 | 0.250 V | 1.232 V |
-| 1.98 V (ff_hot) | 0.9785 | +9.5 | 0.620 V | 1.598 V |
+| 1.80 V (tt) | 0.9809 | +8.1 | 0.435 V | 1.416 V |
+| 1.62 V (ss_cold) | 0.9827 | +5.3 | 0.249 V | 1.232 V |
+| 1.98 V (ff_hot) | 0.9784 | +9.4 | 0.620 V | 1.598 V |
 
 ## Power
 
@@ -137,15 +146,15 @@ Supply power at tt from the power bench (amux_sw extracted), scanning four chann
 
 | Block | Power at tt (uW) |
 |---|---|
-| Sequencer (routed, kit cells extracted), clock pin included | 40.1 |
-| of which the clock pin, charged by the chip's clock driver | 3.1 |
-| Clock generator | 24.8 |
-| Four channels (drivers, T-switches, ESD) | 5.5 |
-| Hold stage | 4.6 |
-| Drawn from vdd | 72.0 |
-| Total, vdd and the clock pin | 75.1 |
+| Sequencer (routed, kit cells extracted), clock pin included | 44.1 |
+| of which the clock pin, charged by the chip's clock driver | 3.4 |
+| Clock generator | 24.9 |
+| Four channels (drivers, T-switches, ESD) | 5.4 |
+| Hold stage | 4.3 |
+| Drawn from vdd | 75.2 |
+| Total, vdd and the clock pin | 78.6 |
 
-The clk pin presents 19 fF, the charge of one rise over the supply.
+The clk pin presents 21 fF, the charge of one rise over the supply.
 
 The input sources are excluded. The comparator load draws no current. The sequencer is the netlist that the stock flow routes, with the kit's cells extracted from their layout and each net's routed capacitance. It has no clock tree, so the chip's clock driver charges its clock pin directly. That power is counted in the sequencer's share and in the total, since a clock tree inside the IP would draw it from vdd.
 
