@@ -70,7 +70,7 @@ Rows marked open are listed with their reason in `signoff/pending`, which CI pri
 
 gate_stress is out of reach for the sequencer's kit cells, whose internal nodes swing past the rails with the kit's models in every cell type. Its three attempts are recorded in the lock, and the row stays listed; in this run it reads 205, 235 and 211 mV. The hand-made devices and the comparator load are held apart by own_device_stress. They reach 49.1, 46.4 and 46.2 mV at tt, ss_cold and ff_hot, which is within the 50 mV row but not the 40 mV design target. The largest is the comparator load's gate, which is `hold`, as it rises over the supply while `samp` moves in a track.
 
-A track cut by `rst_n` no longer lifts `hold` over the supply, and a stop lets the track run out. In stress_reset, a reset 21 ns into a 1.4 V track and a stop 11 ns into the next such track, the hand-made devices and the comparator load reach 49.1, 49.4 and 48.6 mV (reset_own_device_stress). Before, a reset at ss_cold lifted `hold` 563 mV over the supply. The p-well's forward bias reaches 288 mV at ss_cold against its 300 mV row (reset_well_forward). A track that a reset cuts leaves `samp` 0.26 V under the input while the well still sits at the input, until `trkb` grounds it. reset_stress counts the sequencer's kit cells as well, 292, 254 and 266 mV, and stays listed beside gate_stress.
+A track cut by `rst_n` no longer lifts `hold` over the supply, and a stop lets the track run out. In stress_reset, a reset 21 ns into a 1.4 V track and a stop 11 ns into the next such track, the hand-made devices and the comparator load reach 49.1, 49.4 and 48.6 mV (reset_own_device_stress). Before, a reset at ss_cold lifted `hold` 563 mV over the supply. The p-well's forward bias reaches 288 mV at ss_cold against its 300 mV row (reset_well_forward). It is on a T-switch device of the cut channel just after its `trk` falls, when `samp` is still 0.26 V under the input and the well is not yet grounded by `trkb`. reset_stress counts the sequencer's kit cells as well, 292, 254 and 266 mV, and stays listed beside gate_stress.
 
 Supply power is 78.6 uW at tt, of which 75.2 uW is drawn from vdd and 3.4 uW is the charge of the clk pin (21 fF), which the chip's clock driver supplies. The sequencer's share is 44.1 uW with its clock pin, the clock generator's 24.9, the four channels' 5.4 and the hold stage's 4.3. The sequencer drew 40.1 uW before its tracks were made to run out after a stop, when the flow mapped the new next-state logic to other cells. The whole is under the plan's 80 uW but not its 67 uW goal, and the sequencer is over its 30 uW budget, which is listed.
 
