@@ -3,7 +3,7 @@
 
 * Load the trk_req and rst_n pins
 xreq_cap trk_req vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 13 fF, keeps the sequencer flop's own kick on trk_req within 40 mV of the rails
-xrst_n_cap rst_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, keeps the kick of the reset driver's own fall on rst_n within 40 mV of the rails, 64 mV over the supply at ss_cold from a kit inv_1 without it
+xrst_n_cap rst_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, swamps the kick of the reset driver's own fall on rst_n, 64 mV over the supply at ss_cold from a kit inv_1 without it
 
 * Keep every switching gate in the delay stages minimum and put the delay in a tail device with its gate on a rail and a capacitor to a rail, so that no fast edge couples a weakly held ramp past the rails.
 * Delay the rise for pre_b
@@ -74,14 +74,14 @@ xforce_p_pon pre_force pon_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.
 xforce_p_rst force_stack rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stack of two, shuts xpre_p_pon soon after rst_n falls, before the flop's clear lets trk_req fall far
 xforce_p_req pre_force rst_n force_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the stack
 xforce_p_keep pre_force pre_force_b force_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps pre_force high once rst_n rises again
-xforce_n_rst pre_force rst force_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, releases pre_b over about 3 ns while rst grounds samp
+xforce_n_rst pre_force rst force_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, releases pre_b a few ns after rst rises, while rst grounds samp
 xforce_n_keep pre_force pre_force_b force_keep vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pre_force at ground in operation, with the cap against the kick from pre_src
 xforce_n_req force_keep rst_n force_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the stack
 xforce_n_pon force_foot pon_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the stack above it, cuts both pull-downs at power-up
 xforce_b_n pre_force_b pre_force vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, two gate loads and a cap, static in operation
 xforce_b_p pre_force_b pre_force vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
 xforce_cap pre_force vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ swamps the kick from pre_src while pre_force is held by a stack
-xforce_b_cap pre_force_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ swamps the kick from the fast pre_force rise, 133 mV over the supply at ss_cold without it
+xforce_b_cap pre_force_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ swamps the kick from the fast pre_force rise, 133 mV over the supply at ss_cold without it and 41 mV with it
 
 * Drive pre_b
 * Take the sampling rise straight from trk_req through one wide pfet, so that pre_b leads every other edge.
