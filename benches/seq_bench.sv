@@ -131,7 +131,6 @@ module seq_bench;
   int track_channel = -1;
   int last_reported = 0;
   int waiting = 0;
-  int stopped_edges = 0;
   int resets = 0;
 
   // Masks at the break and make edges
@@ -148,7 +147,6 @@ module seq_bench;
     masks_seen = '0;
     last_reported = 0;
     waiting = 0;
-    stopped_edges = 0;
     edges_since_fall = -1;
   endtask
 
@@ -275,14 +273,12 @@ module seq_bench;
     rose = !edge_before && trk_req === 1'b1;
     fell = edge_before && trk_req === 1'b0;
 
-    // Track length and the sample it reports
+    // Sample reported by a track that ends at this edge
+    // watch_outputs has already judged the track's length.
     expect_valid = 0;
     if (fell) begin
       length = edge_time - rise_time;
       full = magnitude(length - TRACK) <= SLACK;
-      check(TRACK_TIME, full,
-            $sformatf("track of %0.3f ns ended at a clock edge (scan %s)", length,
-                      edge_run ? "running" : "stopped"));
       expect_valid = full;
       masks_seen = '0;
       edges_since_fall = 0;
@@ -364,7 +360,6 @@ module seq_bench;
       else
         check(STOPPED, sel === edge_sel,
               $sformatf("sel %b to %b at the end of a track in a stop", edge_sel, sel));
-      stopped_edges++;
       if (!edge_before) begin
         restart = 1;
         masks_seen = '0;
@@ -372,7 +367,6 @@ module seq_bench;
       steady = 0;
       waiting = 0;
     end else begin
-      stopped_edges = 0;
       if (!rose) begin
         waiting++;
         check(TRACK_TIME, waiting <= STALL_EDGES,
