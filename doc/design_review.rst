@@ -343,7 +343,7 @@ signal path.
        at tt, ss_cold and ff_hot, against 326, 563 and 344 mV over every device before. The
        p-well's forward bias reaches 108, 288 and 100 mV (row 300). The track across the
        stop lasts 38.3, 37.4 and 38.7 ns on ``trk``. seq_bench has 0 failures, and
-       stop_cuts_track is caught. Clean-clone run of ffefac2. reset_stress, which counts the sequencer's kit
+       stop_cuts_track is caught. Clean-clone runs of ffefac2 and d5fc7cc. reset_stress, which counts the sequencer's kit
        cells too (292, 254 and 266 mV), stays listed beside gate_stress
    * - R10
      - The boost ends 14 to 22 ns after ``trk`` at ss_cold, later for higher inputs;
@@ -364,9 +364,10 @@ signal path.
      - ``.ci/run`` on a clean clone, PATH of the system's directories
      - Fixed for the faults' benches, PyYAML and the kit's path: the clean-clone run
        of 53c3ecb with the system's PATH and an empty HOME is green, and so are those of
-       f72919b, b507818 and ffefac2. Their times were 1836, 1868 and 1479 s on this
-       machine's 8 virtual cores (1114 and 1349 s in the landing CIs of eab2417 and 634dcec). ffefac2 took 1251 s after
-       stress_reset moved to a step set by the truncation error and the long benches to KLU.
+       f72919b, b507818, ffefac2 and d5fc7cc. Their times were 1836, 1868 and 1479 s on
+       this machine's 8 virtual cores (1114 and 1349 s in the landing CIs of eab2417 and
+       634dcec). After stress_reset moved to a step set by the truncation error and the
+       long benches to KLU, ffefac2 took 1251 s and d5fc7cc, with the same analog benches, 1378 s.
        That is still over 20 minutes here and stays listed (ci_time)
    * - R12
      - At ff_hot the gate drive falls by 90 mV over the input range, against 34 mV at tt.
@@ -381,7 +382,7 @@ signal path.
      - seq_reset; ``stress_reset``
      - Fixed: every flip-flop, the gated ones too, is still cleared by ``rst_n`` (seq_reset
        0 unknown bits on the RTL and the routed netlist). The clock generator orders the
-       edges of the cut track, and ``pre_b`` stays low through it (R9). Clean-clone run of ffefac2
+       edges of the cut track, and ``pre_b`` stays low through it (R9). Clean-clone runs of ffefac2 and d5fc7cc
    * - V2
      - A lower-resistance precharge is not available within hold_nonlinear_cap.
      - Correction of R10
@@ -414,7 +415,7 @@ signal path.
      - Fixed: the RTL already acted at the break. seq_bench's new check mask_at_break
        predicts each next channel from the masks at the break and make edges (4673 checks,
        0 failures). The README and the datasheet say what a stop, a mask change, a reset and
-       a stopped clock do. Clean-clone run of ffefac2
+       a stopped clock do. Clean-clone runs of ffefac2 and d5fc7cc
 
 Review of the sequencer as routed
 ---------------------------------

@@ -24,7 +24,7 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone of commit ffefac2 with an empty HOME and only the system's directories on PATH (2026-12-26), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`. The run took 1251 s (21 minutes) on this machine's 8 virtual cores, of which signoff took 1145 s. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back), and the sequencer is the netlist that the stock flow routes, with every kit cell extracted from the kit's layout and each net's routed capacitance. amux_esd, amux_hold, amux_clkgen and the comparator load are simulated from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits to block simulations at each corner, and the sequencer rows from its RTL in Icarus and from the stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run by `make datasheet`, with its curves and the layout; the table below is written with it.
+The figures below are from `.ci/run` in a clean clone of commit d5fc7cc with an empty HOME and only the system's directories on PATH (2026-12-26), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`. The run took 1378 s (23 minutes) on this machine's 8 virtual cores, of which signoff took 1244 s. The run of ffefac2, whose circuits and benches differ only in seq_bench counting each track's length once, gave the same figures in 1251 s. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back), and the sequencer is the netlist that the stock flow routes, with every kit cell extracted from the kit's layout and each net's routed capacitance. amux_esd, amux_hold, amux_clkgen and the comparator load are simulated from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits to block simulations at each corner, and the sequencer rows from its RTL in Icarus and from the stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run by `make datasheet`, with its curves and the layout; the table below is written with it.
 
 <!-- results table: written by doc/datasheet.py -->
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |

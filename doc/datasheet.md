@@ -4,7 +4,7 @@
 
 amend-mux is a four-channel bootstrapped input multiplexer and track-and-hold in SKY130 for a 10-bit SAR converter at 10 MS/s. It samples one of four sensor pads onto a 2 pF bottom-plate-sampled hold capacitor and presents the sample, inverted and referred to vdd, to the converter's comparator for the 60 ns hold phase. A round-robin sequencer scans the channels that you list in `mask`.
 
-Every figure on this sheet comes from the clean-clone run of .ci/run with an empty HOME and only the system's directories on PATH (commit ffefac2, verdict SIGNOFF OPEN for amend_mux and SIGNOFF PASS for amux_sw), unless its row says otherwise. The View column tells you whether a figure comes from the model, the schematic or an extracted layout. "extracted (amux_sw)" means that the run simulated Magic's extraction of amux_sw with the kit's well junctions, and every other analog block from its schematic with estimated wire loads.
+Every figure on this sheet comes from the clean-clone run of .ci/run with an empty HOME and only the system's directories on PATH (commit d5fc7cc, verdict SIGNOFF OPEN for amend_mux and SIGNOFF PASS for amux_sw), unless its row says otherwise. The View column tells you whether a figure comes from the model, the schematic or an extracted layout. "extracted (amux_sw)" means that the run simulated Magic's extraction of amux_sw with the kit's well junctions, and every other analog block from its schematic with estimated wire loads.
 
 ## Features
 
