@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from amux.boost import track_completions
 from amux.held import falling_edges, held_samples, rising_edges, sample_at
 from amux.linefit import line_residual
 from amux.power import parse_elements, rise_charge, supply_shares
@@ -46,6 +47,9 @@ SETTLE_HIGH = 1.4
 SETTLE_STEPS = 6
 SETTLE_GUARD = 5e-9
 CHANNEL_TRACKS = 5
+# Levels of the boost bench's source, one per track
+BOOST_LEVELS = (0.7, 0.4, 1.4, 1.1, 1.4, 0.4, 0.9, 1.4, 0.9, 0.6, 0.9, 1.2, 0.9)
+BOOST_BAND = 0.02
 CHANNEL_STEP = 0.9
 POWER_FIRST = 1
 POWER_PERIODS = 8
@@ -186,6 +190,25 @@ def post_settle(folder, vdd):
     figure("tau_ns", tau * 1e9)
 
 
+# Boost completion after small and full steps
+def post_boost(folder, vdd):
+    data = vectors(folder, "boost.raw", ("time", "g", "trk", "pre_b", "in", "hold"))
+    tracks = track_completions(data["time"], data["g"], data["trk"], data["pre_b"], data["in"], BOOST_LEVELS, vdd, BOOST_BAND)
+    for track in tracks:
+        kind = "small" if track.small else "full"
+        print(
+            f"{track.previous:.1f} to {track.level:.1f} V ({kind} step): g within {BOOST_BAND * 1e3:.0f} mV "
+            f"of {track.final:.4f} V {track.completion * 1e9:.2f} ns after trk"
+        )
+    small = [track.completion for track in tracks if track.small]
+    full = [track.completion for track in tracks if not track.small]
+    if not small or not full:
+        raise MeasureError("the sequence needs small and full steps")
+    figure("small_ns", max(small) * 1e9)
+    figure("full_ns", max(full) * 1e9)
+    figure("hold_over_mv", (float(np.max(data["hold"])) - vdd) * 1e3)
+
+
 # Gate oxide stress and p-well bias
 def stress_groups(devices, data, vdd, group, needed):
     groups = scan_groups(devices, data, vdd, group)
@@ -323,6 +346,7 @@ POSTS = {
     "sfdr": post_sfdr,
     "xtalk": post_xtalk,
     "settle": post_settle,
+    "boost": post_boost,
     "stress": post_stress,
     "channel_stress": post_channel_stress,
     "power": post_power,

@@ -1035,3 +1035,64 @@ The model reads the pads at its own steps, and the record testbench updates the 
 instants. Icarus may order the two either way, which would move the sampled input by a step
 from one track to the next. The testbench therefore updates the pad with a nonblocking
 assignment, so the model always reads the value of the step before.
+
+A boost that ends late at every input level
+-------------------------------------------
+
+The boost bench (one channel, the hold stage, the ESD stage and a 100 ohm, 1 pF source,
+amux_sw extracted) prints, for each of twelve tracks, the time from ``trk`` rising until g stays
+within 20 mV of its value at the end of the track. With the preset, the slow ramp through MT
+and the fast finish through MTF, the small steps (0.3 V) take as long as the full steps: 14.8,
+26.7 and 11.2 ns at tt, ss_cold and ff_hot against 15.0, 27.0 and 11.2 ns (boost bench on the
+extraction of this commit's layout, run of 2026-12-26). MK presets g to about vdd - Vt, and MT
+then lifts g at its own slope to in + Vt, where MDET starts the finish, so the slow part grows
+with the input level and not with the step from the sample before. The project row boost_time
+(at most 12 ns after a small step, every corner) is missed and listed. Four attempts are
+recorded; the figures of the third and fourth come from trial netlists and layouts that are
+not in this commit.
+
+1. Sizes in this structure (boost bench on the extraction, variants of the extracted netlist
+   and the schematic together, 2026-12-26). MDET 0.7 um long in place of 1.5 um: 25.8 ns at
+   ss_cold. MDET of low threshold: 26.0 ns. MT 3.5 um long in place of 4.8 um: 22.0 ns, with
+   ``hold`` 56.6 mV over the supply at ss_cold against 45.5 mV. The slope that keeps ``hold``
+   under the supply sets the time, so sizes alone cannot reach 12 ns.
+2. A detector PMOS on ``samp`` with a one-shot on MTF's gate. The one-shot lost to MPU, and the
+   detector's static drain drooped g, so the boost never came within 20 mV.
+3. A separate fast-start PMOS MF, tying g to T until the switch conducts, turned off by an
+   inverter latch. Small steps took 10 to 11 ns, but the latch's gates saw T - ``samp``, a
+   well was forward biased by 316 mV, and ``trk`` saw 2.9 V gate to drain.
+4. The same MF turned off by a latch whose every node swings between B and T: MDP, a
+   low-threshold PMOS in its own n-well on g, detects g passing ``samp``; MYN pulls ``armed``
+   to B, MWU then pulls MF's gate to T. The tie node between MWL and a pass pair (MWN on
+   ``trk``, MWP on ``trkn``) joins MF's gate to B while ``armed`` is high. It was drawn
+   (44.14 x 34.25 um, DRC and LVS clean) and extracted. On its extraction the boost took 9.3,
+   13.0 and 10.9 ns, settling was 0.0023, 0.140 and 0.0089 mV, and boost_ratio_low fell to
+   0.832 at ff_hot, because MC drained Cb into vdd while T ran ahead of g. MC 0.6/0.3 um and
+   MPU 0.42/0.5 um brought the ratio to 0.871; with MBB and MDET of low threshold and MF
+   0.55 um wide the small step took 11.6 ns at ss_cold, with ``hold`` 49 mV over the supply at
+   tt. It was not kept, for gate stress. In channel_stress on the extraction, tie floats from
+   ``trk`` falling to ``trkb`` rising while ``detect`` falls by 2 V beside it (2.0 fF of
+   wiring), so tie reached -0.43 V: MWP saw 2.24 V gate to source (436 mV over the supply at
+   tt) and MWL's junction 394 mV forward. With MWN gated by ``trkbn`` tie is held and tt
+   reached 46.5 mV, but at ss_cold ``detect`` floats as the track starts and lags B by 0.1 V,
+   so MYX's gate saw 1.72 V to its well on T (104 mV over). A 5 fF capacitor from ``detect``
+   to B brought that to 52 mV; a weak latch device from ``detect`` to B gated by ``armed``
+   (0.42/4 um) to 60 mV, with MWP at power-up the worst.
+
+What the fourth attempt still needs: tie held through the end of track in the layout (MWN on
+``trkbn``, or a pass device that stays on until ``armed`` rises), ``detect`` held at B while
+the track starts, and then the stress, sfdr and scan benches at every corner on its extraction.
+
+Gate drive against the input at ff_hot
+--------------------------------------
+
+At ff_hot the driver bench gives a boost ratio of 0.943 at a 0.4 V input and 0.896 at 1.4 V
+(g - in 1.867 and 1.774 V), against 0.954 to 0.935 at tt (driver bench on the extraction,
+2026-12-26). MK with a regular threshold gave 0.939 to 0.896, so MK is not the cause. MC,
+with its gate on g, conducts from T into vdd while g lags T through the slow ramp, and T - vdd
+grows with the input: with MC 0.6 um long the ratio is 0.950 to 0.931 at ff_hot (37 mV of
+g - in over the range), and with MC 0.4 um long 0.949 to 0.930. The flatter drive did not
+raise SFDR at ff_hot: the sfdr bench gave 76.26 dB with the drawn MC and 76.14 dB with MC
+0.4 um long (76.03 dB with MT 5 um as well), and the faster ramp lifted ``hold`` so that
+channel_stress reached 51.9 mV at ff_hot (50.8 mV with MT 5 um), over the row's 50 mV. MC was
+left as drawn. What limits SFDR at ff_hot is still open.

@@ -10,8 +10,10 @@ import pytest
 
 from amux import MeasureError
 from amux.post import (
+    BOOST_LEVELS,
     DROOP_DELAY,
     SCAN_INPUTS,
+    post_boost,
     post_channel_stress,
     post_scan,
     post_settle,
@@ -630,3 +632,61 @@ def test_channel_stress_needs_full_scale_tracks(tmp_path, held, message):
     channel_record(tmp_path, held=held)
     with pytest.raises(MeasureError, match=message):
         post_channel_stress(tmp_path, VDD)
+
+
+def boost_record(slow_index=None, slow_tau=3e-9, over=0.035):
+    # One track per level, g rising from ground to 1.7 V over its input
+    time = np.arange(0, len(BOOST_LEVELS) * PERIOD + 20e-9, 20e-12)
+    trk = np.zeros(time.size)
+    pre_b = np.full(time.size, VDD)
+    gate = np.zeros(time.size)
+    source = np.full(time.size, BOOST_LEVELS[0])
+    hold = np.full(time.size, VDD)
+    for index, level in enumerate(BOOST_LEVELS):
+        rise = 61.5e-9 + index * PERIOD
+        small = index > 0 and abs(level - BOOST_LEVELS[index - 1]) <= 0.301
+        tau = slow_tau if index == slow_index else (1e-9 if small else 2e-9)
+        high = (time >= rise) & (time < rise + 39.5e-9)
+        trk[high] = VDD
+        pre_b[(time >= rise - 1e-9) & (time < rise + 38.5e-9)] = 0.0
+        gate = np.where(high, (level + 1.7) * (1 - np.exp(-np.maximum(time - rise, 0.0) / tau)), gate)
+        source = np.where(time >= rise - 30e-9, level, source)
+        hold = np.where(high & (time < rise + 2e-9), VDD + over, hold)
+    return {"time": time, "g": gate, "trk": trk, "pre_b": pre_b, "in": source, "hold": hold}
+
+
+def boost_expected(tau, level):
+    return tau * math.log((level + 1.7) / 0.02) * 1e9
+
+
+def test_boost_known_answer(tmp_path, capsys):
+    write_raw(tmp_path / "boost.raw", boost_record())
+    found = run(post_boost, tmp_path, capsys, "small_ns", "full_ns", "hold_over_mv")
+    # The largest final value takes longest at one time constant
+    assert found["small_ns"] == pytest.approx(boost_expected(1e-9, 1.4), rel=5e-3)
+    assert found["full_ns"] == pytest.approx(boost_expected(2e-9, 1.4), rel=5e-3)
+    assert found["hold_over_mv"] == pytest.approx(35.0, abs=1e-6)
+
+
+# Tracks 1 (0.7 to 0.4 V) and 11 (0.9 to 1.2 V) are both small steps
+@pytest.mark.parametrize("slow_index, level", [(1, 0.4), (11, 1.2)])
+def test_boost_slow_small_step_is_worst(tmp_path, capsys, slow_index, level):
+    write_raw(tmp_path / "boost.raw", boost_record(slow_index=slow_index, slow_tau=2.5e-9))
+    found = run(post_boost, tmp_path, capsys, "small_ns")
+    assert found["small_ns"] == pytest.approx(boost_expected(2.5e-9, level), rel=5e-3)
+
+
+def test_boost_missing_vector_raises(tmp_path):
+    record = boost_record()
+    del record["pre_b"]
+    write_raw(tmp_path / "boost.raw", record)
+    with pytest.raises(MeasureError, match="pre_b"):
+        post_boost(tmp_path, VDD)
+
+
+def test_boost_wrong_sequence_raises(tmp_path):
+    record = boost_record()
+    record["in"] = record["in"] + 0.1
+    write_raw(tmp_path / "boost.raw", record)
+    with pytest.raises(MeasureError, match="the sequence gives"):
+        post_boost(tmp_path, VDD)
