@@ -62,6 +62,7 @@ ROWS = (
     ("reset_well_forward", "P-well forward bias, reset and stop in a track", "from the first track on"),
     ("boost_ratio_low", "Boost ratio, lowest", "0.4 V to the supply"),
     ("boost_ratio_high", "Boost ratio, highest", "0.4 V to the supply"),
+    ("boost_time", "Boost completion after a 0.3 V step, g within 20 mV", "one channel, 100 ohm source, 0.4 to 1.4 V"),
     ("hold_nonlinear_cap", "Capacitance change on hold, Ch aside", "over the hold range"),
     ("clock_gap", "Smallest gap between clock generator edges", ""),
     ("well_release", "trkb rise after trk fall", ""),

@@ -288,8 +288,9 @@ Review of the brief as built
 The commit that completed the specification was run from a clean clone and read again as a
 designer would, with held-out cases on the extracted amux_sw. The repairs were then checked
 apart from their drafting (V1 to V5). The sequencer rows R7, R8 and R11, the mode changes R9
-and the corrections V1, V3, V4 and V5 are built; the others follow with the boost and the drawn
-signal path.
+and the corrections V1, V3, V4 and V5 are built. R10 has its bench and row, and is listed
+with its attempts; R12's cause was found and its repair tried and not kept; V2 needed no change.
+The drawn signal path follows.
 
 .. list-table::
    :header-rows: 1
@@ -326,7 +327,8 @@ signal path.
      - ``stress`` bench (``own_excess_mv``)
      - Fixed: 49.1, 46.4 and 46.2 mV at tt, ss_cold and ff_hot, clean-clone run of
        ffefac2 (47.9 mV at ff_hot in that of 53c3ecb). The 40 mV target and the crossings
-       are not reached yet (listed as crossings_hold_overshoot)
+       are not reached yet (listed as crossings_hold_overshoot, with the figures of the
+       last make crossings); still open
    * - R9
      - A track cut short by a reset, a stop or an emptied mask lets ``hold`` follow
        ``samp`` over the supply (618 mV at ss_cold after a reset, 637 mV after a stop).
@@ -350,8 +352,15 @@ signal path.
        settling at ss_cold is 0.38 mV of 0.5.
      - Margin on settling and sfdr
      - The ramp is slow only while ``samp`` moves.
-     - A boost bench and its row
-     - Not built yet
+     - Boost bench (one channel, hold stage, ESD stage, 100 ohm source; 0.3 V and full-scale
+       steps to 0.4, 0.9 and 1.4 V) and the project row boost_time, at most 12 ns after a
+       small step at every corner
+     - Still open and listed (amend_mux:spec:boost_time, settling_budget). The bench and row
+       are built: 14.8, 26.7 and 11.2 ns after a small step at tt, ss_cold and ff_hot, as
+       long as after a full-scale step (clean-clone run named in the README). Four attempts
+       are recorded in the design notes; the fast start that met the row on its extraction at
+       tt and ff_hot (9.3, 13.0 and 10.9 ns, settling 0.140 mV at ss_cold) left a floating
+       node and a lagging detector over the gate-stress row in channel_stress, and was not kept
    * - R11
      - CI took 23 to 29 minutes, mostly because the transfer-gate fault reran the whole
        amux_top stress scan at every corner. With only the system's Python on PATH the
@@ -374,7 +383,13 @@ signal path.
      - Margin on sfdr at ff_hot
      - Find and flatten what loads g in proportion to the input.
      - ``driver`` bench; ``sfdr`` at ff_hot
-     - Not built yet
+     - Wrong as to the cause, and still open as to SFDR. MK is not the load: with a regular
+       threshold the ratio still falls from 0.939 to 0.896 at ff_hot. MC, gated by g, drains
+       Cb into vdd while g lags T through the slow ramp, more at higher inputs; MC 0.4 um long
+       flattens the spread from 93 to 37 mV, but sfdr at ff_hot moved from 76.26 to 76.14 dB
+       and channel_stress rose to 51.9 mV at ff_hot, so MC was kept (driver, sfdr and
+       channel_stress benches on variants of the extraction, design notes: Gate drive against
+       the input at ff_hot)
    * - V1
      - Deferring ``rst_n`` to the end of a track leaves an unclocked sequencer unknown.
      - Correction of R9
@@ -388,13 +403,14 @@ signal path.
      - Correction of R10
      - The precharge pair stays.
      - ``holdcv``
-     - Not built yet (no change made)
+     - Already handled: MPA and MPB are unchanged, and hold_nonlinear_cap is judged in every
+       clean-clone run
    * - V3
      - MK gated by ``trk`` would see about 3.1 V at the end of a 1.4 V track.
      - Correction of the preset repair
      - A series NMOS from vdd gated by ``trk``.
      - ``power``; ``stress``
-     - Fixed: MCUT, an NMOS from vdd gated by ``trk``, feeds MK, which keeps its
+     - Already handled (fixed before the boost work): MCUT, an NMOS from vdd gated by ``trk``, feeds MK, which keeps its
        ``trkbn`` gate. The channels draw 5.5 uW at tt against 25.9 uW before (power bench,
        clean-clone run of 53c3ecb)
    * - V4
