@@ -1079,9 +1079,24 @@ not in this commit.
    to B brought that to 52 mV; a weak latch device from ``detect`` to B gated by ``armed``
    (0.42/4 um) to 60 mV, with MWP at power-up the worst.
 
-What the fourth attempt still needs: tie held through the end of track in the layout (MWN on
-``trkbn``, or a pass device that stays on until ``armed`` rises), ``detect`` held at B while
-the track starts, and then the stress, sfdr and scan benches at every corner on its extraction.
+The fourth attempt was then redrawn with MWN on ``trkbn`` and MWP on ``trkb``, so that the pair
+holds tie from ``trkb`` falling to ``trkb`` rising, with MC 0.6/0.3 um and MPU 0.84/0.5 um
+(DRC and LVS clean). The tie fault is gone, but two remain, both from the same cause: the
+boost capacitor holds T - B within 10 mV of vdd at ss_cold, so any node that should sit at B
+and lags it by more than 50 mV puts a device whose other terminal is on T over the limit.
+``detect`` floats while the track starts, and B rises by 0.07 to 0.13 V as soon as ``trk``
+rises (the charge of P through MP1, then MBB), so MYX's gate saw 1.67 to 1.69 V to its well
+(53.9 mV over with a 5 fF capacitor from ``detect`` to B, 72.9 mV with a weak holder from
+``detect`` to B gated by ``armed``, channel_stress at ss_cold). A holder strong enough to track
+B is too strong for MDP to overturn at the threshold it detects (0.42/1 um held the latch off
+at ss_cold, and the boost never finished). And at power-up, when ``trkb`` first rises, the
+p-well falls from 0.7 V to ground and kicks tie to -0.065 V with nothing holding it, so MWP's
+gate saw 1.68 to 1.72 V (60 to 100 mV over at ss_cold). The boost there took 13.3 to 14.7 ns
+at ss_cold after a small step. Every node of such a latch needs a device that holds it at B
+through every phase, or a boost capacitor charged to less than vdd; neither fits this
+floorplan, so the attempt was set aside. One observation for the next: with the gate at its
+full drive at once, a 0.3 V step moves ``samp`` at about 0.15 V/ns with the 2 ns track time
+constant, the slope the slow ramp gives for every step, so only the larger steps need the ramp.
 
 Gate drive against the input at ff_hot
 --------------------------------------
