@@ -1044,7 +1044,7 @@ amux_sw extracted) prints, for each of twelve tracks, the time from ``trk`` risi
 within 20 mV of its value at the end of the track. With the preset, the slow ramp through MT
 and the fast finish through MTF, the small steps (0.3 V) take as long as the full steps: 14.8,
 26.7 and 11.2 ns at tt, ss_cold and ff_hot against 15.0, 27.0 and 11.2 ns (boost bench on the
-extraction of this commit's layout, run of 2026-12-26). MK presets g to about vdd - Vt, and MT
+extraction, run of 2026-12-26; the clean-clone run of cb71ae2 gives the same small-step times). MK presets g to about vdd - Vt, and MT
 then lifts g at its own slope to in + Vt, where MDET starts the finish, so the slow part grows
 with the input level and not with the step from the sample before. The project row boost_time
 (at most 12 ns after a small step, every corner) is missed and listed. Four attempts are

@@ -357,7 +357,7 @@ The drawn signal path follows.
        small step at every corner
      - Still open and listed (amend_mux:spec:boost_time, settling_budget). The bench and row
        are built: 14.8, 26.7 and 11.2 ns after a small step at tt, ss_cold and ff_hot, as
-       long as after a full-scale step (clean-clone run named in the README). Four attempts
+       long as after a full-scale step (clean-clone run of cb71ae2). Four attempts
        are recorded in the design notes; the fast start that met the row on its extraction at
        tt and ff_hot (9.3, 13.0 and 10.9 ns, settling 0.140 mV at ss_cold) left a floating
        node and a lagging detector over the gate-stress row in channel_stress, and was not kept
@@ -377,7 +377,8 @@ The drawn signal path follows.
        this machine's 8 virtual cores (1114 and 1349 s in the landing CIs of eab2417 and
        634dcec). After stress_reset moved to a step set by the truncation error and the
        long benches to KLU, ffefac2 took 1251 s and d5fc7cc, with the same analog benches, 1378 s.
-       That is still over 20 minutes here and stays listed (ci_time)
+       cb71ae2, with the boost bench added, took 1183 s, 17 s inside 20 minutes; with the spread
+       seen here the row stays listed (ci_time)
    * - R12
      - At ff_hot the gate drive falls by 90 mV over the input range, against 34 mV at tt.
      - Margin on sfdr at ff_hot

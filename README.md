@@ -24,7 +24,7 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone of commit d5fc7cc with an empty HOME and only the system's directories on PATH (2026-12-26), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`. The run took 1378 s (23 minutes) on this machine's 8 virtual cores, of which signoff took 1244 s. The run of ffefac2, whose circuits and benches differ only in seq_bench counting each track's length once, gave the same figures in 1251 s. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back), and the sequencer is the netlist that the stock flow routes, with every kit cell extracted from the kit's layout and each net's routed capacitance. amux_esd, amux_hold, amux_clkgen and the comparator load are simulated from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits to block simulations at each corner, and the sequencer rows from its RTL in Icarus and from the stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run by `make datasheet`, with its curves and the layout; the table below is written with it.
+The figures below are from `.ci/run` in a clean clone of commit cb71ae2 with an empty HOME and only the system's directories on PATH (2026-12-26), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`. The run took 1183 s (19.7 minutes) on this machine's 8 virtual cores, of which signoff took 1104 s. Its circuits are those of d5fc7cc, whose clean-clone run gave the same figures in 1378 s; cb71ae2 adds the boost bench and its row. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back), and the sequencer is the netlist that the stock flow routes, with every kit cell extracted from the kit's layout and each net's routed capacitance. amux_esd, amux_hold, amux_clkgen and the comparator load are simulated from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits to block simulations at each corner, and the sequencer rows from its RTL in Icarus and from the stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run by `make datasheet`, with its curves and the layout; the table below is written with it.
 
 <!-- results table: written by doc/datasheet.py -->
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
@@ -53,6 +53,7 @@ The figures below are from `.ci/run` in a clean clone of commit d5fc7cc with an 
 | reset_well_forward (project row) | at most 300 mV | 107.7 | 287.9 | 99.81 | extracted (amux_sw) | met |
 | boost_ratio_low (project row) | at least 0.85 | 0.927 | 0.948 | 0.874 | extracted (amux_sw) | met |
 | boost_ratio_high (project row) | at most 0.99 | 0.954 | 0.963 | 0.943 | extracted (amux_sw) | met |
+| boost_time (project row) | at most 12 ns | 14.84 | 26.74 | 11.17 | extracted (amux_sw) | open, listed |
 | hold_nonlinear_cap (project row) | at most 2 fF | 1.711 | 1.738 | 1.865 | schematic | met |
 | clock_gap (project row) | at least 0.5 ns | 0.997 | 1.579 | 0.614 | schematic | met |
 | well_release (project row) | at least 1 ns | 3.660 | 8.734 | 1.994 | schematic | met |
@@ -70,11 +71,13 @@ Rows marked open are listed with their reason in `signoff/pending`, which CI pri
 
 gate_stress is out of reach for the sequencer's kit cells, whose internal nodes swing past the rails with the kit's models in every cell type. Its three attempts are recorded in the lock, and the row stays listed; in this run it reads 205, 235 and 211 mV. The hand-made devices and the comparator load are held apart by own_device_stress. They reach 49.1, 46.4 and 46.2 mV at tt, ss_cold and ff_hot, which is within the 50 mV row but not the 40 mV design target. The largest is the comparator load's gate, which is `hold`, as it rises over the supply while `samp` moves in a track.
 
+The boost bench (one channel, the hold stage, the ESD stage and a 100 ohm source) times the boosted gate from `trk` rising until it stays within 20 mV of its final value. After a 0.3 V step it takes 14.8, 26.7 and 11.2 ns at tt, ss_cold and ff_hot, as long as after a full-scale step, because the slow ramp through MT starts from the preset and climbs to the input plus a threshold whatever the step. The project row boost_time (12 ns) is open and listed; the design notes record four attempts, one of which met the row at tt and ff_hot and gave 13.0 ns at ss_cold on its own extraction but was set aside for gate stress (A boost that ends late at every input level). At ff_hot the gate drive falls by 93 mV over the input range: MC, gated by g, drains the boost capacitor into vdd while g lags T, and a longer MC flattens it to 37 mV without raising SFDR at ff_hot (76.14 against 76.26 dB) and lifts channel_stress over its row, so MC is unchanged (design notes, Gate drive against the input at ff_hot).
+
 A track cut by `rst_n` no longer lifts `hold` over the supply, and a stop lets the track run out. In stress_reset, a reset 21 ns into a 1.4 V track and a stop 11 ns into the next such track, the hand-made devices and the comparator load reach 49.1, 49.4 and 48.6 mV (reset_own_device_stress). Before, a reset at ss_cold lifted `hold` 563 mV over the supply. The p-well's forward bias reaches 288 mV at ss_cold against its 300 mV row (reset_well_forward). It is on a T-switch device of the cut channel just after its `trk` falls, when `samp` is still 0.26 V under the input and the well is not yet grounded by `trkb`. reset_stress counts the sequencer's kit cells as well, 292, 254 and 266 mV, and stays listed beside gate_stress.
 
-Supply power is 78.6 uW at tt, of which 75.2 uW is drawn from vdd and 3.4 uW is the charge of the clk pin (21 fF), which the chip's clock driver supplies. The sequencer's share is 44.1 uW with its clock pin, the clock generator's 24.9, the four channels' 5.4 and the hold stage's 4.3. The sequencer drew 40.1 uW before its tracks were made to run out after a stop, when the flow mapped the new next-state logic to other cells. The whole is under the plan's 80 uW but not its 67 uW goal, and the sequencer is over its 30 uW budget, which is listed.
+Supply power is 78.6 uW at tt, of which 75.2 uW is drawn from vdd and 3.4 uW is the charge of the clk pin (21 fF), which the chip's clock driver supplies. The sequencer's share is 44.1 uW with its clock pin, the clock generator's 24.9, the four channels' 5.4 and the hold stage's 4.3. The sequencer drew 40.1 uW before its tracks were made to run out after a stop, when the flow mapped the new next-state logic to other cells. The whole is under the plan's 80 uW but not its 67 uW goal, and the sequencer is over its 30 uW budget, which is listed. The goal needs 11.6 uW less. The sequencer at its budget would give 14.1 uW. In the clock generator, most of the share is the charge of the precharge gates on `pre_b`: by hand, MPA's 200 um of gate at L = 0.15 um is about 0.37 pF, which at 1.8 V and 10 MS/s is about 12 uW (an estimate from the oxide and overlap capacitance, not a run). MPA's width is set by the channel charge of MPB, whose own width is held by hold_nonlinear_cap and by its kick on `hold` at the sampling instant, so that share stays.
 
-The same run measures the plan's other budgets, not all of which are met. The track time constant is at most 2.15 ns against a 3 ns budget at ss_cold. Settling at ss_cold is 0.415 mV against a 0.25 mV budget (0.378 mV before the clock generator took `rst_n`; the load on `rst` moves it by 10 to 15 uV either way, and the boost, not yet reworked, sets most of it). SFDR is 80.5 dB at tt against the 72 dB target and 76.3 dB at ff_hot. The hold-phase droop printed by the sfdr bench is at most 0.014 mV.
+The same run measures the plan's other budgets, not all of which are met. The track time constant is at most 2.15 ns against a 3 ns budget at ss_cold. Settling at ss_cold is 0.415 mV against a 0.25 mV budget (0.378 mV before the clock generator took `rst_n`; the load on `rst` moves it by 10 to 15 uV either way, and the late boost sets most of it; listed as settling_budget). SFDR is 80.5 dB at tt against the 72 dB target and 76.3 dB at ff_hot. The hold-phase droop printed by the sfdr bench is at most 0.014 mV.
 
 The model agrees with the transistors within 0.55 dB on the 128-point record at tt (79.92 against 80.47 dB). Its 4096-point SFDR is 79.9, 83.2 and 75.5 dB at tt, ss_cold and ff_hot, and with the estimated kT/C noise the SNDR is 75.9, 78.0 and 72.8 dB (ENOB 12.31, 12.67 and 11.80). At tt its SFDR falls from 80.0 dB at 0.1 MHz to 78.6 dB at 4.98 MHz.
 

@@ -4,7 +4,7 @@
 
 amend-mux is a four-channel bootstrapped input multiplexer and track-and-hold in SKY130 for a 10-bit SAR converter at 10 MS/s. It samples one of four sensor pads onto a 2 pF bottom-plate-sampled hold capacitor and presents the sample, inverted and referred to vdd, to the converter's comparator for the 60 ns hold phase. A round-robin sequencer scans the channels that you list in `mask`.
 
-Every figure on this sheet comes from the clean-clone run of .ci/run with an empty HOME and only the system's directories on PATH (commit d5fc7cc, verdict SIGNOFF OPEN for amend_mux and SIGNOFF PASS for amux_sw), unless its row says otherwise. The View column tells you whether a figure comes from the model, the schematic or an extracted layout. "extracted (amux_sw)" means that the run simulated Magic's extraction of amux_sw with the kit's well junctions, and every other analog block from its schematic with estimated wire loads.
+Every figure on this sheet comes from the clean-clone run of .ci/run with an empty HOME and only the system's directories on PATH (commit cb71ae2, verdict SIGNOFF OPEN for amend_mux and SIGNOFF PASS for amux_sw), unless its row says otherwise. The View column tells you whether a figure comes from the model, the schematic or an extracted layout. "extracted (amux_sw)" means that the run simulated Magic's extraction of amux_sw with the kit's well junctions, and every other analog block from its schematic with estimated wire loads.
 
 ## Features
 
@@ -108,6 +108,7 @@ Min and Max are taken over the three corners (and over the supplies, temperature
 | P-well forward bias, reset and stop in a track | from the first track on | 99.81 | 107.7 | 287.9 | mV | at most 300 mV | extracted (amux_sw) | met |
 | Boost ratio, lowest | 0.4 V to the supply | 0.874 | 0.927 | 0.948 |  | at least 0.85 | extracted (amux_sw) | met |
 | Boost ratio, highest | 0.4 V to the supply | 0.943 | 0.954 | 0.963 |  | at most 0.99 | extracted (amux_sw) | met |
+| Boost completion after a 0.3 V step, g within 20 mV | one channel, 100 ohm source, 0.4 to 1.4 V | 11.17 | 14.84 | 26.74 | ns | at most 12 ns | extracted (amux_sw) | open, listed |
 | Capacitance change on hold, Ch aside | over the hold range | 1.711 | 1.711 | 1.865 | fF | at most 2 fF | schematic | met |
 | Smallest gap between clock generator edges |  | 0.614 | 0.997 | 1.579 | ns | at least 0.5 ns | schematic | met |
 | trkb rise after trk fall |  | 1.994 | 3.660 | 8.734 | ns | at least 1 ns | schematic | met |
