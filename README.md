@@ -24,7 +24,7 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone of commit cb71ae2 with an empty HOME and only the system's directories on PATH (2026-12-26), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`. The run took 1183 s (19.7 minutes) on this machine's 8 virtual cores, of which signoff took 1104 s. Its circuits are those of d5fc7cc, whose clean-clone run gave the same figures in 1378 s; cb71ae2 adds the boost bench and its row. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back), and the sequencer is the netlist that the stock flow routes, with every kit cell extracted from the kit's layout and each net's routed capacitance. amux_esd, amux_hold, amux_clkgen and the comparator load are simulated from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits to block simulations at each corner, and the sequencer rows from its RTL in Icarus and from the stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run by `make datasheet`, with its curves and the layout; the table below is written with it.
+The figures below are from `.ci/run` in a clean clone of commit cb71ae2 with an empty HOME and only the system's directories on PATH (2026-12-26), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`. The run took 1183 s (19.7 minutes) on this machine's 8 virtual cores, of which signoff took 1104 s. Other simulations shared the cores during that run; the clean-clone run of 4a9ebbb, which changes only documents, took 888 s with nothing else running. Its circuits are those of d5fc7cc, whose clean-clone run gave the same figures in 1378 s; cb71ae2 adds the boost bench and its row. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back), and the sequencer is the netlist that the stock flow routes, with every kit cell extracted from the kit's layout and each net's routed capacitance. amux_esd, amux_hold, amux_clkgen and the comparator load are simulated from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits to block simulations at each corner, and the sequencer rows from its RTL in Icarus and from the stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run by `make datasheet`, with its curves and the layout; the table below is written with it.
 
 <!-- results table: written by doc/datasheet.py -->
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
