@@ -1054,7 +1054,9 @@ not in this commit.
 1. Sizes in this structure (boost bench on the extraction, variants of the extracted netlist
    and the schematic together, 2026-12-26). MDET 0.7 um long in place of 1.5 um: 25.8 ns at
    ss_cold. MDET of low threshold: 26.0 ns. MT 3.5 um long in place of 4.8 um: 22.0 ns, with
-   ``hold`` 56.6 mV over the supply at ss_cold against 45.5 mV. The slope that keeps ``hold``
+   ``hold`` 56.6 mV over the supply at ss_cold against 45.5 mV. MCUT of low threshold, for a
+   higher preset: 25.5 ns, and 24.6 ns with MDET 0.7 um long as well, with ``hold`` 53.1 mV over
+   the supply at ff_hot against 45.9 mV. The slope that keeps ``hold``
    under the supply sets the time, so sizes alone cannot reach 12 ns.
 2. A detector PMOS on ``samp`` with a one-shot on MTF's gate. The one-shot lost to MPU, and the
    detector's static drain drooped g, so the boost never came within 20 mV.
