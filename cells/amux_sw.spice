@@ -1,7 +1,7 @@
 * amux_sw bootstrapped channel switch
 
 * Bootstrap driver
-* In track: B follows in through MBB, T = B + Cb charge, g = T through MT and MTF.
+* In track: B follows in through MBB, T = B + Cb charge, g = T through MT, RMT and MTF.
 * In hold: g, B and pw grounded, Cb recharged to vdd by MC, P and pf tied to T.
 .subckt amux_boot in g pw trk trkb vdd vss
 
@@ -10,12 +10,18 @@ xcb t b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF, boost ratio 0.93 to 0
 
 * top-plate devices in the n-well on t
 xmc t g vdd t sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills Cb during hold
-xmt g p t t sky130_fd_pr__pfet_01v8 w=0.42 l=4.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow transfer PMOS, sets the g slope while samp moves, about 0.15 V/ns at tt on the extraction
+xmt mtd p t t sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ transfer PMOS, only a switch in series with RMT
 xmp3 p g t t sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds MT off, long so little of Cb leaks through MP1 into b at track start
+
+* ramp resistor
+* T - g stays near vdd - Vt through the ramp, so the ramp rate, and with it the track
+* current, grows with vdd about as the precharge conductance does. The resistor's well
+* sits on b, so its own capacitance rides with the ramp.
+xrmt mtd g b sky130_fd_pr__res_high_po w=0.35 l=440 $ 440 kohm, g rises about 0.09 V/ns at ss and 1.62 V
 
 * fast finish of the boost
 * The charging current of Ch leaves through the precharge switch and lifts hold over
-* vdd, so g ramps slowly through MT while samp moves. Once g passes in + Vt, samp is
+* vdd, so g ramps slowly through RMT while samp moves. Once g passes in + Vt, samp is
 * near the input and MDET pulls pf down to in: MTF then finishes the boost in about
 * a nanosecond, so the switch has its full gate drive for the rest of the track.
 xmtf g pf t t sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast transfer PMOS, g reaches T within 2 ns; narrow, so at track end MD pulls g away from T and MPU can turn it off
@@ -39,7 +45,7 @@ xmp1 p trk b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xmp2 p g b pw sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bootstrapped, keeps p on b
 
 * bottom plate
-xmbb in g b pw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ b follows g - Vt while g ramps and settles within 0.2 mV of in at ss_cold
+xmbb in g b pw sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, so b and T keep up with g and the current through RMT holds up to the end of the ramp
 xmbg b trkn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ grounds b at track end ahead of g, holds b down while MP1 turns on
 
 * cascoded gate pull-down
@@ -54,14 +60,14 @@ xmw2 pw trkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xin trkn trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow trkn fall keeps MBG on past the MP1 turn-on; longer kicks trkn above vdd
 xip trkn trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, slows the g and b fall so the well keeps up
 xctrk trk vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ slows the trk edges that undershoot the rails
-xctrkn trkn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from trk on trkn
+xctrkn trkn vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ swamps the kick from trk on trkn, 49 mV over the supply at ff, 1.98 V and -40 C with 2 um
 xctrkb trkb vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ keeps the trkb fall from undershooting ground
 .ends amux_boot
 
 * T-switch
 .subckt amux_tsw in samp g pw trkb vss
-xma in g mid pw sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 160 ohm at tt, half the switch
-xmb mid g samp pw sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 160 ohm at tt, half the switch
+xma in g mid pw sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 130 ohm at tt, half the switch; wider than 6 um for the settling at ss and 85 C
+xmb mid g samp pw sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 130 ohm at tt, half the switch
 xms mid trkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shunt, isolation only
 .ends amux_tsw
 
