@@ -19,8 +19,9 @@ KIT = {
 
 # Reverse bias of each well at tt, midway between hold and a mid-scale track (0.9 V in)
 BIAS = {
-    "pw": 1.35,      # 0 V in hold, 0.9 V in track, under the deep n-well at 1.8 V
-    "xboot_t": 2.2,  # 1.8 V in hold, 0.9 + 0.95 x 1.8 V in track
+    "pw": 1.35,       # 0 V in hold, 0.9 V in track, under the deep n-well at 1.8 V
+    "xboot_b": 1.35,  # the resistor's p-well on b, as pw
+    "xboot_t": 2.2,   # 1.8 V in hold, 0.9 + 0.95 x 1.8 V in track
     "vdd": 1.8,
 }
 

@@ -84,18 +84,24 @@ def test_known_geometry(tmp_path):
         parts = line.split()
         if line.startswith("C"):
             values[parts[0]] = (frozenset(parts[1:3]), float(parts[3]))
-    assert values["Cw0"][1] == pytest.approx(12.4048e-15 - 11.4048e-15, abs=1e-19)
+    assert values["Cw0"][1] == pytest.approx(17.1376e-15 - 11.4048e-15 - 4.7328e-15, abs=1e-19)
     assert values["Cw1"][1] == pytest.approx(5.66e-15 - 5.65963e-15, abs=1e-19)
     assert values["Cw2"][1] == pytest.approx(2.44e-15 - 1.44e-15, abs=1e-19)
     assert values["Cw3"][1] == pytest.approx(1e-16)
-    added = {pair: value for name, (pair, value) in values.items() if name.startswith("Cwell")}
-    assert added[frozenset(("vdd", "vss"))] == pytest.approx(1.96504e-14, rel=1e-4)
-    assert added[frozenset(("pw", "vdd"))] == pytest.approx(1.97657e-14, rel=1e-4)
-    assert added[frozenset(("xboot_t", "vss"))] == pytest.approx(5.99724e-15, rel=1e-4)
+    assert values["Cw4"][1] == pytest.approx(2.39e-15 - 1.390032e-15, abs=1e-19)
+    added = {}
+    for name, (pair, value) in values.items():
+        if name.startswith("Cwell"):
+            added.setdefault(pair, []).append(value)
+    assert sorted(added[frozenset(("vdd", "vss"))]) == pytest.approx([1.18159e-14, 1.96504e-14], rel=1e-4)
+    assert added[frozenset(("pw", "vdd"))] == pytest.approx([1.97657e-14], rel=1e-4)
+    assert added[frozenset(("xboot_b", "vdd"))] == pytest.approx([6.79063e-15], rel=1e-4)
+    assert added[frozenset(("xboot_t", "vss"))] == pytest.approx([5.99724e-15], rel=1e-4)
     assert "47.16" in result.stdout and "27.76" in result.stdout
+    assert "11.58" in result.stdout and "13.76" in result.stdout
 
 
-@pytest.mark.parametrize("dropped", ["vdd", "pw", "xboot_t"])
+@pytest.mark.parametrize("dropped", ["vdd", "pw", "xboot_b", "xboot_t"])
 def test_unnamed_well_fails(tmp_path, dropped):
     gds = tmp_path / "wells.gds"
     assert run(CASES / "wells_layout.py", gds, dropped).returncode == 0

@@ -40,13 +40,12 @@ row of amux_sw's own devices (switch_stress) must fail.
 Written by tests/faults/make_patch.sh from cells/amux_sw.spice and layout/amux_sw.py.
 " \
   cells/amux_sw.spice \
-  's/^xmt g p t t \(.*\)\$ .*/xmt g vss t t \1$ transfer PMOS gate grounded, the conventional switch/' \
+  's/^xmt mtd p t t \(.*\)\$ .*/xmt mtd vss t t \1$ transfer PMOS gate grounded, the conventional switch/' \
   layout/amux_sw.py \
   's/^wire("met1", (mp1.col("p"), P_JOG), (mp1.col("p"), P_TOP), (mt.pin(1)\[0\], P_TOP))$/wire("met1", (mp1.col("p"), P_JOG), (mp1.col("p"), P_TOP))\
 wire("met1", mt.pin(1), (mt.pin(1)[0], 21.5))\
-contact("via", mt.pin(1)[0], 21.5)\
-wire("met2", (mt.pin(1)[0], 21.5), (VSS_X, 21.5), (VSS_X, VSS_Y))\
-contact("via", VSS_X, VSS_Y)/'
+stack(mt.pin(1)[0], 21.5, "met1", "met3")\
+wire("met3", (mt.pin(1)[0], 21.5), (6.6, 21.5), (6.6, 14.4))/'
 
 # T-switch p-well tap strapped to vss
 write_patch pwell_tap_vss \
@@ -85,19 +84,16 @@ Written by tests/faults/make_patch.sh from cells/amux_sw.spice and layout/amux_s
   cells/amux_sw.spice \
   's/^xmbb in g b pw \(.*\)\$ .*/xmbb in trk b pw \1$ gated by trk, so b stops about a threshold under vdd/' \
   layout/amux_sw.py \
-  's/^    # MP2, MBB and MDET in one diffusion on g, sharing b and in$/    # MP2 and MDET on g, MBB on trk, in one diffusion sharing b and in/
-s/\[gate(0\.15), gate(0\.5), gate(1\.5)\], \["p", "b", "in", "pf"\]/[gate(0.15), gate(0.5, B, -0.08), gate(1.5)], ["p", "b", "in", "pf"]/
-s/^wire("met1", (pair\.pin()\[0\], GY), (mw1\.pin()\[0\], GY))$/contact("mcon", *chain.pin(2))\
-&/
-s/^wire("met1", (chain\.col("in"), YA + 5\.7), (chain\.col("in"), IN_Y), (pair\.col("in"), IN_Y), (pair\.col("in"), YA + 0\.2))$/&\
+  's/^    # MP2 and MDET on the top row; the wider MBB under the gap between them, its gate up through it$/    # MP2 and MDET on the top row on g; the wider MBB under the gap between them, on trk from below/
+s/^\(    ("xmbb", .*\)\[gate(0\.15, None)\]/\1[gate(0.15, B, -0.2)]/
+s/^for device in (mp2, mbb):$/for device in (mp2,):/
+s/^wire("met1", (mdet\.col("in"), ROW_Y + 0\.12), (mdet\.col("in"), IN_Y), (pair\.col("in"), IN_Y), (pair\.col("in"), YA + 0\.2))$/&\
 \
-# Take the MBB gate down on li, then on met2 to the trk riser\
-MBB_X, MBB_Y = chain.pin(1)[0], 10.3\
-wire("li", chain.pin(1), (MBB_X, MBB_Y))\
-contact("mcon", MBB_X, MBB_Y)\
-contact("via", MBB_X, MBB_Y)\
-wire("met2", (MBB_X, MBB_Y), (TRK_X, MBB_Y))\
-contact("via2", TRK_X, MBB_Y)/'
+# Take the MBB gate on met2 to the trk riser\
+contact("mcon", *mbb.pin())\
+contact("via", *mbb.pin())\
+wire("met2", mbb.pin(), (TRK_X, mbb.pin()[1]))\
+contact("via2", TRK_X, mbb.pin()[1])/'
 
 # A dropped scan_en ends the track at the next clock edge
 write_patch stop_cuts_track \
