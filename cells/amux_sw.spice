@@ -29,13 +29,13 @@ xmpu pf g t t sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2
 xmdet pf g in pw sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so it overcomes MPU only once g is well past in + Vt
 
 * gate preset
-* MCUT and MK lift g to about vdd - Vt as track starts, so the slow ramp through MT begins
+* MCUT and MK lift g to about vdd - Vt as track starts, so the slow ramp through RMT begins
 * where the T-switch is about to conduct. MK cuts off by itself once g passes the preset.
 * MK's gate follows trkb, not trk: trkb rises 1 ns or more after trk falls, when g is
 * already low, so its gate never sits at ground under a boosted g. MCUT opens with trk,
 * ahead of MD, so no current flows from vdd through MK and MD at the end of track.
-xmcut vdd trk preset vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the preset a threshold under vdd, 3 um because 2.5 um leaves 0.03 mV more settling error at ss_cold and a wider one only loads trk
-xmk preset trkbn g vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ low threshold, so g follows the preset although MK's drain sits a threshold under vdd, 2.75 um because wider leaves more settling error at ss_cold and narrower lifts hold over vdd at tt
+xmcut vdd trk preset vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold, so the preset reaches the T-switch's threshold at 1.62 V; 3 um, a wider one only loads trk
+xmk preset trkbn g vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ regular threshold, so the preset stops short of the T-switch's threshold at 1.98 V and fast transistors; 2.75 um
 xkn trkbn trkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ local trkb inverter, one small gate load
 xkp trkbn trkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, so the preset of g rises more slowly and kicks p less over vdd
 xckb trkbn vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 27 fF, keeps the trkb edge kick on trkbn small

@@ -422,7 +422,7 @@ contact("mcon", *mtf.pin(0))
 wire("li", md1.pin(), (md1.pin()[0], RING_TOP))
 wire("met1", (md1.col("xd"), 15.0), (md2.col("xd"), 15.0))
 
-# Join MCUT to MK on met2 over MP1 and MBG, and cover MK with the low-threshold implant
+# Join MCUT to MK on met2 over MP1 and MBG, and cover MCUT with the low-threshold implant
 # Keep the preset node on li under the trkn line, since on met1 there its rise at track
 # start couples into trkn, the gate of MD2.
 PRESET_Y = 15.4
@@ -430,7 +430,7 @@ ends = [(device.col("preset"), device.cut_near("preset", PRESET_Y)) for device i
 for x, y in ends:
     stack(x, y, "li", "met2")
 wire("met2", ends[0], (ends[0][0], PRESET_Y), (ends[1][0], PRESET_Y), ends[1])
-box("lvtn", mk.x - 0.18, mk.y - 0.18, mk.x + 2 * SD + 0.15 + 0.18, mk.y + mk.w + 0.18)
+box("lvtn", mcut.x - 0.18, mcut.y - 0.18, mcut.x + 2 * SD + 0.15 + 0.18, mcut.y + mcut.w + 0.18)
 
 # Collect vss between the wells on met2 under the trunks, then on met1 to the riser by Cb
 for device in (mbg, md2):
