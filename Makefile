@@ -95,8 +95,8 @@ signoff: all
 	exit $$status
 
 # Shortest benches at the crossings of the specification's ranges, outside CI
-CROSS_CORNERS = ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high ss_cold_1v98
-CROSS_BENCHES = driver clkgen holdcv leak settle stress
+CROSS_CORNERS = ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high ss_cold_1v98 tt_1v98_cold ff_1v98_cold ss_1v62_hot
+CROSS_BENCHES = driver clkgen holdcv leak settle channel_stress first_track stress
 CROSS_LOGS = $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),build/crossings/$(bench).$(corner).log))
 
 crossings: all

@@ -27,8 +27,8 @@ The substrate devices on ``g``, ``b`` and the clocks (MCUT, MP1, MBG, MK, MD1, M
 the band between the two wells. MCUT stands on the vdd riser from the n-tap ring, and
 its source, ``preset``, reaches MK on met2 over MP1 and MBG. ``preset`` stays on li
 under the ``trkn`` line, and MCUT's gate contact faces down to the ``trk`` line, so
-neither couples into ``trkn``. MK is the one low-threshold device, and its lvtn covers
-its diffusion with 0.18 um to spare, clear of the gates of MBG and MD1.
+neither couples into ``trkn``. MCUT is the one low-threshold device, and its lvtn covers
+its diffusion with 0.18 um to spare.
 
 The local inverters sit at the left, above the kick capacitors on one vss plate. ckb
 lies right under its inverter, so the weakly driven ``trkbn`` stays short. ctrkn,
