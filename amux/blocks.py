@@ -141,6 +141,10 @@ xides2 des_b 0 0 vdd vdd deselect sky130_fd_sc_hd__inv_2
 xdut pad0 pad1 pad2 pad3 hold trk_req vdd sel0 deselect deselect deselect vdd 0 amux_core
 xload hold vdd 0 cmp_load
 
+* Start in operation. pre_force keeps the state of the last initialisation, which this
+* deck, with rst_n high and the supply up from the start, does not run.
+.ic v(xdut.xclkgen.pre_force)=0
+
 .control
 set num_threads=1
 save v(hold) v(trk_req) v(xdut.pre_b) v(xdut.rst) v(xdut.trk0) v(xdut.trkb0)
@@ -230,7 +234,7 @@ vhigh high 0 {{vdd}}
 
 * hold phase: samp driven, hold floating on a 1 Gohm bias at its held level
 vsamp_a samp_a 0 dc {level:.4f} ac 1
-xhold_a samp_a hold_a high 0 vdd 0 amux_hold
+xhold_a samp_a hold_a high 0 vdd vdd 0 amux_hold
 xload_a hold_a vdd 0 cmp_load
 rbias_a hold_a bias_a 1g
 vbias_a bias_a 0 {held}
@@ -238,17 +242,17 @@ vbias_a bias_a 0 {held}
 * track phase: hold driven through the precharge pair, samp at the input
 vsamp_c samp_c 0 {level:.4f}
 vhold_c hold_c 0 dc {{vdd}} ac 1
-xhold_c samp_c hold_c 0 0 vdd 0 amux_hold
+xhold_c samp_c hold_c 0 0 vdd vdd 0 amux_hold
 
 * track phase: samp driven, hold on the precharge pair
 vsamp_d samp_d 0 dc {level:.4f} ac 1
-xhold_d samp_d hold_d 0 0 vdd 0 amux_hold
+xhold_d samp_d hold_d 0 0 vdd vdd 0 amux_hold
 xload_d hold_d vdd 0 cmp_load
 
 * track phase for noise: samp behind the source, ESD and switch resistance
 vsrc_b src_b 0 dc {level:.4f} ac 1
 rtrack_b src_b samp_b {track_ohms:.3f}
-xhold_b samp_b hold_b 0 0 vdd 0 amux_hold
+xhold_b samp_b hold_b 0 0 vdd vdd 0 amux_hold
 xload_b hold_b vdd 0 cmp_load
 
 .control

@@ -30,9 +30,9 @@ xides1 des_s 0 0 vdd vdd des_b sky130_fd_sc_hd__inv_1
 xides2 des_b 0 0 vdd vdd deselect sky130_fd_sc_hd__inv_2
 
 * one channel, the clock generator, the hold stage and the comparator load
-xclkgen trk_req vdd sel0 deselect deselect deselect pre_b rst trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 vdd 0 amux_clkgen
+xclkgen trk_req vdd sel0 deselect deselect deselect pre_b rst pre_force_b trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 vdd 0 amux_clkgen
 xch0 pad0 samp trk0 trkb0 vdd 0 amux_channel
-xhold samp hold pre_b rst vdd 0 amux_hold
+xhold samp hold pre_b rst pre_force_b vdd 0 amux_hold
 cwsamp samp 0 30f $ estimated bus to Ch, as in amux_core
 xload hold vdd 0 cmp_load
 

@@ -28,7 +28,11 @@ xsel3_a sel3_src vss vss vdd vdd sel3_mid sky130_fd_sc_hd__inv_1
 xsel3_b sel3_mid vss vss vdd vdd sel3 sky130_fd_sc_hd__inv_1
 
 * Place the cell
-xdut trk_req vdd sel0 sel1 sel2 sel3 pre_b rst trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 vdd_cell vss amux_clkgen
+xdut trk_req vdd sel0 sel1 sel2 sel3 pre_b rst pre_force_b trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 vdd_cell vss amux_clkgen
+
+* Start in operation. pre_force keeps the state of the last initialisation, which this
+* bench, with rst_n high and the supply up from the start, does not run.
+.ic v(xdut.pre_force)=0
 
 * Load pre_b with the precharge pair and MPX
 xpre_sw1 vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=405.8 ps=446.38
@@ -42,6 +46,9 @@ xrst_sw1 vss rst vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20
 xrst_sw2 vss rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Add estimated wire capacitance
 crst rst 0 20f
+
+* Load pre_force_b with the gate of MSU in the hold stage
+xmsu_gate vdd pre_force_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Load each trk with a switch gate, an inverter and the preset switch MCUT
 xtrk0_sw vss trk0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -237,7 +244,8 @@ let glitch = vsup - vecmin(lows)
 
 * Find the worst excursion of the internal nodes past either rail
 set nodes = ( ramp1 ramp1_tail tap1 ramp2 ramp2_tail tap2 ramp3 ramp3_tail tap3 )
-set nodes = ( $nodes ramp4 ramp4_tail tap4 tap4_inv ramp5 ramp5_tail tap5 pre_stack rst_stack )
+set nodes = ( $nodes ramp4 ramp4_tail tap4 tap4_inv ramp5 ramp5_tail tap5 pre_stack rst_stack rst_top )
+set nodes = ( $nodes force_stack force_foot )
 set nodes = ( $nodes latch_open latch_open_stack latch_shut )
 set nodes = ( $nodes latch_in_p0 latch_in_n0 held_inv0 held0 latch_back0 latch_in_p1 latch_in_n1 held_inv1 held1 latch_back1 )
 set nodes = ( $nodes latch_in_p2 latch_in_n2 held_inv2 held2 latch_back2 latch_in_p3 latch_in_n3 held_inv3 held3 latch_back3 )

@@ -12,7 +12,7 @@ cpad pad 0 1p
 * one channel, the hold stage and its load
 xesd pad in vdd 0 amux_esd
 xdut in samp trk trkb vdd 0 amux_sw
-xhold samp hold pre_b rst vdd 0 amux_hold
+xhold samp hold pre_b rst vdd vdd 0 amux_hold
 xload hold vdd 0 cmp_load
 
 * track from 60 ns every 100 ns, edges in the clock generator's order

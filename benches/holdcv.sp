@@ -7,7 +7,7 @@ amux_hold capacitance on hold over the hold range
 vdd vdd 0 {vdd}
 vctl ctl 0 {vdd}
 vhold hold 0 dc {vdd - 0.985 * input} ac 1
-xdut 0 hold ctl ctl vdd 0 amux_hold
+xdut 0 hold ctl ctl vdd vdd 0 amux_hold
 xload hold vdd 0 cmp_load
 
 .control

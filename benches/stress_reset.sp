@@ -79,15 +79,19 @@ end
 let reset_well_release_ns = (reset_trkb_rise - reset_trk_fall)*1e9
 echo "reset_well_release_ns = $&reset_well_release_ns"
 
-* Time the precharge release after the reset, from the first rise of pre_b
+* Time the precharge release after the reset
+* The reset holds pre_b low through the cut track and the next one, whose trk_req falls at
+* about 290 ns, so the first rise of pre_b is that track's sampling instant.
 let reset_pre_rise = -1e3
+let reset_req_fall = -1e3
 meas tran reset_pre_rise when v(xdut.xcore.pre_b)=$&half rise=1 td=165n
-if reset_pre_rise < 165e-9 | reset_pre_rise > 250e-9
-  echo "Error: pre_b rise after the reset not found"
+meas tran reset_req_fall when v(xdut.trk_req)=$&half fall=1 td=250n
+if reset_pre_rise < 250e-9 | reset_pre_rise > 300e-9 | reset_req_fall < 250e-9 | reset_req_fall > 300e-9
+  echo "Error: pre_b rise after the reset not found at the next sampling instant"
   quit 1
 end
-let reset_pre_after_trkb_ns = (reset_pre_rise - reset_trkb_rise)*1e9
-echo "reset_pre_after_trkb_ns = $&reset_pre_after_trkb_ns"
+let reset_pre_after_request_ns = (reset_pre_rise - reset_req_fall)*1e9
+echo "reset_pre_after_request_ns = $&reset_pre_after_request_ns"
 
 * Time channel 1's track across the stop
 let stop_trk_rise = -1e3

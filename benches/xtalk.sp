@@ -33,6 +33,10 @@ xides2 des_b 0 0 vdd vdd deselect sky130_fd_sc_hd__inv_2
 xdut pad0 pad1 pad2 pad3 hold trk_req vdd sel0 deselect deselect deselect vdd 0 amux_core
 xload hold vdd 0 cmp_load
 
+* Start in operation. pre_force keeps the state of the last initialisation, which this
+* bench, with rst_n high and the supply up from the start, does not run.
+.ic v(xdut.xclkgen.pre_force)=0
+
 .control
 set num_threads=1
 save v(hold) v(trk_req)

@@ -1,8 +1,8 @@
 * amux_clkgen non-overlapping clock generator
-.subckt amux_clkgen trk_req rst_n sel0 sel1 sel2 sel3 pre_b rst trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 vdd vss
+.subckt amux_clkgen trk_req rst_n sel0 sel1 sel2 sel3 pre_b rst pre_force_b trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 vdd vss
 
 * Load the trk_req and rst_n pins
-xreq_cap trk_req vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 13 fF, keeps the sequencer flop's own kick on trk_req within 40 mV of the rails
+xreq_cap trk_req vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, keeps the sequencer flop's own kick on trk_req within 40 mV of the rails, and a bench inv_4's within 45 mV in the first track after initialisation, when the wide xpre_p_req is off and loads trk_req less
 xrst_n_cap rst_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, swamps the kick of the reset driver's own fall on rst_n, 64 mV over the supply at ss_cold from a kit inv_1 without it
 
 * Keep every switching gate in the delay stages minimum and put the delay in a tail device with its gate on a rail and a capacitor to a rail, so that no fast edge couples a weakly held ramp past the rails.
@@ -52,8 +52,9 @@ xtap5_p tap5 ramp5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xtap5_cap tap5 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41 $ swamps the kick from the fast ramp5 fall
 
 * Detect power-up
-* Hold pre_b low and rst high from the start of the supply ramp until por crosses the pon threshold, 100 to 155 ns later, so that Ch leaves power-up with vdd across it and not with the negative charge the live pads leave on samp.
-* Both forcing paths are off once por is charged, so this state never occurs in operation and draws no static current.
+* Hold rst high, and through init pre_b low, from the start of the supply ramp until por crosses
+* the pon threshold, 100 to 155 ns later, so that Ch leaves power-up with vdd across it and not
+* with the negative charge the live pads leave on samp.
 xpor_p por vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, releases pon 0 to 55 ns after a 100 ns ramp ends
 xpor_cap por vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, sets the power-on time with xpor_p
 xpon_n pon por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate load
@@ -62,23 +63,29 @@ xpon_b_n pon_b pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xpon_b_p pon_b pon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pon_b at vdd against the kick from rst_src
 xpon_b_cap pon_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ swamps the kick from rst_src
 
-* Keep the precharge on through a cut track
-* pre_force is high from power-up until pon_b rises, and from a reset (rst_n low)
-* while rst is low, that is while a track runs or its edges are still under way,
-* until rst has risen again. The cut channel's trk then falls and its trkb rises
-* with hold still pinned to vdd, and samp moves only while hold is pinned: rst
-* grounds it, and pre_b rises as pre_force falls slowly through xforce_n_rst.
-* rst, the one input that switches in operation, is the rail device of the
-* pull-up stack, whose gates all sit at vdd while that node floats.
-xforce_p_pon pre_force pon_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, at power-up pre_force has 100 ns to rise
-xforce_p_rst force_stack rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stack of two, shuts xpre_p_pon soon after rst_n falls, before the flop's clear lets trk_req fall far
-xforce_p_req pre_force rst_n force_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the stack
-xforce_p_keep pre_force pre_force_b force_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps pre_force high once rst_n rises again
-xforce_n_rst pre_force rst force_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, releases pre_b a few ns after rst rises, while rst grounds samp
-xforce_n_keep pre_force pre_force_b force_keep vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pre_force at ground in operation, with the cap against the kick from pre_src
-xforce_n_req force_keep rst_n force_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the stack
-xforce_n_pon force_foot pon_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the stack above it, cuts both pull-downs at power-up
-xforce_b_n pre_force_b pre_force vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, two gate loads and a cap, static in operation
+* Initialise
+* init is high while rst_n is low or pon_b is still low, and sets pre_force.
+xinit_p_req init rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one inverter load
+xinit_p_pon init pon_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static after power-up
+xinit_n_req init rst_n init_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; next to the output, so the stack node stays on vss while rst_n is low
+xinit_n_pon init_stack pon_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static after power-up
+xinit_cap init vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from the fast rst_n fall, 60 mV under ground at ss_cold without it
+xinit_b_n init_b init vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, two gate loads
+xinit_b_p init_b init vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
+xinit_b_cap init_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from the fast init rise
+
+* Keep the precharge on from initialisation to the next track
+* pre_force = NOT[init_b AND (pre_force_b OR tap1)]. It is set while init is high and keeps
+* itself set until tap1 rises in the next track, when the normal pull-down of pre_b is already
+* on, so it clears without a glitch on pre_b. After a reset in mid-track, hold thus stays
+* pinned to vdd through the cut channel's trk and trkb edges and after them, while samp rises.
+xforce_p_init pre_force init_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shuts xpre_p_pon soon after rst_n falls, before the flop's clear lets trk_req fall far
+xforce_p_keep force_stack pre_force_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps pre_force high once init falls; on the rail side, so in operation the stack node never floats at vdd under the tap1 edges
+xforce_p_tap pre_force tap1 force_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xforce_n_init pre_force init_b force_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pre_force at ground in operation, with the cap against the kick from pre_src
+xforce_n_keep force_foot pre_force_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the stack
+xforce_n_tap force_foot tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears pre_force well within the track
+xforce_b_n pre_force_b pre_force vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, three gate loads and a cap, static in operation
 xforce_b_p pre_force_b pre_force vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
 xforce_cap pre_force vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ swamps the kick from pre_src while pre_force is held by a stack
 xforce_b_cap pre_force_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ swamps the kick from the fast pre_force rise, 133 mV over the supply at ss_cold without it and 41 mV with it
@@ -91,19 +98,23 @@ xpre_n_req pre_b trk_req pre_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.7
 xpre_n_tap pre_stack tap1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the stack
 xpre_stack_cap vdd pre_stack vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ swamps the kick from tap1 while trk_req is low
 xpre_stack_mim pre_stack vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ swamps the kick from trk_req while tap1 is high, and from the tap1 fall that leaves the node floating through the hold
-xpre_p_pon pre_src pre_force vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32 $ twice xpre_p_req, keeps the sampling rise fast; cuts both pull-ups at power-up and in a cut track
-xpre_n_pon pre_b pre_force vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls pre_b low at power-up and in a cut track; pulls back the start of a rise that trk_req begins before xpre_p_pon is shut
+xpre_p_pon pre_src pre_force vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32 $ twice xpre_p_req, keeps the sampling rise fast; cuts both pull-ups from initialisation to the next track
+xpre_n_pon pre_b pre_force vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls pre_b low from initialisation to the next track; pulls back the start of a rise that trk_req begins before xpre_p_pon is shut
 xpre_cap pre_b vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ swamps the kick from trk_req while pre_b waits for tap1
 
 * Drive rst
+* rst stays low while pre_force is high after power-up, so MSU can lift samp, and first rises
+* again at the end of the next full track.
 xrst_n_req rst trk_req rst_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first edge, 0.17 ns fall at tt
 xrst_n_tap rst tap5 rst_src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds rst low until tap5 falls
-xrst_p_req rst trk_req rst_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of two, rst rises last
-xrst_p_tap rst_stack tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the stack
+xrst_n_force rst pre_force rst_src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, releases samp after power-up and at a reset, no speed needed
+xrst_p_req rst trk_req rst_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three, rst rises last
+xrst_p_tap rst_stack tap5 rst_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the stack
+xrst_p_force rst_top pre_force vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the stack, keeps the rst rise; on the rail side, where pre_force holds its node at vdd in operation
 xrst_stack_cap vss rst_stack vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ swamps the kick from tap5 while trk_req is high
-xrst_n_pon rst_src pon_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times xrst_n_req, keeps the first edge fast; cuts both pull-downs at power-up
+xrst_n_pon rst_src pon_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times xrst_n_req, keeps the first edge fast; cuts every pull-down at power-up
 xrst_p_pon rst pon_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds rst high at power-up only, no speed needed
-xrst_cap rst vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from trk_req on the light rst load, with the pre_force gates
+xrst_cap rst vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from trk_req on the light rst load
 
 * Open the select latches
 * The latches are shut from the trk_req rise, ahead of every channel edge, until tap5 falls
