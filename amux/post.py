@@ -51,6 +51,10 @@ CHANNEL_TRACKS = 5
 BOOST_LEVELS = (0.7, 0.4, 1.4, 1.1, 1.4, 0.4, 0.9, 1.4, 0.9, 0.6, 0.9, 1.2, 0.9)
 BOOST_BAND = 0.02
 CHANNEL_STEP = 0.9
+# Levels of the first_track bench's source, one per track, and the first track after its reset
+FIRST_LEVELS = (1.4, 0.4, 1.4, 0.4, 1.4, 0.4)
+FIRST_RESET_TRACK = 4
+FIRST_LEVEL_BAND = 0.05
 POWER_FIRST = 1
 POWER_PERIODS = 8
 SHARE_TOLERANCE = 0.02
@@ -303,6 +307,66 @@ def post_channel_stress(folder, vdd):
     well_stress(devices, data, vdd)
 
 
+# Hold over the supply in the first track after power-up and after a reset
+def post_first_track(folder, vdd):
+    devices = parse_listing((folder / "listing.txt").read_text())
+    data = vectors(folder, "first_track.raw", ("time", "hold", "samp", "vdd", "trk_req", "trk0", "pre_b"))
+    figure("devices", len(devices))
+
+    # Each track from trk rising to pre_b rising
+    time = data["time"]
+    start = operation_start(data, vdd)
+    rises = rising_edges(time, data["trk0"], vdd / 2)
+    rises = rises[rises > start]
+    if rises.size != len(FIRST_LEVELS):
+        raise MeasureError(f"trk0 rises {rises.size} times in operation, the sequence gives {len(FIRST_LEVELS)}")
+    releases = rising_edges(time, data["pre_b"], vdd / 2)
+    over = []
+    for index, (rise, level) in enumerate(zip(rises, FIRST_LEVELS), start=1):
+        later = releases[releases > rise]
+        if later.size == 0:
+            raise MeasureError(f"track {index}: pre_b does not rise after trk0")
+        window = np.flatnonzero((time >= rise) & (time <= later[0]))
+        if window.size == 0:
+            raise MeasureError(f"track {index}: no time point between trk0 and pre_b rising")
+        excess = data["hold"][window] - data["vdd"][window]
+        peak = int(np.argmax(excess))
+        sampled = float(sample_at(time, data["samp"], later[0])[0])
+        print(
+            f"track {index} at {rise * 1e9:.1f} ns, {level:.1f} V: hold {excess[peak] * 1e3:+.2f} mV over vdd "
+            f"at {time[window[peak]] * 1e9:.3f} ns, samp {sampled:.4f} V as pre_b rises"
+        )
+
+        # Void the run unless the track reached its level
+        if abs(sampled - level) > FIRST_LEVEL_BAND:
+            raise MeasureError(f"track {index}: samp is {sampled:.4f} V as pre_b rises, not within {FIRST_LEVEL_BAND:.2f} V of {level:.1f} V")
+        over.append(float(excess[peak]))
+    figure("first_hold_over_mv", over[0] * 1e3)
+    figure("reset_hold_over_mv", over[FIRST_RESET_TRACK] * 1e3)
+    figure("hold_over_mv", max(over) * 1e3)
+
+    # Groups, the IP's own devices and the switch, then the p-well
+    groups = stress_groups(devices, data, vdd, channel_group_of, (HAND_MADE, COMPARATOR))
+    figure("hand_made_excess_mv", groups[HAND_MADE].excess_mv)
+    figure("comparator_excess_mv", groups[COMPARATOR].excess_mv)
+    if STIMULUS in groups:
+        figure("stimulus_excess_mv", groups[STIMULUS].excess_mv)
+    own_stress(groups)
+    switch_stress(devices, data, vdd, channel_group_of)
+    well_stress(devices, data, vdd)
+
+    # The same from the first track request on
+    # A 20 ns supply ramp outruns the capacitors of the clock generator's delay stages and drives
+    # their tail nodes far past the rails, which would hide the tracks in the figures above.
+    operating = {name: vector[time >= start] for name, vector in data.items()}
+    own = worst_of(scan_groups(devices, operating, vdd, channel_group_of), (HAND_MADE, COMPARATOR))
+    print(f"worst own device in operation {own.device}, {own.pair}, {own.worst_v:.4f} V at {own.time * 1e9:.3f} ns")
+    figure("own_excess_operating_mv", own.excess_mv)
+    switch = scan([device for device in devices if in_switch(device, channel_group_of)], operating, vdd)
+    print(f"worst switch device in operation {switch.device}, {switch.pair}, {switch.worst_v:.4f} V at {switch.time * 1e9:.3f} ns")
+    figure("switch_excess_operating_mv", switch.excess_mv)
+
+
 # Supply power of amux_top and its blocks' shares
 def post_power(folder, vdd):
     elements = parse_elements((folder / "listing.txt").read_text())
@@ -349,6 +413,7 @@ POSTS = {
     "boost": post_boost,
     "stress": post_stress,
     "channel_stress": post_channel_stress,
+    "first_track": post_first_track,
     "power": post_power,
 }
 

@@ -12,9 +12,11 @@ from amux import MeasureError
 from amux.post import (
     BOOST_LEVELS,
     DROOP_DELAY,
+    FIRST_LEVELS,
     SCAN_INPUTS,
     post_boost,
     post_channel_stress,
+    post_first_track,
     post_scan,
     post_settle,
     post_sfdr,
@@ -632,6 +634,104 @@ def test_channel_stress_needs_full_scale_tracks(tmp_path, held, message):
     channel_record(tmp_path, held=held)
     with pytest.raises(MeasureError, match=message):
         post_channel_stress(tmp_path, VDD)
+
+
+FIRST_OVER = (0.020, 0.030, 0.045, 0.010, 0.025, 0.005)
+FIRST_FIGURES = (
+    "first_hold_over_mv",
+    "reset_hold_over_mv",
+    "hold_over_mv",
+    "own_excess_mv",
+    "switch_excess_mv",
+    "own_excess_operating_mv",
+    "switch_excess_operating_mv",
+    "well_forward_operating_mv",
+)
+
+
+def first_record(folder, over=FIRST_OVER, levels=FIRST_LEVELS, trk_over=0.0, powerup=0.9, drop=()):
+    # One track per level from 10 ns, 100 ns apart: pre_b falls 1 ns and trk0 rises
+    # 3.5 ns after trk_req, and samp reaches the level before pre_b rises
+    rises = DELAY + PERIOD * np.arange(len(levels))
+    time = np.round(np.arange(0.0, rises[-1] + PERIOD, FINE) / UNIT) * UNIT
+    shapes = {name: [(0.0, value)] for name, value in (("trk_req", 0.0), ("trk0", 0.0), ("pre_b", VDD), ("samp", 0.0), ("hold", VDD))}
+    for rise, level, peak in zip(rises, levels, over):
+        fall = rise + TRACK
+        shapes["trk_req"] += [(rise, 0.0), (rise + EDGE, VDD), (fall, VDD), (fall + EDGE, 0.0)]
+        shapes["pre_b"] += [(rise + 1e-9, VDD), (rise + 1e-9 + EDGE, 0.0), (fall, 0.0), (fall + EDGE, VDD)]
+        shapes["trk0"] += [(rise + 3.5e-9, 0.0), (rise + 3.5e-9 + EDGE, VDD + trk_over), (fall + 1e-9, VDD + trk_over), (fall + 1e-9 + EDGE, 0.0)]
+        shapes["samp"] += [(rise + 3.5e-9, shapes["samp"][-1][1]), (rise + 20e-9, level), (fall + 2e-9, level), (fall + 2e-9 + EDGE, 0.0)]
+        # Pinned to vdd through the track with one peak over it, then the held sample
+        shapes["hold"] += [(rise + 1e-9, shapes["hold"][-1][1]), (rise + 1e-9 + EDGE, VDD), (rise + 8e-9, VDD), (rise + 10e-9, VDD + peak), (rise + 12e-9, VDD)]
+        shapes["hold"] += [(fall, VDD), (fall + 5e-9, VDD - GAIN * level)]
+    data = {"time": time}
+    for name, shape in shapes.items():
+        corners = np.array(shape)
+        data[f"v({name})"] = np.interp(time, corners[:, 0], corners[:, 1])
+    for node in CHANNEL_QUIET:
+        if f"v({node})" not in data:
+            data[f"v({node})"] = np.full_like(time, 0.9)
+    data["v(vdd)"] = np.full_like(time, VDD)
+
+    # Peak the clock generator once before the first track request
+    data["v(xclkgen.trk_gate0)"] = np.maximum(data["v(xclkgen.trk_gate0)"], np.interp(time, [3e-9, 5e-9, 7e-9], [0.0, powerup, 0.0]))
+    for name in drop:
+        del data[name]
+    write_raw(folder / "first_track.raw", data)
+    (folder / "listing.txt").write_text((CASES / "channel_stress_listing.txt").read_text())
+
+
+def test_first_track_known_answer(tmp_path, capsys):
+    first_record(tmp_path, trk_over=0.04, powerup=1.95)
+    found = run(post_first_track, tmp_path, capsys, *FIRST_FIGURES)
+    assert found["devices"] == 8
+    assert found["first_hold_over_mv"] == pytest.approx(20.0, abs=0.1)
+    assert found["reset_hold_over_mv"] == pytest.approx(25.0, abs=0.1)
+    assert found["hold_over_mv"] == pytest.approx(45.0, abs=0.1)
+    assert found["comparator_excess_mv"] == pytest.approx(45.0, abs=0.1)
+    assert found["own_excess_mv"] == pytest.approx(150.0, abs=0.1)
+    assert found["own_excess_operating_mv"] == pytest.approx(45.0, abs=0.1)
+    assert found["switch_excess_mv"] == pytest.approx(40.0, abs=0.1)
+    assert found["switch_excess_operating_mv"] == pytest.approx(40.0, abs=0.1)
+
+
+def test_first_track_hold_pulled_down_reads_vdd(tmp_path, capsys):
+    # A track that pulls hold only down reads its largest value, vdd itself
+    first_record(tmp_path, over=(0.0, 0.030, 0.045, 0.010, -0.02, 0.005))
+    found = run(post_first_track, tmp_path, capsys, *FIRST_FIGURES)
+    assert found["first_hold_over_mv"] == pytest.approx(0.0, abs=0.1)
+    assert found["reset_hold_over_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+@pytest.mark.parametrize("name, message", [("v(pre_b)", "lacks pre_b"), ("v(samp)", "lacks samp"), ("v(trk0)", "lacks trk0")])
+def test_first_track_missing_vector_raises(tmp_path, name, message):
+    first_record(tmp_path, drop=(name,))
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        post_first_track(tmp_path, VDD)
+
+
+def test_first_track_needs_every_track(tmp_path):
+    first_record(tmp_path, levels=FIRST_LEVELS[:5])
+    with pytest.raises(MeasureError, match="trk0 rises 5 times"):
+        post_first_track(tmp_path, VDD)
+    first_record(tmp_path, levels=(1.4, 0.4, 1.4, 0.4, 0.4, 0.4))
+    with pytest.raises(MeasureError, match="track 5: samp"):
+        post_first_track(tmp_path, VDD)
+
+
+def test_first_track_garbled_inputs_raise(tmp_path):
+    first_record(tmp_path)
+    with (tmp_path / "listing.txt").open("a") as listing:
+        listing.write("  2494 : m.xload.xn.msky130_fd_pr__nfet_01v8 vdd hold\n")
+    with pytest.raises(ListingError, match="unparsed MOS"):
+        post_first_track(tmp_path, VDD)
+    first_record(tmp_path)
+    (tmp_path / "first_track.raw").write_text("Title: cut short\n")
+    with pytest.raises(MeasureError):
+        post_first_track(tmp_path, VDD)
+    (tmp_path / "listing.txt").unlink()
+    with pytest.raises(OSError):
+        post_first_track(tmp_path, VDD)
 
 
 def boost_record(slow_index=None, slow_tau=3e-9, over=0.035):
