@@ -1113,3 +1113,97 @@ raise SFDR at ff_hot: the sfdr bench gave 76.26 dB with the drawn MC and 76.14 d
 0.4 um long (76.03 dB with MT 5 um as well), and the faster ramp lifted ``hold`` so that
 channel_stress reached 51.9 mV at ff_hot (50.8 mV with MT 5 um), over the row's 50 mV. MC was
 left as drawn. What limits SFDR at ff_hot is still open.
+
+First track after power-up and after a reset
+--------------------------------------------
+
+The power-on state left Ch with vdd across it and ``samp`` at ground, so the first track after
+power-up stepped ``samp`` from 0 V to the input, up to 1.4 V, more than any channel-to-channel
+step. The charging current of Ch through the precharge pair lifted ``hold`` 56.7, 51.1 and
+60.3 mV over the supply at tt, ss_cold and ff_hot (first_track bench on the old circuit: the pad
+live at 1.4 V through a 20 ns supply ramp and ``rst_n`` low until 200 ns). A long reset did the
+same, because ``hold`` floats in hold and leaks down.
+
+The clock generator now leaves Ch discharged after any initialisation. ``init``, the NAND of
+``rst_n`` and ``pon_b``, sets ``pre_force`` through an OAI21 with feedback, pre_force =
+NOT[init_b AND (pre_force_b OR tap1)], which keeps it set after ``init`` falls until ``tap1``
+rises in the next track, when the normal pull-down of ``pre_b`` is already on. While it is set,
+``pre_b`` and ``rst`` are low, and MSU in the hold stage, a weak PMOS from vdd to ``samp`` gated
+by ``pre_force_b``, lifts ``samp`` to vdd with ``hold`` pinned. The next track then steps
+``samp`` down from vdd. A reset in mid-track sets ``pre_force`` 0.57 ns after ``rst_n`` falls,
+1.2 ns before ``trk_req`` (stress_reset at tt), and the cut channel's ``trk`` and ``trkb`` still
+move on time.
+
+Three parts of the first plan for this repair did not hold.
+
+- ``rst`` low from the start of power-up. The live pad leaves ``samp`` 0.12 V above ``hold`` at
+  vdd = 0, and with ``samp`` free that charge rode up with ``hold`` as the precharge pinned it:
+  ``samp`` ended the 20 ns ramp 66 mV over the supply at tt and ss_cold, and channel_stress read
+  74 mV on MB at ss_cold. Near vdd MSU conducts like 30 kohm and takes tens of nanoseconds to
+  bleed that charge. MSU from ``hold`` to ``samp`` instead of from vdd moves the charge from plate
+  to plate without the precharge pair, but even at minimum width its junction on ``hold`` raised
+  hold_nonlinear_cap at ff_hot from 1.865 to 1.924 fF, and it was still too slow at ss_cold. The
+  fast ramp also let a select latch that powered up set raise its ``trk`` while ``ramp3`` lagged
+  the supply, which drove ``samp`` from the pad. So the power-on detector still holds ``rst``
+  high, through ``xrst_p_pon`` with the pull-downs cut by ``xrst_n_pon``, and the lift starts when
+  ``pon_b`` rises. The ``pre_force`` pull-down of ``rst`` sits above ``xrst_n_pon`` with the others.
+- MSU gated by ``init_b``. With ``rst_n`` high through power-up, ``init`` falls with ``pon_b``,
+  before any lift, so MSU takes ``pre_force_b``, which lasts until the next track. The hold
+  stage's new port is ``pre_force_b``.
+- MSU 0.42/1 um. It lifted ``samp`` at 5.6 mV/ns at tt and 2.7 mV/ns at ss_cold, well under the
+  0.02 V/ns that keeps ``hold`` within a few millivolts of vdd. At 0.42/0.5 um it lifts at 11, 5
+  and 20 mV/ns at tt, ss_cold and ff_hot, with ``hold`` 3.9, 2.5 and 5.1 mV over the supply. At
+  ss_cold in first_track it still reaches only 0.72 V between the end of power-on (105 ns) and the
+  first track (256 ns), so that track is an up-step of 0.7 V.
+
+The repair needed three more changes.
+
+- In the first track after initialisation the wide ``xpre_p_req`` is off, since ``pre_src`` has
+  discharged through it, and ``trk_req`` is lighter by its channel. The benches' inv_4 then pulled
+  ``trk_req`` 51 mV under ground at ss_cold as it began to rise, across ``xramp1_p``, against
+  40 mV in other tracks. Its capacitor grew from 13 to 18 fF, which gives 45 mV. At 32 fF it gave
+  40 mV, but the model bench's fit of the pedestal moved model_agreement at tt from 0.55 to
+  1.48 dB; at 18 fF it reads 0.20 dB. The sequencer's flop in stress_reset moves ``trk_req`` by
+  only 9 mV.
+- ``init`` and ``init_b`` carry 8 fF MIM capacitors. The reset driver's fast fall kicked ``init``
+  60 mV under ground at ss_cold, and the fast rise of ``init`` kicked ``init_b`` 53 mV over the
+  supply at tt.
+- ``pre_force`` is a latch that only initialisation sets. The benches that start with ``rst_n``
+  high and the supply up (clkgen, leak, settle, sfdr, xtalk and the model's core deck) set it low
+  with ``.ic``; the DC solution had left it high in the clkgen bench, where the first period then
+  lacked its ``rst`` and ``pre_b`` falls. stress_reset timed the first ``pre_b`` rise after the
+  reset against the cut channel's ``trkb``; that rise is now the next track's sampling instant.
+
+Figures before and after (signoff sim, amux_sw extracted, the old circuit on 93d4ef4):
+
+==================================================  ===================  ===================
+Figure                                              before               after
+==================================================  ===================  ===================
+first_track, first track, hold over vdd (mV)        56.7, 51.1, 60.3     36.0, 36.6, 39.9
+first_track, track after the reset (mV)             49.1, 46.4, 46.1     36.0, 27.2, 39.9
+first_track, own devices in operation (mV)          56.7, 51.1, 60.3     49.1, 46.4, 48.5
+channel_stress, switch_excess_mv                    44.2, 39.6, 48.4     44.1, 39.7, 48.5
+channel_stress, own_excess_mv                       49.1, 46.4, 48.4     49.1, 46.4, 48.5
+clkgen, min_gap_ns                                  0.997, 1.579, 0.618  0.999, 1.580, 0.617
+clkgen, trkb_after_trk_ns                           3.660, 8.733, 1.998  3.662, 8.734, 1.985
+clkgen, node_high_mv                                30.3, 32.9, 36.3     36.2, 31.8, 44.1
+clkgen, node_low_mv                                 28.4, 28.3, 33.8     28.8, 27.2, 45.4
+stress_reset at tt, own_excess_mv                   49.07                49.06
+stress_reset at tt, well_forward_operating_mv       107.7                107.7
+settle at ss_cold, error_mv                         0.415                0.415
+holdcv at ff_hot, cp_change_ff                      1.865                1.865
+model at tt, model_agreement (dB)                   0.55                 0.20
+==================================================  ===================  ===================
+
+The three values are tt, ss_cold and ff_hot. clkgen's node list now includes ``rst_top``,
+``force_stack`` and ``force_foot``. At ff_hot its worst nodes are ``rst_stack``, kicked by the
+``tap5`` rise 44.6 mV over the supply at a 10 ps step (37.2 mV before), now that ``xrst_p_tap``
+sits on ``rst_top`` rather than on vdd, and ``tap2`` at its fall, whose dip of 45 mV under ground
+is the bench's 50 ps step: at 10 ps it is 4.5 mV on both circuits.
+
+first_track also shows two faults of the old circuit under its 20 ns ramp, unchanged by the
+repair: the tail nodes of the trkb and rst delay stages are driven far past the rails while their
+capacitors lag the supply (949, 857 and 1054 mV on ``xramp4_p`` and ``xramp5_p``, against 950,
+858 and 1055 mV before), and ``g`` is coupled under ground when ``trkb`` first rises (MC 49, 39
+and 58 mV, against 49, 38 and 57 mV). Its post therefore prints the own devices and the switch
+again from the first track request on. Neither is repaired here.

@@ -18,8 +18,9 @@ pad_k --[amux_esd]-- in_k --+--[amux_tsw: MA -- mid_k -- MB]--+           (k = 0
                                                         hold (MIM top plate) --> comparator
                           precharge T-switch vdd -> MPA -- x -- MPB -> hold, gates pre_b
                           MRST: samp -> vss on rst
+                          MSU: vdd -> samp while pre_force_b is low
 
-clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-- pre_b, rst, trk[3:0], trkb[3:0]
+clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-- pre_b, rst, pre_force_b, trk[3:0], trkb[3:0]
 ```
 
 ## Results
@@ -133,7 +134,7 @@ The sequencer raises `trk_req` for 40 ns of every 100 ns, and the clock generato
 | Edge | Order | Purpose |
 |---|---|---|
 | trk_req rises | rst falls | `samp` released |
-| | pre_b falls | `hold` pinned to vdd, `samp` back at the previous sample |
+| | pre_b falls | `hold` pinned to vdd, `samp` back at the previous sample (at vdd after power-up or a reset, when `rst` and `pre_b` are already low) |
 | | trkb_k falls | shunt and p-well ground of channel k off |
 | | trk_k rises | channel k's driver ramps its boosted gate and the T-switch turns on |
 | trk_req falls | pre_b rises | sampling instant |
@@ -145,7 +146,7 @@ A stop, a mask change, a reset and a stopped clock do this:
 
 - Stop. When `scan_en` is low or `mask` is empty at a rising clk edge, no new track begins. A track already running keeps its full 40 ns and is reported with `valid` and `ch_id` like any other, so only `rst_n` can cut a track short. The select falls at the first edge of the stop that finds no track running, which after a finished track is the edge that ends its hold. When the scan runs again, it starts from the lowest listed channel, with the select at the next edge and the track at the one after.
 - Mask change. The mask is taken at the break edge, the edge that ends a hold. If the held channel is the next listed one, it stays selected. Otherwise its select falls, and the mask at the following edge chooses the next channel. A change during a track or a hold moves neither.
-- Reset. `rst_n` clears every flip-flop at once, so `trk_req`, `sel`, `valid` and `ch_id` fall together. The clock generator takes `rst_n` too. On a reset while `rst` is low, that is in a track or while its edges are still under way, it keeps `pre_b` low until `rst` has risen again, after the cut channel's `trk` has fallen and its `trkb` has risen. `hold` stays pinned to vdd while `samp` moves and never follows it over the supply. The cut sample is never marked valid. After the release the sequencer is idle for one clk period, so the first select comes at the second edge and the first track at the third.
+- Reset. `rst_n` clears every flip-flop at once, so `trk_req`, `sel`, `valid` and `ch_id` fall together. The clock generator takes `rst_n` too. A reset at any point initialises the IP as power-up does: from then until the next track, the clock generator holds `pre_b` and `rst` low and the hold stage lifts `samp` to vdd with `hold` pinned, so Ch is discharged and the next track steps `samp` down from vdd. A cut track's `trk` still falls and its `trkb` rises on time, and `hold` never follows `samp` over the supply. The cut sample is never marked valid. After the release the sequencer is idle for one clk period, so the first select comes at the second edge and the first track at the third.
 - Stopped clock. The sequencer moves only on rising clk edges. A clock stopped in a track leaves that channel tracking with `hold` pinned to vdd until clk runs again or `rst_n` is asserted. A clock stopped in a hold leaves the sample held, drooping. With `rst_n` low the sequencer needs no clock: every flip-flop is cleared and every channel is in hold, as at power-up.
 
 The stress_reset bench runs a reset 21 ns into a 1.4 V track after a 0.4 V sample, then the scan again, and a `scan_en` drop 11 ns into the next such track, with every device of amux_top and the comparator load counted.

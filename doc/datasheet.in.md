@@ -28,8 +28,9 @@ pad_k --[amux_esd]-- in_k --+--[amux_tsw: MA -- mid_k -- MB]--+           (k = 0
                                                         hold (MIM top plate) --> comparator
                           precharge T-switch vdd -> MPA -- x -- MPB -> hold, gates pre_b
                           MRST: samp -> vss on rst
+                          MSU: vdd -> samp while pre_force_b is low
 
-clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-- pre_b, rst, trk[3:0], trkb[3:0]
+clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-- pre_b, rst, pre_force_b, trk[3:0], trkb[3:0]
 ```
 
 ## Pins
@@ -58,7 +59,7 @@ The sequencer raises `trk_req` for 40 ns of every 100 ns (two clk periods), and 
 
 - Stop. When `scan_en` is low or `mask` is empty at a rising clk edge, no new track begins. A track already running keeps its full 40 ns and is reported with `valid` and `ch_id` like any other, so a stop never cuts a sample short. The select falls at the first edge of the stop that finds no track running, which after a finished track is the edge that ends its hold, one clk period after `trk_req` falls. When the scan runs again, it starts from the lowest listed channel, with the select at the next edge and the track at the one after.
 - Mask change. The mask is taken at the break edge, the edge that ends a hold. If the held channel is the next listed one, it stays selected. Otherwise its select falls, and the mask at the following edge chooses the next channel. A change during a track or a hold moves neither that track nor the held sample.
-- Reset. `rst_n` clears every flip-flop at once, so `trk_req`, `sel`, `valid` and `ch_id` fall together. If this cuts a track, the clock generator keeps `pre_b` low, so `hold` stays pinned to vdd, until the cut channel's `trk` has fallen, its `trkb` has risen and `rst` has risen to ground `samp`. `hold` never follows `samp` over the supply, and the cut sample is never marked valid. After the release the sequencer is idle for one clk period, so the first select comes at the second edge and the first track at the third.
+- Reset. `rst_n` clears every flip-flop at once, so `trk_req`, `sel`, `valid` and `ch_id` fall together. A reset, like power-up, initialises the IP: from then until the next track, `pre_b` and `rst` stay low and the hold stage lifts `samp` to vdd with `hold` pinned to vdd, so the next track steps `samp` down from vdd. A cut track's `trk` still falls and its `trkb` rises on time, `hold` never follows `samp` over the supply, and the cut sample is never marked valid. After the release the sequencer is idle for one clk period, so the first select comes at the second edge and the first track at the third.
 - Stopped clock. The sequencer moves only on rising clk edges. If the clock stops in a track, that channel keeps tracking with `hold` pinned to vdd until clk runs again or `rst_n` is asserted. If it stops in a hold, the sample stays held and droops. With `rst_n` low the sequencer needs no clock: every channel is in hold, which is also the state at power-up.
 
 ## Electrical characteristics
