@@ -266,6 +266,7 @@ VSS_Y = 14.0       # vss line under the substrate devices between the wells
 T, B = "top", "bottom"
 MT_L = 0.5
 ROW_FAST = X0 + 3 * SD + 0.5 + MT_L + 0.27   # MTF and MPU after MP3 and MT
+MC_L = 0.5
 ROW_MC = ROW_FAST + 3 * SD + 0.3 + 0.27
 
 
@@ -295,7 +296,7 @@ DEVICES = [
     # n-well on t: MP3 and the switch MT, the fast pair MTF and MPU, and MC
     ("xmp3_xmt", "p", X0, YR, 0.42, [gate(0.5, B, 0.06, False), gate(MT_L, T, joined=False)], ["p", "t", "mtd"]),
     ("xmtf_xmpu", "p", ROW_FAST, YR, 0.84, [gate(0.15, T, -0.255, False), gate(0.15, B, 0.2, False)], ["g", "t", "pf"]),
-    ("xmc", "p", ROW_MC, YR, 1.0, [gate(0.15, B)], ["t", "vdd"]),
+    ("xmc", "p", ROW_MC, YR, 1.0, [gate(MC_L, B)], ["t", "vdd"]),
     # local clock inverters, each above its own kick capacitor
     ("xkn", "n", 3.5, 14.7, 0.42, [gate(0.15, T, -0.3)], ["vss", "trkbn"]),
     ("xkp", "p", 3.5, 18.3, 0.84, [gate(0.3, B, -0.3)], ["vdd", "trkbn"]),
@@ -346,9 +347,9 @@ tap("p", *PW_TAP)
 PW_X = grid((PW_TAP[0] + PW_TAP[2]) / 2)
 
 # Draw the n-well on t and the inverters' n-well on vdd, both 4.5 um clear of the deep n-well
-T_TAP = (X0 + 0.3, YR + 1.9, ROW_MC + 0.5, YR + 2.31)
+T_TAP = (X0 + 0.3, YR + 1.9, ROW_MC + 0.15 + MC_L, YR + 2.31)
 tap("n", *T_TAP)
-box("nwell", X0 - 0.18, YB, mc.x + 0.91, T_TAP[3] + 0.18)
+box("nwell", X0 - 0.18, YB, mc.x + 2 * SD + MC_L + 0.18, T_TAP[3] + 0.18)
 V_TAP = (3.5, 19.5, 8.48, 19.91)
 tap("n", *V_TAP)
 box("nwell", 3.32, YB + 0.03, 8.66, V_TAP[3] + 0.18)
@@ -422,7 +423,7 @@ contact("mcon", *mtf.pin(0))
 wire("li", md1.pin(), (md1.pin()[0], RING_TOP))
 wire("met1", (md1.col("xd"), 15.0), (md2.col("xd"), 15.0))
 
-# Join MCUT to MK on met2 over MP1 and MBG, and cover MCUT with the low-threshold implant
+# Join MCUT to MK on met2 over MP1 and MBG, and cover MCUT and MBG with the low-threshold implant
 # Keep the preset node on li under the trkn line, since on met1 there its rise at track
 # start couples into trkn, the gate of MD2.
 PRESET_Y = 15.4
@@ -430,7 +431,8 @@ ends = [(device.col("preset"), device.cut_near("preset", PRESET_Y)) for device i
 for x, y in ends:
     stack(x, y, "li", "met2")
 wire("met2", ends[0], (ends[0][0], PRESET_Y), (ends[1][0], PRESET_Y), ends[1])
-box("lvtn", mcut.x - 0.18, mcut.y - 0.18, mcut.x + 2 * SD + 0.15 + 0.18, mcut.y + mcut.w + 0.18)
+for device in (mcut, mbg):
+    box("lvtn", device.x - 0.18, device.y - 0.18, device.x + 2 * SD + 0.15 + 0.18, device.y + device.w + 0.18)
 
 # Collect vss between the wells on met2 under the trunks, then on met1 to the riser by Cb
 for device in (mbg, md2):
