@@ -9,7 +9,7 @@
 xcb t b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF, boost ratio 0.93 to 0.97 over corners and inputs
 
 * top-plate devices in the n-well on t
-xmc t g vdd t sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills Cb during hold; 0.5 um long, since it drains Cb into vdd while g lags T through the ramp
+xmc t g vdd t sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills Cb during hold; 0.3 um long, since it drains Cb into vdd while g lags T through the ramp, and longer speeds the ramp at ff_hot
 xmt mtd p t t sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ transfer PMOS, only a switch in series with RMT
 xmp3 p g t t sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds MT off, long so little of Cb leaks through MP1 into b at track start
 

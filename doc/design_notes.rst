@@ -1207,3 +1207,69 @@ capacitors lag the supply (949, 857 and 1054 mV on ``xramp4_p`` and ``xramp5_p``
 858 and 1055 mV before), and ``g`` is coupled under ground when ``trkb`` first rises (MC 49, 39
 and 58 mV, against 49, 38 and 57 mV). Its post therefore prints the own devices and the switch
 again from the first track request on. Neither is repaired here.
+
+Track current that grows with the supply
+----------------------------------------
+
+A full-scale up-step lifted ``hold`` over the supply by the charging current of Ch times the
+precharge resistance, and both moved with the supply in opposite directions. The long transfer
+PMOS MT (0.42/4.8 um, gate on P at the bottom plate) charged g at a rate that grew with the
+square of vdd - Vt, while the precharge resistance falls only as 1 / (vdd - Vt). On the old
+circuit a one-channel bench (power-up with the pad at 1.4 V, alternating 0.4 and 1.4 V tracks,
+long reference tracks, amux_sw extracted) gave these peaks of ``hold`` over the supply in an
+up-step, and these settling errors at ss, 1.62 V and 85 C:
+
+=====================================  =======  =======  =======  ======  ======
+Case                                   tt       tt,      ff,      ss,     ss,
+                                                1.98 V,  1.98 V,  1.98 V, 1.62 V,
+                                                -40 C    -40 C    -40 C   85 C
+=====================================  =======  =======  =======  ======  ======
+up-step, hold over vdd (mV)            49.1     62.8     57.9     65.7    43.8
+first track after power-up (mV)        56.7     75.3     71.7     77.8    48.9
+samp slope at the peak (V/ns)          0.140    0.202    0.228    0.174   0.088
+precharge resistance (ohm)             166      147      120      178     234
+=====================================  =======  =======  =======  ======  ======
+
+The slope at the peak grew 1.83 times from 1.62 to 1.98 V at ss, while the precharge
+resistance fell only 1.30 times. Settling at ss, 1.62 V and 85 C was 0.58 mV: ``trk`` rose
+6 ns after ``trk_req``, the preset left g 0.3 V under the T-switch's threshold, and the slow
+ramp ended 24 ns after ``trk``.
+
+The repair has four parts, all in amux_sw (the power-up part is the note above).
+
+- RMT, 440 um of 0.35 um res_high_po from MT's drain to g, sets the ramp. T - g stays near
+  vdd - Vt through the ramp, so the rate grows about as the precharge conductance does: the
+  peak slope at ss then grew 1.02 to 1.3 times from 1.62 to 1.98 V, depending on the preset.
+  MT is now only a switch (0.42/0.5 um). The resistor lies under Cb over a p-well of its own on
+  b, so its capacitance rides with the ramp. Over substrate its 14 fF slowed the ramp so much
+  that settling at ss, 1.62 V and 85 C reached 1.2 mV, and over pw it loaded the switch's well.
+- MBB, 1/0.15 um in place of 0.42/0.5 um, keeps b, and with it T, close behind g, so T - g and
+  the current through RMT hold up to the end of the ramp. With the weak MBB, b lagged g and the
+  ramp stalled at ss.
+- MA and MB are 7.5 um in place of 6 um, which shortens the final settling.
+- The preset: MCUT has the low threshold and MK the regular one, which lifts the preset at
+  1.62 V and keeps it under the switch's threshold at ff and 1.98 V. Both low-threshold gave
+  0.20 mV of settling but let the preset pass the threshold at ff and 1.98 V (56.7 mV over the
+  supply at ff_hot with resistors and capacitors high).
+
+Then two rows failed in the first whole signoff run. The slower ramp left g under T longer,
+and MC, gated by g, drained Cb into vdd in proportion to the input: boost_ratio_low read 0.76
+at ff_hot. MC is now 0.5 um long (0.88 at the same corner on a variant of the extraction).
+The stronger MBB held b up against MBG at the end of track while g fell, so MW1 turned off
+with the well still high: the well's forward bias reached 264 mV at ss_cold in channel_stress
+and 536 mV in stress_reset. MBG now has the low threshold (134 mV in channel_stress at
+ss_cold); a 4 um MBG gave 104 mV but does not fit beside MP1 and MK.
+
+Attempts that were not kept, each on variants of the extraction with the one-channel bench:
+
+- A detector of the switch's threshold, an NMOS from g to ``samp`` that stopped the preset.
+  Stopping MK through its floating gate bootstrapped that gate 0.3 V over the supply; stopping
+  MCUT through a NAND came too late at ff and 1.98 V, where the preset overshot the threshold by
+  up to 0.65 V.
+- A preset from a two-diode stack, independent of the supply. It needs a low-threshold
+  T-switch to reach the threshold at 1.62 V, and its gate node settles slowly; settling at ss,
+  1.62 V and 85 C stayed at 0.56 mV.
+- A clamp from g to ``samp`` that limited the switch's gate drive; with any threshold offset the
+  clamp either starved the ramp or let the current through.
+- Shorter start gaps in the clock generator. The gap from ``trkb`` to ``trk`` fell to 0.29 ns at
+  ff, 1.98 V and -40 C, under the clock_gap row's 0.5 ns.

@@ -266,7 +266,7 @@ VSS_Y = 14.0       # vss line under the substrate devices between the wells
 T, B = "top", "bottom"
 MT_L = 0.5
 ROW_FAST = X0 + 3 * SD + 0.5 + MT_L + 0.27   # MTF and MPU after MP3 and MT
-MC_L = 0.5
+MC_L = 0.3
 ROW_MC = ROW_FAST + 3 * SD + 0.3 + 0.27
 
 

@@ -40,7 +40,7 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 | pad0..pad3 | analog in | Sensor inputs, 0.4 to 1.4 V, from a 100 ohm source |
 | hold | analog out | Held sample, vdd - g * Vin, loaded by the comparator input |
 | clk | in | 50 MHz sequencer clock |
-| rst_n | in | Asynchronous reset, active low; released on the rising edge of clk |
+| rst_n | in | Asynchronous reset, active low; released on the rising edge of clk; driven as the README's interface section says |
 | scan_en | in | The scan runs while high; a drop ends it after the track in progress |
 | mask[3:0] | in | Channels in the scan list; one bit set holds one channel; a change acts at the next break |
 | ch_id[1:0] | out | Channel of the sample now held |
