@@ -115,7 +115,7 @@ Run the tests:
 | ch_id[1:0], valid | out | Channel of the sample now held, and a one-cycle strobe at the start of each hold phase |
 | vdd, vss | supply | 1.62 to 1.98 V; the deep n-wells tie to vdd |
 
-scan_en, mask and the release of rst_n must come from logic on the rising edge of clk and settle within 4 ns, the input budget of the sequencer's constraints. The sequencer's clock gates need its enables steady while clk is low, which that budget keeps.
+scan_en, mask and the release of rst_n must come from logic on the rising edge of clk and settle within 4 ns, the input budget of the sequencer's constraints. The oxide figures hold with rst_n driven as in the benches, through two sky130_fd_sc_hd__inv_1 from vdd. A stronger driver takes rst_n below vss as it rises, and the clock generator's rst_n input sees that on its gate. The sequencer's clock gates need its enables steady while clk is low, which that budget keeps.
 
 The output is inverted and referred to vdd, so the converter must use the same vdd as its reference. Its comparator input must work over this hold range:
 
