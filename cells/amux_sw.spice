@@ -17,7 +17,7 @@ xmp3 p g t t sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps
 * T - g stays near vdd - Vt through the ramp, so the ramp rate, and with it the track
 * current, grows with vdd about as the precharge conductance does. The resistor's well
 * sits on b, so its own capacitance rides with the ramp.
-xrmt mtd g b sky130_fd_pr__res_high_po w=0.35 l=440 $ 440 kohm, g rises about 0.09 V/ns at ss and 1.62 V
+xrmt mtd g b sky130_fd_pr__res_high_po w=0.35 l=470 $ 470 kohm sets the ramp of g: shorter lifts hold further over vdd in an up-step, longer delays settling at ss
 
 * fast finish of the boost
 * The charging current of Ch leaves through the precharge switch and lifts hold over
@@ -50,10 +50,10 @@ xmbg b trkn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * cascoded gate pull-down
 xmd1 g vdd xd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode keeps g - xd within vdd
-xmd2 xd trkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges g behind b, so MW1 stays on while the well follows b
+xmd2 xd trkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with MD1 grounds g in hold; 1 um holds g when the well left high through power-up falls
 
 * p-well follows b in track, ground in hold
-xmw1 b g pw pw sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drags the well down with b at track end
+xmw1 b t pw pw sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ties the well to b; gated by T, which stays a boost above b as both fall, so the well falls with b even when a reset cuts the ramp
 xmw2 pw trkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow, so a well left high through power-up falls slowly when trkb rises and does not couple g below ground
 
 * local trk inverter

@@ -4,7 +4,7 @@ amux_sw layout
 .. image:: amux_sw_layout.png
 
 amux_sw, one channel's bootstrap driver and T-switch, is drawn by the klayout.db
-script ``layout/amux_sw.py``. The cell is 42.64 um by 22.89 um (976 um2). Cb, the
+script ``layout/amux_sw.py``. The cell is 43.38 um by 22.89 um (993 um2). Cb, the
 boost capacitor, is one 22.2 um cap_mim_m3_1 on the right. It sits beside the devices
 because no MIM edge may cross a well, diffusion, tap, poly, li or met1. The ramp
 resistor RMT lies wholly under it, and its wires leave on met2.
@@ -20,15 +20,16 @@ MBB, 1 um wide against their 0.42 um, has a diffusion of its own under the gap b
 them, and its gate rises through that gap to MDET's poly bar. The shunt MS lies on the
 mirror axis below the deep n-well, because its body is the substrate. ``in`` and
 ``samp`` leave the T-switch downwards on met2, and ``g`` runs on met1 along the top of
-the p-well and straight up between the wells, so the boosted gate stays away from both.
+the p-well to MDET and straight up between the wells, so the boosted gate stays away from
+both. MW1's gate is ``t``: its contact is lifted to met4 and runs right to Cb's top plate.
 
 The n-well on ``t`` (MT, MP3, MTF, MPU and MC) is a row 4.5 um above the deep n-well.
 The substrate devices on ``g``, ``b`` and the clocks (MCUT, MP1, MBG, MK, MD1, MD2) fill
 the band between the two wells. MCUT stands on the vdd riser from the n-tap ring, and
 its source, ``preset``, reaches MK on met2 over MP1 and MBG. ``preset`` stays on li
 under the ``trkn`` line, and MCUT's gate contact faces down to the ``trk`` line, so
-neither couples into ``trkn``. MCUT is the one low-threshold device, and its lvtn covers
-its diffusion with 0.18 um to spare.
+neither couples into ``trkn``. MCUT and MBG are the low-threshold devices, and the lvtn
+over each covers its diffusion with 0.18 um to spare.
 
 The local inverters sit at the left, above the kick capacitors on one vss plate. ckb
 lies right under its inverter, so the weakly driven ``trkbn`` stays short. ctrkn,
@@ -43,8 +44,8 @@ nets. A device is added with one row there and its wires below.
 Ramp resistor
 -------------
 
-RMT is a serpentine of 24 legs of res_high_po, 0.35 um wide and 0.21 um apart,
-18.64 um tall, with both heads on top. It lies over a p-well of its own on ``b``,
+RMT is a serpentine of 26 legs of res_high_po, 0.35 um wide and 0.21 um apart,
+18.37 um tall, with both heads on top. It lies over a p-well of its own on ``b``,
 inside a second deep n-well 6.3 um right of the first (dnwell.3), all under Cb. That
 deep n-well's ring carries an n-tap along its top, tied on met2 to the vdd rail. The
 p-well's tap runs down its left side and reaches the ``b`` tongue over MP1 and MBG on
@@ -54,10 +55,11 @@ over the t-well row and the resistor.
 
 Magic measures the centre line between the ends of the resistor marker, less half a
 square at each corner, and the script sets the height from that: the extraction holds
-one sky130_fd_pr__res_high_po_0p35 with l = 439.98 um, body on ``b``. The schematic's
+one sky130_fd_pr__res_high_po_0p35 with l = 469.96 um, body on ``b``. The schematic's
 sky130_fd_pr__res_high_po with w = 0.35 is the same device to signoff's lvs. The two
 models differ, though: at tt with 1 V across, the fixed-width one that the benches
-simulate gives 487 kohm and the schematic's 428 kohm.
+simulate gave 487 kohm and the schematic's 428 kohm at the earlier length of 440 um
+(not rerun at 470 um).
 
 Building
 --------

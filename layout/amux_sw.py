@@ -370,7 +370,11 @@ tap("p", *LEFT_TAP)
 GY = pair.pin()[1]
 for device in (pair, mdet, mw1):
     contact("mcon", *device.pin())
-wire("met1", (pair.pin()[0], GY), (mw1.pin()[0], GY))
+wire("met1", (pair.pin()[0], GY), (mdet.pin()[0], GY))
+
+# MW1's gate is t: lift its contact to met4 and run over to Cb's top plate
+stack(mw1.pin()[0], GY, "met1", "met4")
+wire("met4", (mw1.pin()[0], GY), (CB_X + 0.5, GY))
 GY_TOP = mc.pin()[1]
 for pin in (mt.pin(0), mtf.pin(1), mc.pin()):
     contact("mcon", *pin)
@@ -477,8 +481,8 @@ wire("met4", (T_STACK, T_TAP_Y), (CB_X + 0.5, T_TAP_Y))
 # Draw RMT under Cb, over its own p-well on b in a second deep n-well 6.3 um from the first
 # (dnwell.3). The p-well's tap faces the b tongue over MP1 and MBG, and both heads face the
 # t-well row. Its wires cross Cb's edge on met2 only.
-RMT_LENGTH = 440.0
-RMT_LEGS = 24
+RMT_LENGTH = 470.0
+RMT_LEGS = 26
 # Outer height for RMT_LENGTH as Magic measures it: the centre line between the marker's ends,
 # less half a square at each corner
 RMT_HEIGHT = grid((RMT_LENGTH + 2 * RMT_HEAD + (RMT_LEGS - 1) * (2 * RMT_WIDTH - RMT_PITCH)) / RMT_LEGS)
