@@ -282,8 +282,8 @@ layout unless the schematic is named.
      - seq_bench (resets of 2.5 to 100 ns at three points of every phase)
      - Fixed: 0 failures in the clean-clone run of 2a9c39e; one more flip-flop
 
-Review of the brief as built
-----------------------------
+Review of the specification as built
+------------------------------------
 
 The commit that completed the specification was run from a clean clone and read again as a
 designer would, with held-out cases on the extracted amux_sw. The repairs were then checked
