@@ -1237,7 +1237,8 @@ ramp ended 24 ns after ``trk``.
 
 The repair has four parts, all in amux_sw (the power-up part is the note above).
 
-- RMT, 440 um of 0.35 um res_high_po from MT's drain to g, sets the ramp. T - g stays near
+- RMT, 0.35 um res_high_po from MT's drain to g, sets the ramp (440 um at first, 470 um
+  since the next note). T - g stays near
   vdd - Vt through the ramp, so the rate grows about as the precharge conductance does: the
   peak slope at ss then grew 1.02 to 1.3 times from 1.62 to 1.98 V, depending on the preset.
   MT is now only a switch (0.42/0.5 um). The resistor lies under Cb over a p-well of its own on
@@ -1254,11 +1255,13 @@ The repair has four parts, all in amux_sw (the power-up part is the note above).
 
 Then two rows failed in the first whole signoff run. The slower ramp left g under T longer,
 and MC, gated by g, drained Cb into vdd in proportion to the input: boost_ratio_low read 0.76
-at ff_hot. MC is now 0.5 um long (0.88 at the same corner on a variant of the extraction).
-The stronger MBB held b up against MBG at the end of track while g fell, so MW1 turned off
-with the well still high: the well's forward bias reached 264 mV at ss_cold in channel_stress
-and 536 mV in stress_reset. MBG now has the low threshold (134 mV in channel_stress at
-ss_cold); a 4 um MBG gave 104 mV but does not fit beside MP1 and MK.
+at ff_hot. MC 0.5 um long gave 0.88 there, but the faster ramp lifted ``hold`` 50.9 mV over
+the supply at ff_hot (own_device_stress); MC is 0.3 um long, 0.867 at ff_hot in the final
+run. The stronger MBB held b up against MBG at the end of track while g fell, so MW1, then
+gated by g, turned off with the well still high: the well's forward bias reached 264 mV at
+ss_cold in channel_stress and 536 mV in stress_reset. A low-threshold MBG brought
+channel_stress to 134 mV, but stress_reset stayed at 428 mV (clean-clone CI run of db630d0);
+the next note has the repair.
 
 Attempts that were not kept, each on variants of the extraction with the one-channel bench:
 
@@ -1273,3 +1276,46 @@ Attempts that were not kept, each on variants of the extraction with the one-cha
   clamp either starved the ramp or let the current through.
 - Shorter start gaps in the clock generator. The gap from ``trkb`` to ``trk`` fell to 0.29 ns at
   ff, 1.98 V and -40 C, under the clock_gap row's 0.5 ns.
+
+A reset in mid-ramp leaves the well high
+----------------------------------------
+
+In stress_reset, ``rst_n`` cuts a 1.4 V track 21 ns in. At ss_cold g is still on its ramp
+there, about a threshold above b. When ``trkn`` rose, MD1 and MD2 took g down 1 V in 0.5 ns
+while MBG took b down 0.76 V, for b now carries RMT's p-well and deep n-well (about 90 fF to
+vdd). MW1, gated by g, turned off with the well at 0.6 V. The well discharged into the n+ on
+b and sat at 0.31 V until ``trkb`` rose 8.7 ns later: 428 mV of forward bias at ss_cold
+against the 300 mV of reset_well_forward. These attempts were run on variants of the
+extraction (stress_reset and channel_stress at ss_cold):
+
+- MW1 low-threshold: 376 mV.
+- MW1 8 um wide: 295 mV, but settling at ss_cold rose to 0.70 mV (one-channel bench) and
+  ``hold`` rose 50.5 mV over the supply at ff_hot.
+- MBB 0.6 um wide: 324 mV, with slower settling.
+- MD2 0.5 um wide, so that g falls behind b: 110 mV. But MD then held g so weakly that the
+  well, left at 0.69 V through power-up, coupled g 66 mV under ground when ``trkb`` first rose
+  (channel_stress, on MD1). MD2 0.75 um gave 340 mV and 47.7 mV. MD2 0.5 um with MW2 0.5 um
+  long gave 110 mV and 51.6 mV; with MW2 0.42/1 um the well stayed 0.16 V under ground in
+  hold until ``trkb`` rose, 62.8 mV on MW2.
+- A second well switch from pw to b with its gate on vdd: 106 mV, but the well dips 58 mV
+  under ground at the end of track, which that gate then sees over the supply.
+
+MW1 is now gated by t, the top plate, which stays a boost above b while both fall and about
+vdd above b in hold, so the well follows b whatever g does. The well also follows b from the
+start of each track, so the switch loses its body effect sooner: on the drawn cell settling at
+ss_cold fell from 0.46 to 0.22 mV, and ``hold`` rose 50.4 mV over the supply at ss_cold in
+stress_reset, on MPB (make signoff on the drawn cell with RMT at 440 um). RMT is therefore
+470 um long in 26 legs. MPB 22 um wide, for a lower precharge resistance, cut the up-step's
+rise at ff_hot from 49.8 to 45.9 mV (one-channel bench) but raised hold_nonlinear_cap to
+2.05 fF at ff_hot, over its 2 fF row, and was not kept.
+
+The second power-up fault of the note "First track after power-up and after a reset", g coupled
+under ground when ``trkb`` first rises, no longer shows: over the whole first_track run, power-up
+included, the switch's devices reach 38.2, 30.4 and 43.7 mV over the supply at tt, ss_cold and
+ff_hot. The delay stages' tail nodes in the 20 ns ramp are unchanged (951, 857 and 1055 mV) and
+listed in signoff/pending.
+
+In the whole run on the drawn cell (make signoff on cdcbfb5) reset_well_forward reads 85.3,
+78.2 and 90.5 mV at tt, ss_cold and ff_hot, reset_own_device_stress 41.6, 47.0 and 47.2 mV,
+settling at ss_cold 0.376 mV and at ss, 1.62 V and 85 C 0.318 mV, and boost_ratio_low 0.867
+at ff_hot.

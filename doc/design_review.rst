@@ -470,3 +470,32 @@ bench was run again from a clean clone (eab2417), with held-out cases on the sam
      - ``signoff run``
      - Fixed: the lock was copied again, and gate_stress is judged unmet with its records
        (clean-clone run of 53c3ecb)
+
+Review at the crossings of supply and temperature
+-------------------------------------------------
+
+Two findings came from runs at typical and fast transistors with 1.98 V and -40 C, after
+power-up with a pad at 1.4 V, and at slow transistors with 1.62 V and 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R15
+     - ``hold`` rose 58 to 67 mV over the supply in up-steps at 1.98 V, -40 C and after power-up.
+     - Oxide limit
+     - RMT sets the ramp; Ch left discharged after initialisation.
+     - cold_high_supply_stress, first_track_stress
+     - Fixed: 47.4, 47.0 mV (make signoff, cdcbfb5); crossings at most 48.6 mV
+   * - R16
+     - Settling at ss, 1.62 V, 85 C read 0.52 to 0.58 mV.
+     - Specification row
+     - RMT ramp, stronger MBB, MW1 gated by t.
+     - settling_hot_slow
+     - Fixed: 0.318 mV (make signoff, cdcbfb5)
