@@ -2,10 +2,10 @@
 .subckt amux_clkgen trk_req rst_n sel0 sel1 sel2 sel3 pre_b rst pre_force_b trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 vdd vss
 
 * Load the trk_req and rst_n pins
-xreq_cap trk_req vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, keeps the sequencer flop's own kick on trk_req within 40 mV of the rails, and a bench inv_4's within 45 mV in the first track after initialisation, when the wide xpre_p_req is off and loads trk_req less
+xreq_cap trk_req vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, keeps the sequencer flop's own kick on trk_req within 40 mV of the rails, and a bench inv_4's within 47 mV at ss, -40 C with the capacitors low in the first track after initialisation, when the wide xpre_p_req is off and loads trk_req less
 xrst_n_cap rst_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, swamps the kick of the reset driver's own fall on rst_n, 64 mV over the supply at ss_cold from a kit inv_1 without it
 
-* Keep every switching gate in the delay stages minimum and put the delay in a tail device with its gate on a rail and a capacitor to a rail, so that no fast edge couples a weakly held ramp past the rails.
+* Keep the switching gates in the delay stages small and put the delay in a tail device with its gate on a rail and a capacitor to a rail, so that no fast edge couples a weakly held ramp past the rails.
 * Delay the rise for pre_b
 xramp1_p ramp1 trk_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the fall passes at once
 xramp1_n ramp1 trk_req ramp1_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little charge kicked into the ramp
@@ -20,24 +20,26 @@ xramp2_n ramp2 tap1 ramp2_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xramp2_tail ramp2_tail vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate on vdd, sets the pre_b to trkb gap
 xramp2_cap ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41 $ sets the pre_b to trkb gap, swamps the kick
 xtap2_n tap2 ramp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum against crowbar on the slow ramp
-xtap2_p tap2 ramp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
-xtap2_cap tap2 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41 $ swamps the kick from ramp2
+xtap2_p tap2 ramp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times n, keeps the tap2 rise against its capacitor
+xtap2_cap tap2 vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ swamps the kick from ramp2, and slows the tap2 fall enough for the stress bench's 50 ps step, which rang 61 mV under ground at ff, 1.98 V, -40 C with 1.41 um
 
 * Delay the rise for trk
 xramp3_p ramp3 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the fall passes at once
 xramp3_n ramp3 tap2 ramp3_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little charge kicked into the ramp
 xramp3_tail ramp3_tail vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate on vdd, sets the trkb to trk gap
-xramp3_cap ramp3 vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ sets the trkb to trk gap, swamps the kick
+xramp3_cap ramp3 vss sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45 $ sets the trkb to trk gap, 0.55 ns at ff, 1.98 V, -40 C; swamps the kick
 xtap3_n tap3 ramp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum against crowbar on the slow ramp
 xtap3_p tap3 ramp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
 
 * Delay the fall for trkb
-xramp4_n ramp4 tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the rise passes at once
+xramp4_n ramp4 tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the rise passes at once; twice minimum, so trkb falls early enough for the trkb to trk gap at ff, 1.98 V, -40 C
 xramp4_p ramp4 tap2 ramp4_tail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little charge kicked into the ramp
 xramp4_tail ramp4_tail vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate on ground, keeps trkb low 1 ns past trk at ff
+xramp4_keep ramp4_tail pon_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds the tail at vdd while the supply ramps, when the tail device's forming channel draws it below ground; off in operation
 xramp4_cap ramp4 vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ keeps trkb low 1 ns past trk at ff, swamps the kick
 xtap4_n tap4 ramp4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum against crowbar on the slow ramp
 xtap4_p tap4 ramp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
+xtap4_cap tap4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ swamps the kick from the fast ramp4 fall
 xtap4_inv_n tap4_inv tap4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives four trkb_gate inputs
 xtap4_inv_p tap4_inv tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
 xtap4_inv_cap tap4_inv vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick from tap4
@@ -46,6 +48,7 @@ xtap4_inv_cap tap4_inv vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ swamps the kick 
 xramp5_n ramp5 tap4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the rise passes at once
 xramp5_p ramp5 tap4 ramp5_tail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little charge kicked into the ramp
 xramp5_tail ramp5_tail vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate on ground, sets the trkb to rst gap
+xramp5_keep ramp5_tail pon_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds the tail at vdd while the supply ramps, as xramp4_keep
 xramp5_cap ramp5 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ sets the trkb to rst gap, swamps the kick
 xtap5_n tap5 ramp5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum against crowbar on the slow ramp
 xtap5_p tap5 ramp5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
