@@ -2,7 +2,7 @@
 .subckt amux_clkgen trk_req rst_n sel0 sel1 sel2 sel3 pre_b rst pre_force_b trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 vdd vss
 
 * Load the trk_req and rst_n pins
-xreq_cap trk_req vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, keeps the sequencer flop's own kick on trk_req within 40 mV of the rails, and a bench inv_4's within 47 mV at ss, -40 C with the capacitors low in the first track after initialisation, when the wide xpre_p_req is off and loads trk_req less
+xreq_cap trk_req vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, keeps the sequencer flop's own kick on trk_req within 40 mV of the rails, and a bench inv_4's within 45 mV in the first track after initialisation, when the wide xpre_p_req is off and loads trk_req less; more slows the pre_b rise and spreads the channels' offsets under mismatch
 xrst_n_cap rst_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, swamps the kick of the reset driver's own fall on rst_n, 64 mV over the supply at ss_cold from a kit inv_1 without it
 
 * Keep the switching gates in the delay stages small and put the delay in a tail device with its gate on a rail and a capacitor to a rail, so that no fast edge couples a weakly held ramp past the rails.
@@ -10,6 +10,7 @@ xrst_n_cap rst_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, swamps the kick
 xramp1_p ramp1 trk_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the fall passes at once
 xramp1_n ramp1 trk_req ramp1_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little charge kicked into the ramp
 xramp1_tail ramp1_tail vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate on vdd, sets the rst to pre_b gap
+xramp1_keep ramp1_tail pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds the tail at ground while the supply ramps, when the tail device's forming channel lifts it over the supply; off in operation
 xramp1_cap ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ sets the rst to pre_b gap, swamps the kick
 xtap1_n tap1 ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pre_b stack and ramp2
 xtap1_p tap1 ramp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice n for balanced edges
@@ -18,6 +19,7 @@ xtap1_p tap1 ramp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.
 xramp2_p ramp2 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the fall passes at once
 xramp2_n ramp2 tap1 ramp2_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little charge kicked into the ramp
 xramp2_tail ramp2_tail vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate on vdd, sets the pre_b to trkb gap
+xramp2_keep ramp2_tail pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds the tail at ground while the supply ramps, as xramp1_keep
 xramp2_cap ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41 $ sets the pre_b to trkb gap, swamps the kick
 xtap2_n tap2 ramp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum against crowbar on the slow ramp
 xtap2_p tap2 ramp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times n, keeps the tap2 rise against its capacitor
@@ -27,6 +29,7 @@ xtap2_cap tap2 vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ swamps the kick fr
 xramp3_p ramp3 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the fall passes at once
 xramp3_n ramp3 tap2 ramp3_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little charge kicked into the ramp
 xramp3_tail ramp3_tail vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate on vdd, sets the trkb to trk gap
+xramp3_keep ramp3_tail pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds the tail at ground while the supply ramps, as xramp1_keep
 xramp3_cap ramp3 vss sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45 $ sets the trkb to trk gap, 0.55 ns at ff, 1.98 V, -40 C; swamps the kick
 xtap3_n tap3 ramp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum against crowbar on the slow ramp
 xtap3_p tap3 ramp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for balanced edges
@@ -60,7 +63,7 @@ xtap5_cap tap5 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41 $ swamps the kick fr
 * with the negative charge the live pads leave on samp.
 xpor_p por vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, releases pon 0 to 55 ns after a 100 ns ramp ends
 xpor_cap por vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, sets the power-on time with xpor_p
-xpon_n pon por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate load
+xpon_n pon por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, four gate loads
 xpon_p pon por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pon follows vdd while por is low
 xpon_b_n pon_b pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate load
 xpon_b_p pon_b pon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pon_b at vdd against the kick from rst_src
