@@ -1163,8 +1163,9 @@ The repair needed three more changes.
   ``trk_req`` 51 mV under ground at ss_cold as it began to rise, across ``xramp1_p``, against
   40 mV in other tracks. Its capacitor grew from 13 to 18 fF, which gives 45 mV. At 32 fF it gave
   40 mV, but the model bench's fit of the pedestal moved model_agreement at tt from 0.55 to
-  1.48 dB; at 18 fF it reads 0.20 dB. The sequencer's flop in stress_reset moves ``trk_req`` by
-  only 9 mV.
+  1.48 dB; at 18 fF it read 0.20 dB. The sequencer's flop in stress_reset moves ``trk_req`` by
+  only 9 mV. A later trial at 32 fF also spread the channels' offsets under mismatch (note "The
+  clock generator at ff, 1.98 V and -40 C, and in a fast supply ramp").
 - ``init`` and ``init_b`` carry 8 fF MIM capacitors. The reset driver's fast fall kicked ``init``
   60 mV under ground at ss_cold, and the fast rise of ``init`` kicked ``init_b`` 53 mV over the
   supply at tt.
@@ -1206,7 +1207,9 @@ repair: the tail nodes of the trkb and rst delay stages are driven far past the 
 capacitors lag the supply (949, 857 and 1054 mV on ``xramp4_p`` and ``xramp5_p``, against 950,
 858 and 1055 mV before), and ``g`` is coupled under ground when ``trkb`` first rises (MC 49, 39
 and 58 mV, against 49, 38 and 57 mV). Its post therefore prints the own devices and the switch
-again from the first track request on. Neither is repaired here.
+again from the first track request on. Neither was repaired in this note; the note "A reset in
+mid-ramp leaves the well high" ends the second, and the note "The clock generator at ff, 1.98 V
+and -40 C, and in a fast supply ramp" the first.
 
 Track current that grows with the supply
 ----------------------------------------
@@ -1312,10 +1315,81 @@ rise at ff_hot from 49.8 to 45.9 mV (one-channel bench) but raised hold_nonlinea
 The second power-up fault of the note "First track after power-up and after a reset", g coupled
 under ground when ``trkb`` first rises, no longer shows: over the whole first_track run, power-up
 included, the switch's devices reach 38.2, 30.4 and 43.7 mV over the supply at tt, ss_cold and
-ff_hot. The delay stages' tail nodes in the 20 ns ramp are unchanged (951, 857 and 1055 mV) and
-listed in signoff/pending.
+ff_hot. The delay stages' tail nodes in the 20 ns ramp were unchanged (951, 857 and 1055 mV); the
+next note repairs them.
 
 In the whole run on the drawn cell (make signoff on cdcbfb5) reset_well_forward reads 85.3,
 78.2 and 90.5 mV at tt, ss_cold and ff_hot, reset_own_device_stress 41.6, 47.0 and 47.2 mV,
 settling at ss_cold 0.376 mV and at ss, 1.62 V and 85 C 0.318 mV, and boost_ratio_low 0.867
 at ff_hot.
+
+The clock generator at ff, 1.98 V and -40 C, and in a fast supply ramp
+-----------------------------------------------------------------------
+
+Four faults of the clock generator showed at the crossings and in first_track (``make -j6
+crossings`` and ``make signoff`` on the circuits of cdcbfb5):
+
+- At ff, 1.98 V and -40 C the gap from ``trkb`` falling to ``trk`` rising was 0.456 ns, against
+  clock_gap's 0.5 ns. The tail of ``ramp3``, an NMOS with its gate on vdd, draws a current that
+  grows with the square of vdd - Vt and is largest there, while the ``trkb`` fall passes only
+  fast stages after ``tap2``.
+- At the same crossing ``tap2`` rang 65 mV under ground after each sampling edge in the stress
+  bench, which put 64.9 mV over the supply on ``xramp3_p``. The ringing belongs to the bench's
+  50 ps step: the overshoot changes sign from one step to the next, and the note "First track
+  after power-up and after a reset" found the clkgen bench's dip of 45 mV at 50 ps to be 4.5 mV
+  at 10 ps.
+- At ss, 1.62 V and -40 C with capacitors low, the first_track bench's inv_4 took ``trk_req``
+  51 mV under ground as it began to rise, across ``xramp1_p``.
+- In first_track's 20 ns supply ramp the tail nodes of the ``trkb`` and ``rst`` delay stages fell
+  far under ground: 951, 857 and 1055 mV over the supply on ``xramp4_p`` and ``xramp5_p`` at tt,
+  ss_cold and ff_hot. At ff_hot ``ramp5_tail`` reached -1.9 V at 31 ns, with vdd at 1.1 V and no
+  other node under ground. A lone stage with ideal sources (the 0.84/4 um tail device with its
+  gate on ground, the minimum switch off, the ramp and its capacitor) did the same, while a DC
+  sweep of the tail device alone, its drain taken down to -2 V, gave only the expected 60 nA out
+  of the drain. The fall is charge, not current: as the supply lifts the tail device's source
+  and well past its threshold, its channel forms, and the kit's quasi-static charge model takes
+  part of that charge from the drain, the small tail node.
+
+The repairs, each tried on copies of the clock generator with the clkgen, stress, first_track and
+settle benches (signoff sim, amux_sw extracted):
+
+- ``xramp4_keep`` and ``xramp5_keep``, minimum PMOS from vdd to each PMOS tail node, gated by
+  ``pon_b``, which is low from the start of the supply ramp until the power-on detector releases.
+  In the lone stage the tail then stays within 20 mV of vdd. In operation ``pon_b`` is high and
+  the keepers are off. first_track_stress now reads first_track's whole run, power-up included.
+  That showed the mirror fault on the NMOS tails at ff, 1.62 V and 85 C: ``ramp1_tail`` rose
+  1 V over the ramping supply, 62.8 mV over 1.62 V on ``xramp1_n`` (crossing ff_hot_1v62).
+  ``xramp1_keep`` to ``xramp3_keep``, minimum NMOS from each NMOS tail node to ground gated by
+  ``pon``, hold those.
+- ``xramp4_n`` twice minimum, so ``trkb`` falls 0.05 ns earlier at ff, 1.98 V and -40 C and
+  0.19 ns earlier at ss_cold without moving ``trk``, and ``ramp3``'s capacitor 4.45 um square in
+  place of 4.3 um. A 1 um MIM capacitor on ``tap4`` swamps the kick of the faster ``ramp4`` fall,
+  which had put 47.6 mV on ``xtap4_inv_p`` at ss_cold_rc_low.
+- ``tap2`` carries 1.73 um of MIM in place of 1.41 um, which slows its fall, with ``xtap2_p``
+  1.26 um wide so that its rise, which starts ``trk``, keeps its time.
+
+Attempts that were not kept:
+
+- ``ramp3``'s capacitor alone at 4.8 um: the gap read 0.574 ns, but ``trk`` rose 0.7 ns later at
+  ss, 1.62 V and 85 C, and settling there rose from 0.318 to 0.416 mV.
+- ``tap2`` at 2 um with ``xtap2_p`` at 0.84 um and ``ramp3`` at 4.5 um: ``trk`` rose 0.25 ns later
+  at ss_cold, and settling read 0.391 mV at ss_cold and 0.399 mV at ss, 1.62 V and 85 C. With
+  ``tap2`` at 1.41 um and ``trk_req`` at 32 fF, ``tap2`` still rang 61 mV under ground; with
+  ``trk_req`` at 18 fF, 30 mV. The ringing moves with changes elsewhere in the chain.
+- ``trk_req`` at 32 fF in place of 18 fF. It kept the bench inv_4's kick at ss_cold_rc_low
+  under 47 mV and passed a whole ``make signoff`` run (a7d3686), but the sequencer's flop then
+  drives ``trk_req``, and through ``xpre_p_req`` the ``pre_b`` rise, more slowly, and under
+  mismatch the channels' offsets spread: at the first mismatch seed at tt the largest
+  channel-to-channel offset read 0.775 mV and the scan residual 0.504 mV, against 0.256 and
+  0.262 mV with 18 fF and all else the same (scan bench on copies of that run's netlist). It
+  also cost 0.45 uW in the flop, which took the whole IP from 80.0 to 80.8 uW at tt. The kick at
+  ss_cold_rc_low is therefore listed; the sequencer's flop, which drives ``trk_req`` in the IP,
+  moves it by only 9 mV.
+
+In the whole run on d6e78ae (make signoff) clock_gap reads 0.966, 1.852 and 0.580 ns at tt,
+ss_cold and ff_hot, first_track_stress over the whole run 42.1, 45.2 and 47.4 mV,
+own_device_stress 41.7, 43.4 and 47.6 mV, settling at ss_cold 0.351 mV and at ss, 1.62 V and
+85 C 0.339 mV, and model_agreement 1.14 dB. Supply power is 80.2 uW at tt against 80.0 uW on
+cdcbfb5; the clock generator's share rose from 24.7 to 25.0 uW with its larger capacitors.
+That is over the plan's 80 uW for the whole IP, which is listed in signoff/pending; the
+specification's 90 uW row is met.

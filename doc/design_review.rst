@@ -488,14 +488,14 @@ power-up with a pad at 1.4 V, and at slow transistors with 1.62 V and 85 C.
      - Covered by
      - Status
    * - R15
-     - ``hold`` rose 58 to 67 mV over the supply in up-steps at 1.98 V, -40 C and after power-up.
+     - ``hold`` rose 58 to 67 mV over the supply at 1.98 V, -40 C and after power-up.
      - Oxide limit
-     - RMT sets the ramp; Ch left discharged after initialisation.
+     - RMT ramp; Ch discharged at initialisation; clock generator tails held in power-up.
      - cold_high_supply_stress, first_track_stress
-     - Fixed: 47.4, 47.0 mV (make signoff, cdcbfb5); crossings at most 48.6 mV
+     - Fixed, 47.4 mV (d6e78ae); crossings 49.0 mV, one listed
    * - R16
      - Settling at ss, 1.62 V, 85 C read 0.52 to 0.58 mV.
      - Specification row
      - RMT ramp, stronger MBB, MW1 gated by t.
      - settling_hot_slow
-     - Fixed: 0.318 mV (make signoff, cdcbfb5)
+     - Fixed: 0.339 mV (make signoff, d6e78ae)

@@ -25,40 +25,43 @@ clk, rst_n, scan_en, mask[3:0] --[amux_seq]-- trk_req, sel[3:0] --[amux_clkgen]-
 
 ## Results
 
-The figures below are from `make signoff` on commit cdcbfb5 (2026-12-26), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`, in the working checkout while other simulations shared the cores; the clean-clone `.ci/run` times are under ci_time in `signoff/pending`. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back), and the sequencer is the netlist that the stock flow routes, with every kit cell extracted from the kit's layout and each net's routed capacitance. amux_esd, amux_hold, amux_clkgen and the comparator load are simulated from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits to block simulations at each corner, and the sequencer rows from its RTL in Icarus and from the stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run by `make datasheet`, with its curves and the layout; the table below is written with it.
+The figures below are from `make signoff` on commit d6e78ae (2026-12-27), that is `signoff run signoff/amend_mux.toml` and `signoff run signoff/amux_sw.toml`, in the working checkout while other simulations shared the cores; the clean-clone `.ci/run` times are under ci_time in `signoff/pending`. amux_sw is simulated from its extracted layout (Magic's capacitance with the kit's well junctions put back), and the sequencer is the netlist that the stock flow routes, with every kit cell extracted from the kit's layout and each net's routed capacitance. amux_esd, amux_hold, amux_clkgen and the comparator load are simulated from their schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits to block simulations at each corner, and the sequencer rows from its RTL in Icarus and from the stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run by `make datasheet`, with its curves and the layout; the table below is written with it.
 
 <!-- results table: written by doc/datasheet.py -->
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| function | at most 5 mV | 0.202 | 0.203 | 0.305 | extracted (amux_sw) | met |
-| function_typical | at most 5 mV | 0.0562 to 0.423 |  |  | extracted (amux_sw) | met |
-| function_mismatch | at most 5 mV | 0.0506 to 0.218 |  |  | extracted (amux_sw) | met |
+| function | at most 5 mV | 0.205 | 0.207 | 0.272 | extracted (amux_sw) | met |
+| function_typical | at most 5 mV | 0.0561 to 0.423 |  |  | extracted (amux_sw) | met |
+| function_mismatch | at most 5 mV | 0.0437 to 0.227 |  |  | extracted (amux_sw) | met |
 | scan_gain (project row) | 0.95545 to 1.01455 | 0.981 | 0.982 | 0.978 | extracted (amux_sw) | met |
-| scan_intercept (project row) | at most 50 mV | 8.065 | 5.661 | 9.913 | extracted (amux_sw) | met |
-| sfdr | at least 66 dB | 80.74 | 81.27 | 76.82 | extracted (amux_sw) | met |
-| sfdr_typical_stretch | at least 72 dB | 80.74 |  |  | extracted (amux_sw) | met (stretch) |
-| model_sfdr_4096 (project row) | at least 66 dB | 80.32 | 86.29 | 75.88 | model (amux_sw extracted) | met |
-| model_agreement | at most 3 dB | 0.42 |  |  | model (amux_sw extracted) | met |
-| crosstalk | at most -70 dB | -118.1 | -117.7 | -120.7 | extracted (amux_sw) | met |
-| settling | at most 0.5 mV | 0.00226 | 0.376 | 0.033 | extracted (amux_sw) | met |
-| rc_time_constant | at most 5 ns | 1.676 | 2.053 | 1.549 | extracted (amux_sw) | met |
+| scan_intercept (project row) | at most 50 mV | 8.068 | 5.682 | 9.884 | extracted (amux_sw) | met |
+| sfdr | at least 66 dB | 81.26 | 82.38 | 78.27 | extracted (amux_sw) | met |
+| sfdr_typical_stretch | at least 72 dB | 81.26 |  |  | extracted (amux_sw) | met (stretch) |
+| model_sfdr_4096 (project row) | at least 66 dB | 80.12 | 85.49 | 77.24 | model (amux_sw extracted) | met |
+| model_agreement | at most 3 dB | 1.144 |  |  | model (amux_sw extracted) | met |
+| crosstalk | at most -70 dB | -118.1 | -117.6 | -118.4 | extracted (amux_sw) | met |
+| settling | at most 0.5 mV | 0.011 | 0.351 | 0.0298 | extracted (amux_sw) | met |
+| settling_hot_slow (project row) | at most 0.5 mV |  | 0.339 |  | extracted (amux_sw) | met |
+| rc_time_constant | at most 5 ns | 1.676 | 2.052 | 1.545 | extracted (amux_sw) | met |
 | pad_leakage | at most 30 nA | 0.0896 | 0.0691 | 0.133 | extracted (amux_sw) | met |
-| supply_power | at most 90 uW | 79.99 |  |  | extracted (amux_sw) | met |
+| supply_power | at most 90 uW | 80.21 |  |  | extracted (amux_sw) | met |
 | gate_stress | at most 50 mV | 214.7 | 236.0 | 181.9 | extracted (amux_sw) | open, listed |
-| switch_stress (project row) | at most 50 mV | 32.44 | 27.30 | 35.94 | extracted (amux_sw) | met |
-| channel_stress (project row) | at most 50 mV | 38.22 | 30.34 | 43.72 | extracted (amux_sw) | met |
-| own_device_stress (project row) | at most 50 mV | 41.63 | 43.35 | 47.22 | extracted (amux_sw) | met |
-| reset_stress (project row) | at most 50 mV | 293.0 | 255.8 | 265.9 | extracted (amux_sw) | open, listed |
-| reset_own_device_stress (project row) | at most 50 mV | 41.64 | 46.96 | 47.19 | extracted (amux_sw) | met |
-| well_forward_operating (project row) | at most 300 mV | 85.26 | 76.55 | 90.48 | extracted (amux_sw) | met |
-| reset_well_forward (project row) | at most 300 mV | 85.26 | 78.20 | 90.48 | extracted (amux_sw) | met |
+| switch_stress (project row) | at most 50 mV | 32.90 | 27.60 | 35.08 | extracted (amux_sw) | met |
+| channel_stress (project row) | at most 50 mV | 37.34 | 30.15 | 42.87 | extracted (amux_sw) | met |
+| own_device_stress (project row) | at most 50 mV | 41.71 | 43.41 | 47.62 | extracted (amux_sw) | met |
+| cold_high_supply_stress (project row) | at most 50 mV | 45.20 |  | 47.38 | extracted (amux_sw) | met |
+| first_track_stress (project row) | at most 50 mV | 42.12 | 45.24 | 47.37 | extracted (amux_sw) | met |
+| reset_stress (project row) | at most 50 mV | 293.0 | 255.3 | 265.3 | extracted (amux_sw) | open, listed |
+| reset_own_device_stress (project row) | at most 50 mV | 41.72 | 47.29 | 47.60 | extracted (amux_sw) | met |
+| well_forward_operating (project row) | at most 300 mV | 85.37 | 77.15 | 91.13 | extracted (amux_sw) | met |
+| reset_well_forward (project row) | at most 300 mV | 85.38 | 78.15 | 91.15 | extracted (amux_sw) | met |
 | boost_ratio_low (project row) | at least 0.85 | 0.928 | 0.939 | 0.867 | extracted (amux_sw) | met |
 | boost_ratio_high (project row) | at most 0.99 | 0.947 | 0.953 | 0.925 | extracted (amux_sw) | met |
 | boost_time (project row) | at most 12 ns | 16.54 | 26.82 | 14.28 | extracted (amux_sw) | open, listed |
 | hold_nonlinear_cap (project row) | at most 2 fF | 1.711 | 1.738 | 1.865 | schematic | met |
-| clock_gap (project row) | at least 0.5 ns | 0.999 | 1.580 | 0.617 | schematic | met |
-| well_release (project row) | at least 1 ns | 3.662 | 8.733 | 1.984 | schematic | met |
-| reset_well_release (project row) | at least 1 ns | 3.660 | 8.720 | 1.985 | extracted (amux_sw) | met |
+| clock_gap (project row) | at least 0.5 ns | 0.966 | 1.852 | 0.58 | schematic | met |
+| well_release (project row) | at least 1 ns | 3.836 | 9.369 | 2.075 | schematic | met |
+| reset_well_release (project row) | at least 1 ns | 3.829 | 9.358 | 2.060 | extracted (amux_sw) | met |
 | sequencer_bench | at most 0 | 0 |  |  | RTL with the model | met |
 | sequencer_reset | at most 0 | 0 |  |  | RTL and gates | met |
 | sequencer_routing | at most 0 | 0 |  |  | routed layout | met |
@@ -70,21 +73,21 @@ The figures below are from `make signoff` on commit cdcbfb5 (2026-12-26), that i
 
 Rows marked open are listed with their reason in `signoff/pending`, which CI prints at the end of every run. The project rows cover findings of the design review (doc/design_review.rst) and the model's long record, and are judged like the specification's. amux_sw's own configuration holds its track time constant (sw_track, at most 5 ns) to 1.30, 1.53 and 1.42 ns at tt, ss_cold and ff_hot on its extraction, with zero DRC errors and an LVS match.
 
-gate_stress is out of reach for the sequencer's kit cells, whose internal nodes swing past the rails with the kit's models in every cell type. Its three attempts are recorded in the lock, and the row stays listed; in this run it reads 215, 236 and 182 mV. The hand-made devices and the comparator load are held apart by own_device_stress. They reach 41.6, 43.3 and 47.2 mV at tt, ss_cold and ff_hot, which is within the 50 mV row but not the 40 mV design target at ss_cold and ff_hot. The largest is the comparator load's gate, which is `hold`, as it rises over the supply while `samp` moves in a track. The same holds at 1.98 V and -40 C (cold_high_supply_stress, 45.0 and 47.4 mV at typical and fast transistors) and in the first track after power-up and after a long reset with a pad at 1.4 V (first_track_stress, 42.1, 45.2 and 47.0 mV).
+gate_stress is out of reach for the sequencer's kit cells, whose internal nodes swing past the rails with the kit's models in every cell type. Its three attempts are recorded in the lock, and the row stays listed; in this run it reads 215, 236 and 182 mV. The hand-made devices and the comparator load are held apart by own_device_stress. They reach 41.7, 43.4 and 47.6 mV at tt, ss_cold and ff_hot, which is within the 50 mV row but not the 40 mV design target at ss_cold and ff_hot. The largest is the comparator load's gate, which is `hold`, as it rises over the supply while `samp` moves in a track. The same holds at 1.98 V and -40 C (cold_high_supply_stress, 45.2 and 47.4 mV at typical and fast transistors) and over a 20 ns power-up, the first track after it and the first track after a long reset, with a pad at 1.4 V (first_track_stress, 42.1, 45.2 and 47.4 mV).
 
 The boost bench (one channel, the hold stage, the ESD stage and a 100 ohm source) times the boosted gate from `trk` rising until it stays within 20 mV of its final value. The longest of its steps takes 16.5, 26.8 and 14.3 ns at tt, ss_cold and ff_hot; a 0.3 V step takes about as long as a full-scale one, because the slow ramp through RMT starts from the preset and climbs to the input plus a threshold whatever the step. The project row boost_time (12 ns) is open and listed; the design notes record the attempts (A boost that ends late at every input level). At ff_hot the boost ratio runs from 0.925 down to 0.867 over the input range: MC, gated by g, drains the boost capacitor into vdd while g lags T through the ramp. MC is 0.3 um long, which sets that ratio against the speed of the ramp at ff_hot (design notes, Track current that grows with the supply).
 
-A track cut by `rst_n` keeps `hold` pinned near vdd through the cut, and a stop lets the track run out. In stress_reset, a reset 21 ns into a 1.4 V track and a stop 11 ns into the next such track, the hand-made devices and the comparator load reach 41.6, 47.0 and 47.2 mV (reset_own_device_stress). The p-well's forward bias reaches 85, 78 and 90 mV against its 300 mV row (reset_well_forward): MW1 is gated by the boost capacitor's top plate, which stays a boost above b as both fall, so the well falls with b when the reset cuts the ramp. reset_stress counts the sequencer's kit cells as well, 293, 256 and 266 mV, and stays listed beside gate_stress.
+A track cut by `rst_n` keeps `hold` pinned near vdd through the cut, and a stop lets the track run out. In stress_reset, a reset 21 ns into a 1.4 V track and a stop 11 ns into the next such track, the hand-made devices and the comparator load reach 41.7, 47.3 and 47.6 mV (reset_own_device_stress). The p-well's forward bias reaches 85, 78 and 91 mV against its 300 mV row (reset_well_forward): MW1 is gated by the boost capacitor's top plate, which stays a boost above b as both fall, so the well falls with b when the reset cuts the ramp. reset_stress counts the sequencer's kit cells as well, 293, 255 and 265 mV, and stays listed beside gate_stress.
 
-Supply power is 80.0 uW at tt, of which 76.6 uW is drawn from vdd and 3.4 uW is the charge of the clk pin (21 fF), which the chip's clock driver supplies. The sequencer's share is 44.3 uW with its clock pin, the clock generator's 24.7, the four channels' 6.8 and the hold stage's 4.2. The whole is just under the plan's 80 uW and over its 67 uW goal, and the sequencer is over its 30 uW budget, which is listed. The goal needs 13.0 uW less; the sequencer at its budget would give 14.3 uW. In the clock generator, most of the share is the charge of the precharge gates on `pre_b`: by hand, MPA's 200 um of gate at L = 0.15 um is about 0.37 pF, which at 1.8 V and 10 MS/s is about 12 uW (an estimate from the oxide and overlap capacitance, not a run). MPA's width is set by the channel charge of MPB, whose own width is held by hold_nonlinear_cap and by its kick on `hold` at the sampling instant, so that share stays.
+Supply power is 80.2 uW at tt, of which 76.8 uW is drawn from vdd and 3.4 uW is the charge of the clk pin (21 fF), which the chip's clock driver supplies. The sequencer's share is 44.3 uW with its clock pin, the clock generator's 25.0, the four channels' 6.7 and the hold stage's 4.2. The whole is just over the plan's 80 uW and over its 67 uW goal, and the sequencer is over its 30 uW budget; both budgets are listed. The goal needs 13.2 uW less; the sequencer at its budget would give 14.3 uW. In the clock generator, most of the share is the charge of the precharge gates on `pre_b`: by hand, MPA's 200 um of gate at L = 0.15 um is about 0.37 pF, which at 1.8 V and 10 MS/s is about 12 uW (an estimate from the oxide and overlap capacitance, not a run). MPA's width is set by the channel charge of MPB, whose own width is held by hold_nonlinear_cap and by its kick on `hold` at the sampling instant, so that share stays.
 
-The same run measures the plan's other budgets, not all of which are met. The track time constant is at most 2.05 ns against a 3 ns budget at ss_cold. Settling at ss_cold is 0.376 mV against a 0.25 mV budget, and at ss, 1.62 V and 85 C 0.318 mV (settling_hot_slow); the late boost sets most of it, and the budget is listed as settling_budget. SFDR is 80.7 dB at tt against the 72 dB target and 76.8 dB at ff_hot. The hold-phase droop printed by the sfdr bench is at most 0.008 mV.
+The same run measures the plan's other budgets, not all of which are met. The track time constant is at most 2.05 ns against a 3 ns budget at ss_cold. Settling at ss_cold is 0.351 mV against a 0.25 mV budget, and at ss, 1.62 V and 85 C 0.339 mV (settling_hot_slow); the late boost sets most of it, and the budget is listed as settling_budget. SFDR is 81.3 dB at tt against the 72 dB target and 78.3 dB at ff_hot. The hold-phase droop printed by the sfdr bench is at most 0.007 mV.
 
-The model agrees with the transistors within 0.42 dB on the 128-point record at tt (80.32 against 80.74 dB). Its 4096-point SFDR is 80.3, 86.3 and 75.9 dB at tt, ss_cold and ff_hot, and with the estimated kT/C noise the SNDR is 76.0, 78.6 and 73.0 dB (ENOB 12.34, 12.76 and 11.84). At tt its SFDR falls from 80.3 dB at 0.1 MHz to 79.8 dB at 4.98 MHz.
+The model agrees with the transistors within 1.14 dB on the 128-point record at tt (80.12 against 81.26 dB). Its 4096-point SFDR is 80.1, 85.5 and 77.2 dB at tt, ss_cold and ff_hot, and with the estimated kT/C noise the SNDR is 76.0, 78.5 and 73.8 dB (ENOB 12.32, 12.75 and 11.97). At tt its SFDR falls from 80.1 dB at 0.1 MHz to 79.7 dB at 4.98 MHz.
 
-At the crossings of the specification's ranges (doc/crossings.rst, `make -j6 crossings` on the circuits of cdcbfb5), the seven corners that pair the process with the other ends of the supply, temperature and passives, every row is met except gate_stress and three that are listed: at ff, 1.98 V and -40 C the clock generator's trkb-to-trk gap is 0.456 ns against 0.5 ns and its xramp3_p sees 64.9 mV over the supply, and at ss_cold with low resistors and capacitors the first_track bench's inv_4 takes `trk_req` 51 mV below vss, which puts 51.1 mV on the clock generator's xramp1_p. In the full-scale up-steps `hold` and the other hand-made devices stay within 48.6 mV at every crossing, and settling at ss, 1.62 V and 85 C is 0.318 mV.
+At the crossings of the specification's ranges (doc/crossings.rst, the benches of `make crossings` on the circuits of d6e78ae), the seven corners that pair the process with the other ends of the supply, temperature and passives, every row is met except gate_stress and one that is listed: at ss_cold with low resistors and capacitors the first_track bench's inv_4 takes `trk_req` 51 mV below vss, which puts 51.1 mV on the clock generator's xramp1_p. In the full-scale up-steps `hold` and the other hand-made devices stay within 49.0 mV at every crossing (ff_hot_rc_high), the clock generator's smallest gap is 0.547 ns (ff, 1.98 V, -40 C), and settling at ss, 1.62 V and 85 C is 0.339 mV.
 
-Over the five mismatch seeds at tt, the pedestal (the scan's intercept against vdd - g * Vin, untrimmed) is 7.90 to 8.15 mV and the largest channel-to-channel offset 0.07 to 0.14 mV, untrimmed. The scan residuals are 0.05 to 0.22 mV. An earlier run found the held values 0.2 to 0.5 mV off at the bench's 0.2 ns step ceiling against a fixed 20 ps step, which is small against the 5 mV rows but sets the resolution of the residuals, offsets and pedestal (doc/design_notes.rst). The scan inputs are 0.42, 0.61, 1.07 and 1.38 V, scanned round-robin twice, and the scan is void unless the gain is within 3% of 0.985 and the intercept within 50 mV of vdd.
+Over the five mismatch seeds at tt, the pedestal (the scan's intercept against vdd - g * Vin, untrimmed) is 7.88 to 8.06 mV and the largest channel-to-channel offset 0.05 to 0.15 mV, untrimmed. The scan residuals are 0.04 to 0.23 mV. An earlier run found the held values 0.2 to 0.5 mV off at the bench's 0.2 ns step ceiling against a fixed 20 ps step, which is small against the 5 mV rows but sets the resolution of the residuals, offsets and pedestal (doc/design_notes.rst). The scan inputs are 0.42, 0.61, 1.07 and 1.38 V, scanned round-robin twice, and the scan is void unless the gain is within 3% of 0.985 and the intercept within 50 mV of vdd.
 
 ## Getting started
 

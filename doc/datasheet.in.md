@@ -9,7 +9,7 @@ Every figure on this sheet comes from {run} (commit {commit}, verdict SIGNOFF {v
 ## Features
 
 - Four channels, 0.4 to 1.4 V each, from a 100 ohm source, 10 MS/s.
-- Bootstrapped switch whose transfer path is bootstrapped too, so the on-resistance carries no body effect and in operation at the signed-off corners no hand-made device sees more than the supply plus 50 mV across its gate oxide. The sequencer's kit cells do (gate_stress), and so do two delay stages of the clock generator while the supply ramps up in 20 ns; both are listed.
+- Bootstrapped switch whose transfer path is bootstrapped too, so the on-resistance carries no body effect, and at the signed-off corners no hand-made device sees more than the supply plus 50 mV across its gate oxide, in operation and through a 20 ns power-up. The sequencer's kit cells do (gate_stress), which is listed.
 - T-switch per channel with a grounded shunt, crosstalk below -110 dB.
 - Bottom-plate sampling on 2 pF of MIM capacitance, output vdd - g * Vin with g about 0.98.
 - Secondary ESD stage per pad, pad leakage well under 1 nA at 85 C.

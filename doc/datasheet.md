@@ -4,12 +4,12 @@
 
 amend-mux is a four-channel bootstrapped input multiplexer and track-and-hold in SKY130 for a 10-bit SAR converter at 10 MS/s. It samples one of four sensor pads onto a 2 pF bottom-plate-sampled hold capacitor and presents the sample, inverted and referred to vdd, to the converter's comparator for the 60 ns hold phase. A round-robin sequencer scans the channels that you list in `mask`.
 
-Every figure on this sheet comes from make signoff in the working checkout on the circuits and benches of cdcbfb5, which f7d0d18 leaves unchanged (commit f7d0d18, verdict SIGNOFF OPEN for amend_mux and SIGNOFF PASS for amux_sw), unless its row says otherwise. The View column tells you whether a figure comes from the model, the schematic or an extracted layout. "extracted (amux_sw)" means that the run simulated Magic's extraction of amux_sw with the kit's well junctions, and every other analog block from its schematic with estimated wire loads.
+Every figure on this sheet comes from make signoff in the working checkout on commit d6e78ae, whose circuits and benches the later commits leave unchanged (commit d6e78ae, verdict SIGNOFF OPEN for amend_mux and SIGNOFF PASS for amux_sw), unless its row says otherwise. The View column tells you whether a figure comes from the model, the schematic or an extracted layout. "extracted (amux_sw)" means that the run simulated Magic's extraction of amux_sw with the kit's well junctions, and every other analog block from its schematic with estimated wire loads.
 
 ## Features
 
 - Four channels, 0.4 to 1.4 V each, from a 100 ohm source, 10 MS/s.
-- Bootstrapped switch whose transfer path is bootstrapped too, so the on-resistance carries no body effect and in operation at the signed-off corners no hand-made device sees more than the supply plus 50 mV across its gate oxide. The sequencer's kit cells do (gate_stress), and so do two delay stages of the clock generator while the supply ramps up in 20 ns; both are listed.
+- Bootstrapped switch whose transfer path is bootstrapped too, so the on-resistance carries no body effect, and at the signed-off corners no hand-made device sees more than the supply plus 50 mV across its gate oxide, in operation and through a 20 ns power-up. The sequencer's kit cells do (gate_stress), which is listed.
 - T-switch per channel with a grounded shunt, crosstalk below -110 dB.
 - Bottom-plate sampling on 2 pF of MIM capacitance, output vdd - g * Vin with g about 0.98.
 - Secondary ESD stage per pad, pad leakage well under 1 nA at 85 C.
@@ -57,14 +57,14 @@ The sequencer raises `trk_req` for 40 ns of every 100 ns (two clk periods), and 
 |---|---|---|---|
 | trk_req rises | 0.00 | 0.00 | 0.00 |
 | rst falls | 0.30 | 0.52 | 0.22 |
-| pre_b falls | 1.38 | 2.39 | 1.00 |
-| trkb_k falls | 2.43 | 4.45 | 1.62 |
-| trk_k rises | 3.42 | 6.03 | 2.39 |
+| pre_b falls | 1.37 | 2.39 | 0.99 |
+| trkb_k falls | 2.35 | 4.30 | 1.57 |
+| trk_k rises | 3.52 | 6.17 | 2.47 |
 | trk_req falls | 0.00 | 0.00 | 0.00 |
 | pre_b rises (sampling instant) | 0.28 | 0.46 | 0.20 |
-| trk_k falls | 1.90 | 3.77 | 1.18 |
-| trkb_k rises | 5.57 | 12.50 | 3.16 |
-| rst rises | 7.16 | 16.92 | 4.06 |
+| trk_k falls | 1.99 | 3.93 | 1.23 |
+| trkb_k rises | 5.82 | 13.30 | 3.31 |
+| rst rises | 7.38 | 17.65 | 4.19 |
 
 ### Mode changes
 
@@ -85,35 +85,38 @@ Min and Max are taken over the three corners (and over the supplies, temperature
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| Scan residual from a straight line | four channels, round-robin, twice | 0.202 | 0.202 | 0.305 | mV | at most 5 mV | extracted (amux_sw) | met |
-| Scan residual, tt over supply and temperature | 1.62 and 1.98 V, -40 and 85 C | 0.0562 |  | 0.423 | mV | at most 5 mV | extracted (amux_sw) | met |
-| Scan residual with mismatch | five fixed seeds at tt | 0.0506 |  | 0.218 | mV | at most 5 mV | extracted (amux_sw) | met |
+| Scan residual from a straight line | four channels, round-robin, twice | 0.205 | 0.205 | 0.272 | mV | at most 5 mV | extracted (amux_sw) | met |
+| Scan residual, tt over supply and temperature | 1.62 and 1.98 V, -40 and 85 C | 0.0561 |  | 0.423 | mV | at most 5 mV | extracted (amux_sw) | met |
+| Scan residual with mismatch | five fixed seeds at tt | 0.0437 |  | 0.227 | mV | at most 5 mV | extracted (amux_sw) | met |
 | Gain, held sample against input | scan inputs 0.42 to 1.38 V | 0.978 | 0.981 | 0.982 |  | 0.95545 to 1.01455 | extracted (amux_sw) | met |
-| Pedestal, intercept from vdd (untrimmed) | scan inputs 0.42 to 1.38 V | 5.661 | 8.065 | 9.913 | mV | at most 50 mV | extracted (amux_sw) | met |
-| SFDR, 128 points | 1 Vpp, 0.4 to 1.4 V, 1.015625 MHz, 10 MS/s | 76.82 | 80.74 | 81.27 | dB | at least 66 dB | extracted (amux_sw) | met |
-| SFDR at tt, stretch goal | as above | 80.74 | 80.74 | 80.74 | dB | at least 72 dB | extracted (amux_sw) | met (stretch) |
-| SFDR, 4096 points | 1 Vpp, 10 MS/s, model | 75.88 | 80.32 | 86.29 | dB | at least 66 dB | model (amux_sw extracted) | met |
-| Model SFDR against transistors | same 128-point record, tt | 0.42 | 0.42 | 0.42 | dB | at most 3 dB | model (amux_sw extracted) | met |
-| Crosstalk from the off channels | 0.9 V selected, 1 Vpp on the others | -120.7 | -118.1 | -117.7 | dB | at most -70 dB | extracted (amux_sw) | met |
-| Settling error 40 ns after a full-scale step | channel to channel, both directions | 0.00226 | 0.00226 | 0.376 | mV | at most 0.5 mV | extracted (amux_sw) | met |
-| Track time constant | 100 ohm source, ESD, T-switch, 2 pF | 1.549 | 1.676 | 2.053 | ns | at most 5 ns | extracted (amux_sw) | met |
+| Pedestal, intercept from vdd (untrimmed) | scan inputs 0.42 to 1.38 V | 5.682 | 8.068 | 9.884 | mV | at most 50 mV | extracted (amux_sw) | met |
+| SFDR, 128 points | 1 Vpp, 0.4 to 1.4 V, 1.015625 MHz, 10 MS/s | 78.27 | 81.26 | 82.38 | dB | at least 66 dB | extracted (amux_sw) | met |
+| SFDR at tt, stretch goal | as above | 81.26 | 81.26 | 81.26 | dB | at least 72 dB | extracted (amux_sw) | met (stretch) |
+| SFDR, 4096 points | 1 Vpp, 10 MS/s, model | 77.24 | 80.12 | 85.49 | dB | at least 66 dB | model (amux_sw extracted) | met |
+| Model SFDR against transistors | same 128-point record, tt | 1.144 | 1.144 | 1.144 | dB | at most 3 dB | model (amux_sw extracted) | met |
+| Crosstalk from the off channels | 0.9 V selected, 1 Vpp on the others | -118.4 | -118.1 | -117.6 | dB | at most -70 dB | extracted (amux_sw) | met |
+| Settling error 40 ns after a full-scale step | channel to channel, both directions | 0.011 | 0.011 | 0.351 | mV | at most 0.5 mV | extracted (amux_sw) | met |
+| Settling error at ss, 1.62 V, 85 C | as above, R and C high | 0.339 |  | 0.339 | mV | at most 0.5 mV | extracted (amux_sw) | met |
+| Track time constant | 100 ohm source, ESD, T-switch, 2 pF | 1.545 | 1.676 | 2.052 | ns | at most 5 ns | extracted (amux_sw) | met |
 | Pad leakage of an off channel | 85 C, 0.4 to 1.4 V | 0.0691 | 0.0896 | 0.133 | nA | at most 30 nA | extracted (amux_sw) | met |
-| Supply power | 10 MS/s, four channels, sequencer included | 79.99 | 79.99 | 79.99 | uW | at most 90 uW | extracted (amux_sw) | met |
+| Supply power | 10 MS/s, four channels, sequencer included | 80.21 | 80.21 | 80.21 | uW | at most 90 uW | extracted (amux_sw) | met |
 | Oxide voltage over the supply, every device | power-up and scan | 181.9 | 214.7 | 236.0 | mV | at most 50 mV | extracted (amux_sw) | open, listed |
-| Oxide voltage over the supply, amux_sw | power-up and scan | 27.30 | 32.44 | 35.94 | mV | at most 50 mV | extracted (amux_sw) | met |
-| Oxide voltage over the supply, one channel's amux_sw | power-up and four full-scale steps | 30.34 | 38.22 | 43.72 | mV | at most 50 mV | extracted (amux_sw) | met |
-| Oxide voltage over the supply, hand-made devices and comparator load | power-up and scan | 41.63 | 41.63 | 47.22 | mV | at most 50 mV | extracted (amux_sw) | met |
-| Oxide voltage over the supply, reset and stop in a track | rst_n 21 ns, scan_en 11 ns into a track | 255.8 | 293.0 | 293.0 | mV | at most 50 mV | extracted (amux_sw) | open, listed |
-| Oxide voltage over the supply, hand-made devices and comparator load, reset and stop | rst_n 21 ns, scan_en 11 ns into a track | 41.64 | 41.64 | 47.19 | mV | at most 50 mV | extracted (amux_sw) | met |
-| P-well forward bias in operation | from the first track on | 76.55 | 85.26 | 90.48 | mV | at most 300 mV | extracted (amux_sw) | met |
-| P-well forward bias, reset and stop in a track | from the first track on | 78.20 | 85.26 | 90.48 | mV | at most 300 mV | extracted (amux_sw) | met |
+| Oxide voltage over the supply, amux_sw | power-up and scan | 27.60 | 32.90 | 35.08 | mV | at most 50 mV | extracted (amux_sw) | met |
+| Oxide voltage over the supply, one channel's amux_sw | power-up and four full-scale steps | 30.15 | 37.34 | 42.87 | mV | at most 50 mV | extracted (amux_sw) | met |
+| Oxide voltage over the supply, hand-made devices and comparator load | power-up and scan | 41.71 | 41.71 | 47.62 | mV | at most 50 mV | extracted (amux_sw) | met |
+| Oxide voltage over the supply, hand-made devices and comparator load, 1.98 V, -40 C | one channel, power-up and four full-scale steps; tt, and ff with R and C low | 45.20 | 45.20 | 47.38 | mV | at most 50 mV | extracted (amux_sw) | met |
+| Oxide voltage over the supply, hand-made devices and comparator load, fast power-up | 20 ns supply ramp with rst_n low, first track on a 1.4 V pad, first track after a 300 ns reset | 42.12 | 42.12 | 47.37 | mV | at most 50 mV | extracted (amux_sw) | met |
+| Oxide voltage over the supply, reset and stop in a track | rst_n 21 ns, scan_en 11 ns into a track | 255.3 | 293.0 | 293.0 | mV | at most 50 mV | extracted (amux_sw) | open, listed |
+| Oxide voltage over the supply, hand-made devices and comparator load, reset and stop | rst_n 21 ns, scan_en 11 ns into a track | 41.72 | 41.72 | 47.60 | mV | at most 50 mV | extracted (amux_sw) | met |
+| P-well forward bias in operation | from the first track on | 77.15 | 85.37 | 91.13 | mV | at most 300 mV | extracted (amux_sw) | met |
+| P-well forward bias, reset and stop in a track | from the first track on | 78.15 | 85.38 | 91.15 | mV | at most 300 mV | extracted (amux_sw) | met |
 | Boost ratio, lowest | 0.4 V to the supply | 0.867 | 0.928 | 0.939 |  | at least 0.85 | extracted (amux_sw) | met |
 | Boost ratio, highest | 0.4 V to the supply | 0.925 | 0.947 | 0.953 |  | at most 0.99 | extracted (amux_sw) | met |
 | Boost completion after a 0.3 V step, g within 20 mV | one channel, 100 ohm source, 0.4 to 1.4 V | 14.28 | 16.54 | 26.82 | ns | at most 12 ns | extracted (amux_sw) | open, listed |
 | Capacitance change on hold, Ch aside | over the hold range | 1.711 | 1.711 | 1.865 | fF | at most 2 fF | schematic | met |
-| Smallest gap between clock generator edges |  | 0.617 | 0.999 | 1.580 | ns | at least 0.5 ns | schematic | met |
-| trkb rise after trk fall |  | 1.984 | 3.662 | 8.733 | ns | at least 1 ns | schematic | met |
-| trkb rise after trk fall, reset in a track |  | 1.985 | 3.660 | 8.720 | ns | at least 1 ns | extracted (amux_sw) | met |
+| Smallest gap between clock generator edges |  | 0.58 | 0.966 | 1.852 | ns | at least 0.5 ns | schematic | met |
+| trkb rise after trk fall |  | 2.075 | 3.836 | 9.369 | ns | at least 1 ns | schematic | met |
+| trkb rise after trk fall, reset in a track |  | 2.060 | 3.829 | 9.358 | ns | at least 1 ns | extracted (amux_sw) | met |
 | Sequencer bench failures | RTL and model | 0 | 0 | 0 |  | at most 0 | RTL with the model | met |
 | Unknown outputs after reset | Icarus | 0 | 0 | 0 |  | at most 0 | RTL and gates | met |
 | Routing and antenna violations | stock OpenROAD flow | 0 | 0 | 0 |  | at most 0 | routed layout | met |
@@ -126,9 +129,9 @@ The model also carries the records that are too long for transistors. Its noise 
 
 | Figure (model) | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| SFDR, 4096 points | 80.32 | 86.29 | 75.88 | dB |
-| SNDR, 4096 points, with estimated kT/C noise | 76.03 | 78.57 | 73.04 | dB |
-| ENOB, 4096 points, with estimated kT/C noise | 12.34 | 12.76 | 11.84 | bits |
+| SFDR, 4096 points | 80.12 | 85.49 | 77.24 | dB |
+| SNDR, 4096 points, with estimated kT/C noise | 75.95 | 78.51 | 73.79 | dB |
+| ENOB, 4096 points, with estimated kT/C noise | 12.32 | 12.75 | 11.97 | bits |
 
 Rows marked "open, listed" stand in signoff/pending with their reason. A stretch row gates nothing.
 
@@ -140,7 +143,7 @@ The held sample is vdd - g * Vin plus the untrimmed pedestal, so the range on `h
 |---|---|---|---|---|
 | 1.80 V (tt) | 0.9809 | +8.1 | 0.435 V | 1.416 V |
 | 1.62 V (ss_cold) | 0.9825 | +5.7 | 0.250 V | 1.233 V |
-| 1.98 V (ff_hot) | 0.9785 | +9.9 | 0.620 V | 1.599 V |
+| 1.98 V (ff_hot) | 0.9785 | +9.9 | 0.620 V | 1.598 V |
 
 ## Power
 
@@ -150,11 +153,11 @@ Supply power at tt from the power bench (amux_sw extracted), scanning four chann
 |---|---|
 | Sequencer (routed, kit cells extracted), clock pin included | 44.3 |
 | of which the clock pin, charged by the chip's clock driver | 3.4 |
-| Clock generator | 24.7 |
-| Four channels (drivers, T-switches, ESD) | 6.8 |
+| Clock generator | 25.0 |
+| Four channels (drivers, T-switches, ESD) | 6.7 |
 | Hold stage | 4.2 |
-| Drawn from vdd | 76.6 |
-| Total, vdd and the clock pin | 80.0 |
+| Drawn from vdd | 76.8 |
+| Total, vdd and the clock pin | 80.2 |
 
 The clk pin presents 21 fF, the charge of one rise over the supply.
 
