@@ -23,7 +23,7 @@ xramp2_keep ramp2_tail pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xramp2_cap ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41 $ sets the pre_b to trkb gap, swamps the kick
 xtap2_n tap2 ramp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum against crowbar on the slow ramp
 xtap2_p tap2 ramp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times n, keeps the tap2 rise against its capacitor
-xtap2_cap tap2 vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ swamps the kick from ramp2, and slows the tap2 fall enough for the stress bench's 50 ps step, which rang 61 mV under ground at ff, 1.98 V, -40 C with 1.41 um
+xtap2_cap tap2 vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ swamps the kick from ramp2, and slows the tap2 fall enough for the stress bench's 50 ps step, which rang 65 mV under ground at ff, 1.98 V, -40 C with 1.41 um and the earlier sizes
 
 * Delay the rise for trk
 xramp3_p ramp3 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the fall passes at once
@@ -63,7 +63,7 @@ xtap5_cap tap5 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41 $ swamps the kick fr
 * with the negative charge the live pads leave on samp.
 xpor_p por vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, releases pon 0 to 55 ns after a 100 ns ramp ends
 xpor_cap por vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, sets the power-on time with xpor_p
-xpon_n pon por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, four gate loads
+xpon_n pon por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one inverter and three keeper gates
 xpon_p pon por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pon follows vdd while por is low
 xpon_b_n pon_b pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate load
 xpon_b_p pon_b pon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pon_b at vdd against the kick from rst_src
